@@ -1,0 +1,29 @@
+# Integrate-and-fire neuron on sky130
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: neuron bench check test signoff
+
+# neuron at the test setting, typical corner
+neuron:
+	$(SIGNOFF) sim signoff/neuron.toml neuron --corner tt
+
+# one bench at one corner, for example make bench BENCH=threshold CORNER=ss_cold
+bench:
+	$(SIGNOFF) sim signoff/neuron.toml $(BENCH) --corner $(CORNER)
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The verdict is the last line of each run. Only SIGNOFF PASS is signed off;
+# SIGNOFF OPEN exits 0 with the open items listed in signoff/pending.
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done

@@ -1,0 +1,8 @@
+* scratch
+V1 a 0 {vdd}
+R1 a 0 1k
+.control
+op
+echo "x = $&v(a)"
+.endc
+.end

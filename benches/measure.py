@@ -1,0 +1,320 @@
+"""Figures of the neuron benches, read from the waveforms that each deck writes.
+
+Each deck writes its saved vectors with ngspice's wrdata (one time column and
+named columns) into the run folder. This script is the bench's post step: it
+reads those files and prints the judged figures as 'name = value' lines.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# waveform files
+
+class Trace:
+    def __init__(self, columns):
+        self.columns = columns
+        self.time = columns["time"]
+
+    def __getitem__(self, name):
+        try:
+            return self.columns[name]
+        except KeyError:
+            raise MeasurementError(f"no vector {name} in the waveform file") from None
+
+
+def load(path):
+    if not os.path.exists(path):
+        raise MeasurementError(f"missing waveform file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no waveform")
+    names = lines[0]
+    if names[0] != "time":
+        raise MeasurementError(f"{path} does not start with a time column")
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path} line {number} is not numeric") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasurementError(f"{path} has a time column that does not rise")
+    return Trace(columns)
+
+
+# waveform primitives
+
+def crossings(time, values, level, edge, start=None):
+    """Times where values pass level, linearly interpolated; edge is 'rise' or 'fall'."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(edge)
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if edge == "rise" and not (before < level <= after):
+            continue
+        if edge == "fall" and not (before > level >= after):
+            continue
+        share = (level - before) / (after - before)
+        moment = time[index - 1] + share * (time[index] - time[index - 1])
+        if start is None or moment >= start:
+            found.append(moment)
+    return found
+
+
+def sample(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasurementError(f"time {at:.3e} s lies outside the run")
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            share = (at - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def window(time, values, start, end):
+    """Points inside [start, end], with the two ends interpolated."""
+    inner = [(t, v) for t, v in zip(time, values) if start < t < end]
+    return [(start, sample(time, values, start))] + inner + [(end, sample(time, values, end))]
+
+
+def integral(time, values, start, end):
+    points = window(time, values, start, end)
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def highest(time, values, start, end):
+    return max(v for _, v in window(time, values, start, end))
+
+
+def lowest(time, values, start, end):
+    return min(v for _, v in window(time, values, start, end))
+
+
+def supply_of(trace):
+    return trace["v(vdd)"][-1]
+
+
+def spike_times(trace, start=None):
+    return crossings(trace.time, trace["v(spike)"], supply_of(trace) / 2, "rise", start)
+
+
+def need(times, count, what):
+    if len(times) < count:
+        raise MeasurementError(f"{what} needs {count} spikes and the run has {len(times)}")
+    return times
+
+
+# figures
+
+def threshold_offset_mv(trace):
+    """mem less vthr when the comparator output first crosses mid-supply rising."""
+    cross = crossings(trace.time, trace["v(xn.cmp_out)"], supply_of(trace) / 2, "rise")
+    if not cross:
+        raise MeasurementError("the comparator output never crosses mid-supply")
+    moment = cross[0]
+    return 1000 * (sample(trace.time, trace["v(mem)"], moment) - sample(trace.time, trace["v(vthr)"], moment))
+
+
+def supply_shift_mv(low, high, repeat):
+    """Threshold at 1.98 V less that at 1.62 V; the repeat at 1.62 V must agree."""
+    for trace, intended in ((low, 1.62), (high, 1.98), (repeat, 1.62)):
+        seen = supply_of(trace)
+        if abs(seen - intended) > 1e-3:
+            raise MeasurementError(f"a supply run meant for {intended} V ran at {seen} V")
+    first, second, again = (threshold_offset_mv(trace) for trace in (low, high, repeat))
+    if abs(again - first) > 0.1:
+        raise MeasurementError(f"the repeat at 1.62 V moved the threshold by {again - first:.3f} mV")
+    return second - first
+
+
+def supply_figures(trace, first, last):
+    """Average power and peak supply current between two spikes."""
+    spikes = need(spike_times(trace), last, "the supply window")
+    start, end = spikes[first - 1], spikes[last - 1]
+    current = [-value for value in trace["i(vdd)"]]
+    charge = integral(trace.time, current, start, end)
+    return {
+        "average_uw": charge / (end - start) * supply_of(trace) * 1e6,
+        "peak_ua": highest(trace.time, current, start, end) * 1e6,
+        "charge": charge,
+        "start": start,
+        "end": end,
+    }
+
+
+def steady_interval_us(trace, first=2, last=None):
+    spikes = spike_times(trace)
+    last = last or len(spikes)
+    need(spikes, max(last, first + 1), "the interval")
+    return (spikes[last - 1] - spikes[first - 1]) / (last - first) * 1e6
+
+
+def smallest_fall_pct(intervals):
+    """Smallest fall of the interval between neighbouring reset currents, in %."""
+    ordered = [intervals[sink] for sink in sorted(intervals)]
+    if len(ordered) < 2:
+        raise MeasurementError("the reset sweep needs two reset currents")
+    return min((longer - shorter) / longer * 100 for longer, shorter in zip(ordered, ordered[1:]))
+
+
+def kick_share(trace, edge=2, before=(1.5e-6, 0.8e-6), after=(0.8e-6, 1.5e-6)):
+    """Membrane step at a fire edge over vdd, with the ramps on both sides extrapolated to the edge middle."""
+    supply = supply_of(trace)
+    edges = crossings(trace.time, trace["v(xn.fire)"], supply / 2, "rise")
+    if len(edges) < edge:
+        raise MeasurementError(f"the kick needs fire edge {edge} and the run has {len(edges)}")
+    middle = edges[edge - 1]
+    mem = trace["v(mem)"]
+
+    def line_at(t_a, t_b):
+        v_a, v_b = sample(trace.time, mem, t_a), sample(trace.time, mem, t_b)
+        return v_b + (v_b - v_a) / (t_b - t_a) * (middle - t_b)
+
+    rising = line_at(middle - before[0], middle - before[1])
+    falling = line_at(middle + after[0], middle + after[1])
+    return (falling - rising) / supply
+
+
+def spike_count(trace, end=None):
+    return len([t for t in spike_times(trace) if end is None or t < end])
+
+
+def settle_pct(trace):
+    """Interval from the second spike to the third against the fifth to the sixth, in %."""
+    spikes = need(spike_times(trace), 6, "settling")
+    early = spikes[2] - spikes[1]
+    steady = spikes[5] - spikes[4]
+    return abs(early - steady) / steady * 100
+
+
+def step_time(trace, low, high):
+    current = trace["@isyn[current]"]
+    rise = crossings(trace.time, current, (low + high) / 2, "rise")
+    if not rise:
+        raise MeasurementError("the input never steps")
+    return rise[0]
+
+
+def release_time(trace):
+    fall = crossings(trace.time, trace["v(release)"], 0.5, "fall")
+    if not fall:
+        raise MeasurementError("the membrane hold is never released")
+    return fall[0]
+
+
+# benches
+
+def bench_threshold(folder):
+    return {"offset_mv": threshold_offset_mv(load(os.path.join(folder, "threshold.txt")))}
+
+
+def bench_supply(folder):
+    low, high, repeat = (load(os.path.join(folder, f"supply_{run}.txt")) for run in (1, 2, 3))
+    return {"shift_mv": supply_shift_mv(low, high, repeat)}
+
+
+def bench_power(folder):
+    figures = supply_figures(load(os.path.join(folder, "power.txt")), 2, 7)
+    return {"average_uw": figures["average_uw"], "peak_ua": figures["peak_ua"]}
+
+
+def bench_reset_sweep(folder):
+    figures, intervals = {}, {}
+    for sink in (40, 60, 80, 120):
+        trace = load(os.path.join(folder, f"reset_{sink}.txt"))
+        spikes = need(spike_times(trace), 4, f"the interval at {sink} nA")
+        intervals[sink] = steady_interval_us(trace, 2, 4)
+        figures[f"interval_{sink}_us"] = intervals[sink]
+        figures[f"mem_min_{sink}_v"] = lowest(trace.time, trace["v(mem)"], spikes[1], spikes[3])
+    figures["min_drop_pct"] = smallest_fall_pct(intervals)
+    return figures
+
+
+def bench_step(folder):
+    trace = load(os.path.join(folder, "step.txt"))
+    step = step_time(trace, 2e-9, 30e-9)
+    after = spike_times(trace, step)
+    if not after:
+        raise MeasurementError("no spike after the step")
+    return {"silent_spikes": spike_count(trace, step), "latency_us": (after[0] - step) * 1e6}
+
+
+def bench_powerup(folder):
+    figures, settles = {}, []
+    for start in (0, 1):
+        trace = load(os.path.join(folder, f"powerup_{start}.txt"))
+        release = release_time(trace)
+        spikes = need(spike_times(trace), 2, "the power-up peak")
+        settles.append(settle_pct(trace))
+        figures[f"settle_{start}_pct"] = settles[-1]
+        figures[f"mem_release_{start}_v"] = sample(trace.time, trace["v(mem)"], release)
+        figures[f"mem_peak_{start}_v"] = highest(trace.time, trace["v(mem)"], release, spikes[1])
+    figures["settle_pct"] = max(settles)
+    return figures
+
+
+def bench_neuron(folder):
+    trace = load(os.path.join(folder, "neuron.txt"))
+    return {
+        "spikes": spike_count(trace),
+        "interval_us": steady_interval_us(trace),
+        "kick_share": kick_share(trace),
+    }
+
+
+def bench_energy(folder):
+    trace = load(os.path.join(folder, "energy.txt"))
+    figures = supply_figures(trace, 2, 6)
+    span = figures["end"] - figures["start"]
+    supply = supply_of(trace)
+
+    def mean_current(name):
+        return integral(trace.time, trace[name], figures["start"], figures["end"]) / span
+
+    # The synaptic output is taken equal to its diode current, within the mirror's gain error.
+    synaptic = 2 * mean_current("@isyn[current]")
+    references = sum(mean_current(f"@{name}[current]") for name in ("icmp", "istarve_p", "istarve_n", "ileak", "ireset"))
+    intervals = 6 - 2
+    return {
+        "pj_per_spike": (figures["charge"] - synaptic * span) * supply / intervals * 1e12,
+        "pj_per_spike_without_references": (figures["charge"] - (synaptic + references) * span) * supply / intervals * 1e12,
+    }
+
+
+BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    options = parser.parse_args(arguments)
+    try:
+        figures = BENCHES[options.bench](options.folder)
+    except MeasurementError as error:
+        print(f"{options.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{options.bench}: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

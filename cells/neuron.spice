@@ -1,0 +1,19 @@
+* integrate-and-fire neuron, top level
+
+.subckt neuron vdd vss vthr isyn ileak ireset icmp istarve_p istarve_n
++ cm0 cm1 cm2 cm3 cf0 cf1 cf2 cf3 spike mem
+
+* membrane current paths
+xsynapse vdd isyn mem synapse_mirror
+xleak vss ileak mem leak_sink
+xreset vss ireset fire mem reset_sink
+
+* decision and drive
+xcomparator vdd vss mem vthr icmp cmp_out comparator
+xdriver vdd vss cmp_out fire spike istarve_p istarve_n spike_driver
+
+* capacitor arrays
+xmembrane vss mem cm0 cm1 cm2 cm3 membrane_array
+xfeedback vdd vss mem fire cf0 cf1 cf2 cf3 feedback_array
+
+.ends neuron
