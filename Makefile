@@ -1,7 +1,7 @@
 # Integrate-and-fire neuron on sky130
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
@@ -17,8 +17,14 @@ bench:
 
 check: test signoff
 
-test:
-	$(PYTHON) -m pytest -q tests
+# test tools in a local environment
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: $(VENV)/bin/python
+	$(VENV)/bin/python -m pytest -q tests
 
 # The verdict is the last line of each run. Only SIGNOFF PASS is signed off;
 # SIGNOFF OPEN exits 0 with the open items listed in signoff/pending.

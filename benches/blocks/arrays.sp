@@ -30,6 +30,7 @@ Rinject mem 0 1T
 Vfire fire_source 0 PULSE(0 {vdd} 3u 100n 100n 10u 20u)
 Rfire fire_source fire 1k
 
+* Start mem at 0.2 V so that every charge run stays inside the membrane swing.
 .ic v(mem)=0.2
 
 .control
@@ -37,13 +38,17 @@ set num_threads=1
 save mem fire xfeedback.plate3 vdd vfire#branch
 let current = 100e-9
 
-* test setting: charge run, then the fire step
+* test setting, charge run then fire step
 tran 1n 4.5u
 let supply = v(vdd)[0]
+
+* capacitance from the ramp slope, kick from the flat levels
 meas tran ramp_start find v(mem) at=0.5u
 meas tran ramp_end find v(mem) at=2.0u
 meas tran before find v(mem) at=2.9u
 meas tran after find v(mem) at=4.4u
+
+* plate edge against the fire edge, and the charge drawn from fire
 let low = 0.1*supply
 let high = 0.9*supply
 let half = 0.5*supply
@@ -51,6 +56,7 @@ meas tran plate_rise trig v(xfeedback.plate3) val=$&low rise=1 targ v(xfeedback.
 meas tran fire_rise trig v(fire) val=$&low rise=1 targ v(fire) val=$&high rise=1
 meas tran plate_delay trig v(fire) val=$&half rise=1 targ v(xfeedback.plate3) val=$&half rise=1
 meas tran fire_charge integ vfire#branch from=2.9u to=3.5u
+
 let c_mem_0111 = current*1.5e-6/(ramp_end - ramp_start)*1e15
 let kick_share = (after - before)/supply
 let cfb_ff = kick_share*c_mem_0111
