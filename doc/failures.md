@@ -15,4 +15,25 @@ A plain NMOS sink at L = 8 um still changed its current by about 10 % per volt o
 With four 6 um upper devices at `mem`, the reset sink leaked 13.9 pA with `fire` low at ff_hot (block bench `mirrors`), against 10 pA. A longer switch (1.5 um instead of 0.5 um) still left 13.5 pA. With 3 um upper devices the sink leaked 10.9 pA, and 9.6 pA of that stayed with the switch gate pulled to −0.2 V, so most of it was junction leakage of the upper devices' drains and sources. The output now has two 3 um upper devices, and the reference's upper device is cut to 1.5 um so that both run at the same current density. The leakage is 6.3 pA at ff_hot and the sink's current at 0.7 V stays within 2.2 % of 60 nA at the three corners.
 
 ## Comparator fired late
-The first comparator cut fired 50 to 60 mV above `vthr` at tt in the whole neuron (neuron bench), and its threshold bench gave a mean of about +30 mV with a sigma of 7.4 mV over 20 samples. Its first-stage node fell to 0 V after each kick, because the lower clamp never conducted, so the falling crossing also took 0.76 us to reach `cmp_out` and the membrane fell to 0.4 V before `fire` dropped. This is the large-signal recovery of the design review's first finding, on both edges.
+The first comparator cut fired 50 to 60 mV above `vthr` at tt in the whole neuron (neuron bench), and its threshold bench gave a mean of about +30 mV with a sigma of 7.4 mV over 20 samples. Its first-stage node fell to 0 V after each kick, because the lower clamp never conducted, so the falling crossing also took 0.76 us to reach `cmp_out` and the membrane fell to 0.4 V before `fire` dropped. This is the large-signal recovery of the design review's first finding, on both edges. The comparator was rebuilt with a working two-sided clamp, a mirror hold and a designed offset (the entries below). In the neuron it now fires within about ±12 mV of `vthr` without mismatch, and its threshold bench spans −15 to +21 mV over 20 samples at the three corners.
+
+## Mirror gates collapsed during the wait
+While `mem` sits far below `vthr`, the mirror of the first stage carries no current, and its gates (about 50 fF) fell to about 0.05 V. They recharged only after the crossing, so a 240 mV/us ramp fired 135 mV late in the comparator ramp bench. A hold device from the first-stage node to the mirror gates now keeps them about 0.13 V under their level at the trip. It is off at the trip, so it adds no offset.
+
+## Clamp current into the mirror gate
+Returning the upper clamp's current into the mirror gate made the first stage settle at two levels (0.72 to 0.84 V) with a 0.4 V swing that did not track the second stage's trip over the corners. The upper clamp is now a single diode to `vss`.
+
+## Large clamp on the first-stage node
+The draft's 0.5/8 clamp put about 21 fF on the first-stage node and slowed its recovery. An `nfet_01v8` of 0.42/1 clamps at the same level, and the node totals about 10 fF.
+
+## Lower clamp above the trip
+The first lower clamp held the first stage above the second stage's trip, so in a DC sweep the output never switched at tt or ff_hot. The clamp is now a standard-Vt follower from the tail, whose gate is lifted by an lvt 0.42/2 device in the diode branch, so it sits below the trip at every corner.
+
+## Offset with the wrong sign
+The first designed offset put the extra pair units on the `mem` side, which moved the threshold by +15 mV, adding to the ramp delay. The extra units belong on the `vthr` side (five against three), which gives about −29 mV.
+
+## Remedies that did not help
+A diode under the gain device, meant to lift the low level of `out`, moved the trip onto the clamp and gave a −80 mV offset. A unit gated by `mem`, and a 10 nA bleed, kept the mirror alive but raised the offset sigma to 9 to 11 mV. Extra capacitance on the tail made the fast ramp 10 to 25 mV worse, and a mirrored pull-up on `out` cost 13 nA without speeding it. All were removed.
+
+## Comparator mismatch over its budget
+The threshold bench's sigma is 5.9 mV at tt and 6.2 mV at ff_hot over 20 samples, so 4 sigma is about 24 mV against the 14 mV mismatch budget. The lvt pair units mismatch about twice as much as the kit notes give for the standard pfet. The threshold row is met, but the budget is not, and it stays on the pending list. A larger pair (about 30 um2 a side) or a standard-Vt mirror are the options, and each costs either membrane capacitance or a new clamp level.
