@@ -46,7 +46,7 @@ The plan of the neuron was reviewed before any circuit was built, by reviewers w
      - 137 runs take about 25 minutes on two cores.
      - Medium
      - One crossing per mismatch sample, both supplies in one run, faults aimed at short benches, the whole CI under 15 minutes on 8 cores.
-     - CI_TIME
+     - The whole CI run on a clean clone (tests, then signoff run over every row at its corners, 60 threshold and 60 supply samples) took 1 min 50 s of wall time on 8 cores. The model, layout and faults are not built yet and will add to it.
    * - R8
      - The power-up bench could not start the membrane at the upper rail, because the synapse output's junction clamps mem while vdd is 0 V.
      - Medium
