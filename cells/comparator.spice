@@ -50,5 +50,6 @@ Cwire_stage1 stage1 vss 3f  $ wire estimate
 Cwire_upper upper vss 2f  $ wire estimate
 Cwire_diode diode vss 2f  $ wire estimate
 Cwire_tail tail vss 8f  $ wire estimate, with the n-well of the pair
+Cwire_icmp icmp vdd 1f  $ wire estimate
 Cwire_out out vss 3f  $ wire estimate
 .ends comparator
