@@ -17,26 +17,26 @@ The synaptic current charges `mem` through a PMOS mirror and the leak drains it 
 
 ## Results
 
-Every figure below comes from the schematic of the blocks, with junction areas and estimated wire loads, simulated in ngspice by the testbench named (`signoff sim signoff/neuron.toml BENCH --corner CORNER`, and `signoff run` in CI). No block is drawn yet, so nothing here is extracted. Threshold figures span 20 fixed-seed mismatch samples.
+Every figure below comes from the schematic of the blocks, with junction areas and estimated wire loads, simulated in ngspice by the testbench named, in the CI run of `signoff run signoff/neuron.toml` on a clean clone of this version. No block is drawn yet, so nothing here is extracted. Threshold figures span 20 fixed-seed mismatch samples.
 
 | row | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
 | threshold error | threshold | −9.4 to +11.9 mV | −15.3 to +6.2 mV | +1.2 to +20.8 mV | ±40 mV | met |
-| threshold shift, 1.62 to 1.98 V | supply | 2.3 to 2.9 mV | 1.8 to 2.5 mV | 3.2 to 4.0 mV | ±10 mV | met |
-| peak supply current | power | 1.16 uA | 0.71 uA | 1.25 uA | 2 uA | met |
-| average power, 30 nA in, 60 nA reset | power | 0.345 uW | | | 0.75 uW | met |
-| smallest interval fall, reset 40 to 120 nA | reset_sweep | 9.3 % | 9.2 % | 9.1 % | 1 % or more | met |
-| first-spike latency after a 2 to 30 nA step | step | 11.5 us | 13.0 us | 10.3 us | 20 us | met |
+| threshold shift, 1.62 to 1.98 V | supply | 2.3 to 3.0 mV | 1.8 to 2.5 mV | 3.2 to 4.0 mV | ±10 mV | met |
+| peak supply current | power | 1.23 uA | 0.70 uA | 1.30 uA | 2 uA | met |
+| average power, 30 nA in, 60 nA reset | power | 0.346 uW | | | 0.75 uW | met |
+| smallest interval fall, reset 40 to 120 nA | reset_sweep | 9.3 % | 9.1 % | 9.1 % | 1 % or more | met |
+| first-spike latency after a 2 to 30 nA step | step | 11.5 us | 13.1 us | 10.4 us | 20 us | met |
 | spikes at 2 nA | step | 0 | 0 | 0 | 0 | met |
-| power-up settling, both membrane starts | powerup | 0.023 % | 0.006 % | 0.006 % | 2 % | met |
+| power-up settling, both membrane starts | powerup | 0.044 % | 0.011 % | 0.008 % | 2 % | met |
 | spikes in 100 us | neuron | 7 | | | 5 or more | met |
-| feedback kick, share of vdd | neuron | 0.242 | 0.255 | 0.227 | 0.2 to 0.3 | met |
+| feedback kick, share of vdd | neuron | 0.243 | 0.255 | 0.228 | 0.2 to 0.3 | met |
 | model interval against the circuit | model | | | | ±10 % | model not built |
-| energy per spike at 120 nA reset (stretch) | energy | 3.23 pJ | | | 2 pJ | unmet |
+| energy per spike at 120 nA reset (stretch) | energy | 3.26 pJ | | | 2 pJ | unmet |
 
-At tt the interval is 21.1, 14.3, 12.5 and 11.3 us at reset 40, 60, 80 and 120 nA (reset_sweep), close to what the interval equation gives with the measured delays. The energy without the bias references is 1.90 pJ per spike. The stretch row gates nothing and is printed as unmet.
+At tt the interval is 21.1, 14.3, 12.5 and 11.4 us at reset 40, 60, 80 and 120 nA (reset_sweep), close to what the interval equation gives with the measured delays. The energy without the bias references is 1.92 pJ per spike. The stretch row gates nothing and is printed as unmet.
 
-Open items are listed in `signoff/pending`. Besides the parts not built yet (the model, the layout of every block and of the whole neuron, the datasheet and the planted faults), they hold four design budgets that the first cut misses: the comparator's mismatch (sigma 5.9 to 6.2 mV against a 3.5 mV budget), its threshold error at fast ramps (+88 mV at about 100 nA input), the reset turn-off delay (0.55 to 0.70 us against 0.3 us) and the membrane minimum at 120 nA reset at ff_hot (0.097 V against 0.1 V). The design review table (`doc/design_review.rst`) and the failure log (`doc/failures.md`) give the details.
+Open items are listed in `signoff/pending`. Besides the parts not built yet (the model, the layout of every block and of the whole neuron, the datasheet and the planted faults), they hold four design budgets that the first cut misses: the comparator's mismatch (sigma 5.9 to 6.2 mV against a 3.5 mV budget), its threshold error at fast ramps (+88 mV at about 100 nA input), the reset turn-off delay (0.56 to 0.70 us against 0.3 us) and the membrane minimum at 120 nA reset at ff_hot (0.097 V against 0.1 V). The design review table (`doc/design_review.rst`) and the failure log (`doc/failures.md`) give the details.
 
 ## Using it
 
