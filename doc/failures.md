@@ -9,7 +9,7 @@ The first reset sink had its switch between the output devices and `mem`. At eve
 A single wide device copying the 0.42 um starving diode missed its ratio by about four, because the kit bins narrow widths with their own parameters. Every starving device in the spike driver is now a unit copy of its bias diode.
 
 ## Leak sink output conductance
-A plain NMOS sink at L = 8 um still changed its current by about 10 % per volt over the membrane swing. Both sides of the leak and reset mirrors are self-cascoded with a wide, short upper device, so the pair saturates at about 0.1 V like one device and holds its current over the swing.
+A plain NMOS sink at L = 8 um still changed its current by about 10 % per volt over the membrane swing. Both sides of the leak and reset mirrors are self-cascoded with a wide, short upper device, so the pair saturates at about 0.1 V like one device. Over a membrane swing from 0.1 V to vdd − 0.3 V the mirror testbench now gives at most 2.3 % of gain error for the leak and 6.2 % for the reset at the three corners.
 
 ## Reset sink off-leakage at 70 C
 With four 6 um upper devices at `mem`, the reset sink leaked 13.9 pA with `fire` low at ff_hot (block bench `mirrors`), against 10 pA. A longer switch (1.5 um instead of 0.5 um) still left 13.5 pA. With 3 um upper devices the sink leaked 10.9 pA, and 9.6 pA of that stayed with the switch gate pulled to −0.2 V, so most of it was junction leakage of the upper devices' drains and sources. The output now has two 3 um upper devices, and the reference's upper device is cut to 1.5 um so that both run at the same current density. The leakage is 6.3 pA at ff_hot and the sink's current at 0.7 V stays within 2.2 % of 60 nA at the three corners.
