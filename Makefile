@@ -4,8 +4,10 @@ SIGNOFF ?= signoff
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_SCRIPTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
 
-.PHONY: neuron bench check test signoff
+.PHONY: neuron bench check test signoff layout
 
 # neuron at the test setting, typical corner
 neuron:
@@ -15,7 +17,15 @@ neuron:
 bench:
 	$(SIGNOFF) sim signoff/neuron.toml $(BENCH) --corner $(CORNER)
 
-check: test signoff
+check: test layout signoff
+
+# every drawn block, from its klayout.db script into build/gds
+layout:
+	@mkdir -p build/gds
+	@for script in $(LAYOUT_SCRIPTS); do \
+		echo "== $$script"; \
+		$(KLAYOUT_PYTHON) $$script || exit 1; \
+	done
 
 # test tools in a local environment
 $(VENV)/bin/python: requirements.txt
