@@ -171,22 +171,96 @@ def smallest_fall_pct(intervals):
     return min((longer - shorter) / longer * 100 for longer, shorter in zip(ordered, ordered[1:]))
 
 
-def kick_share(trace, edge=2, before=(1.5e-6, 0.8e-6), after=(0.8e-6, 1.5e-6)):
-    """Membrane step at a fire edge over vdd, with the ramps on both sides extrapolated to the edge middle."""
+def kick_share(trace, edge=2, before=(1.5e-6, 0.8e-6), settle=20e-9):
+    """Membrane step at the falling edge of fire over vdd.
+
+    The reset ramp before the edge is extrapolated to the edge middle, and mem is read directly
+    settle after it, once fire and the driven plates are down. Reading later would count the
+    charge that the reset sink still takes while its cascode node recovers, for about 0.1 us.
+    """
+    supply = supply_of(trace)
+    fire = trace["v(xn.fire)"]
+    edges = crossings(trace.time, fire, supply / 2, "fall")
+    if len(edges) < edge:
+        raise MeasurementError(f"the kick needs falling edge {edge} of fire and the run has {len(edges)}")
+    middle = edges[edge - 1]
+    if sample(trace.time, fire, middle + settle) > 0.1 * supply:
+        raise MeasurementError(f"fire is not down {settle * 1e9:.0f} ns after its falling edge")
+    mem = trace["v(mem)"]
+    t_a, t_b = middle - before[0], middle - before[1]
+    v_a, v_b = sample(trace.time, mem, t_a), sample(trace.time, mem, t_b)
+    earlier = v_b + (v_b - v_a) / (t_b - t_a) * (middle - t_b)
+    return (earlier - sample(trace.time, mem, middle + settle)) / supply
+
+
+def rising_kick_share(trace, before=(1.5e-6, 0.8e-6), after=(0.8e-6, 1.5e-6)):
+    """Membrane step at the first rising edge of fire over vdd, ramps on both sides extrapolated.
+
+    The rising edge is slow and overlaps the reset, so this is read only in a run without reset.
+    """
     supply = supply_of(trace)
     edges = crossings(trace.time, trace["v(xn.fire)"], supply / 2, "rise")
-    if len(edges) < edge:
-        raise MeasurementError(f"the kick needs fire edge {edge} and the run has {len(edges)}")
-    middle = edges[edge - 1]
+    if not edges:
+        raise MeasurementError("fire never rises")
+    middle = edges[0]
     mem = trace["v(mem)"]
 
     def line_at(t_a, t_b):
         v_a, v_b = sample(trace.time, mem, t_a), sample(trace.time, mem, t_b)
         return v_b + (v_b - v_a) / (t_b - t_a) * (middle - t_b)
 
-    rising = line_at(middle - before[0], middle - before[1])
-    falling = line_at(middle + after[0], middle + after[1])
-    return (falling - rising) / supply
+    return (line_at(middle + after[0], middle + after[1]) - line_at(middle - before[0], middle - before[1])) / supply
+
+
+def decision_delays(trace, start, end):
+    """ton and toff of every spike between start and end.
+
+    ton runs from mem rising through vthr to fire rising through mid-supply, and toff from mem
+    falling through vthr to fire falling through mid-supply.
+    """
+    half = supply_of(trace) / 2
+    mem, threshold = trace["v(mem)"], trace["v(vthr)"]
+    above = [m - t for m, t in zip(mem, threshold)]
+    fire = trace["v(xn.fire)"]
+    delays = {"ton": [], "toff": []}
+    for name, edge in (("ton", "rise"), ("toff", "fall")):
+        for crossing in crossings(trace.time, above, 0.0, edge, start):
+            if crossing > end:
+                break
+            follow = crossings(trace.time, fire, half, edge, crossing)
+            if not follow:
+                raise MeasurementError(f"fire never follows the {edge} of mem through vthr at {crossing:.3e} s")
+            delays[name].append(follow[0] - crossing)
+    if not delays["ton"] or not delays["toff"]:
+        raise MeasurementError("no spike between the marks to time ton and toff")
+    return delays
+
+
+def false_fires(trace):
+    """fire excursions above a tenth of vdd before mem first reaches vthr."""
+    level = 0.1 * supply_of(trace)
+    mem, threshold = trace["v(mem)"], trace["v(vthr)"]
+    reach = crossings(trace.time, [m - t for m, t in zip(mem, threshold)], 0.0, "rise")
+    if not reach:
+        raise MeasurementError("mem never reaches vthr")
+    fire = trace["v(xn.fire)"]
+    count = 1 if fire[0] > level else 0
+    return count + len([t for t in crossings(trace.time, fire, level, "rise") if t < reach[0]])
+
+
+def capacitance_ff(trace, current, voltage, step_at=1e-6, settle=0.3e-6):
+    """Charge through a forcing source over a step of its node, less the steady current, in fF."""
+    before = (step_at - settle, step_at)
+    after = (step_at + settle, step_at + 2 * settle)
+    if trace.time[-1] < after[1]:
+        raise MeasurementError("the charge run ends before its step has settled")
+    amps = trace[current]
+    steady = (integral(trace.time, amps, *before) + integral(trace.time, amps, *after)) / (2 * settle)
+    charge = integral(trace.time, amps, step_at, step_at + settle) - steady * settle
+    swing = sample(trace.time, trace[voltage], before[1]) - sample(trace.time, trace[voltage], after[0])
+    if abs(swing) < 1e-3:
+        raise MeasurementError(f"{voltage} does not step in the charge run")
+    return charge / swing * 1e15
 
 
 def spike_count(trace, end=None):
@@ -233,14 +307,21 @@ def bench_power(folder):
 
 
 def bench_reset_sweep(folder):
-    figures, intervals = {}, {}
+    figures, intervals, worst = {}, {}, {"ton": 0.0, "toff": 0.0}
     for sink in (40, 60, 80, 120):
         trace = load(os.path.join(folder, f"reset_{sink}.txt"))
         spikes = need(spike_times(trace), 4, f"the interval at {sink} nA")
         intervals[sink] = steady_interval_us(trace, 2, 4)
         figures[f"interval_{sink}_us"] = intervals[sink]
         figures[f"mem_min_{sink}_v"] = lowest(trace.time, trace["v(mem)"], spikes[1], spikes[3])
+        delays = decision_delays(trace, spikes[0], spikes[3])
+        for name in ("ton", "toff"):
+            figures[f"{name}_{sink}_us"] = max(delays[name]) * 1e6
+            worst[name] = max(worst[name], figures[f"{name}_{sink}_us"])
     figures["min_drop_pct"] = smallest_fall_pct(intervals)
+    figures["mem_min_v"] = min(figures[f"mem_min_{sink}_v"] for sink in intervals)
+    figures["ton_us"] = worst["ton"]
+    figures["toff_us"] = worst["toff"]
     return figures
 
 
@@ -263,17 +344,40 @@ def bench_powerup(folder):
         figures[f"settle_{start}_pct"] = settles[-1]
         figures[f"mem_release_{start}_v"] = sample(trace.time, trace["v(mem)"], release)
         figures[f"mem_peak_{start}_v"] = highest(trace.time, trace["v(mem)"], release, spikes[1])
+        if start == 0:
+            figures["false_fires"] = false_fires(trace)
     figures["settle_pct"] = max(settles)
     return figures
 
 
 def bench_neuron(folder):
     trace = load(os.path.join(folder, "neuron.txt"))
-    return {
+    without_reset = load(os.path.join(folder, "neuron_no_reset.txt"))
+    figures = {
         "spikes": spike_count(trace),
         "interval_us": steady_interval_us(trace),
         "kick_share": kick_share(trace),
+        "kick_share_without_reset": rising_kick_share(without_reset),
     }
+    figures["kick_disagreement"] = figures["kick_share"] - figures["kick_share_without_reset"]
+    return figures
+
+
+def bench_charge(folder):
+    figures, shares = {}, {}
+    for code in range(16):
+        bits = f"{code:04b}"
+        trace = load(os.path.join(folder, f"charge_{bits}.txt"))
+        total = capacitance_ff(trace, "i(vmem)", "v(mem)")
+        driven = -capacitance_ff(trace, "i(vfb_mem)", "v(fb_fire)")
+        if total <= 0 or driven <= 0:
+            raise MeasurementError(f"a capacitance at membrane code {bits} has the wrong sign")
+        figures[f"ctot_{bits}_ff"] = total
+        shares[code] = driven / total
+        figures[f"share_{bits}"] = shares[code]
+    figures["cfb_ff"] = driven
+    figures["best_code"] = min(shares, key=lambda code: abs(shares[code] - 0.25))
+    return figures
 
 
 def bench_energy(folder):

@@ -16,5 +16,11 @@ set wr_singlescale
 set wr_vecnames
 tran 5n 100u
 wrdata neuron.txt v(vdd) v(mem) v(spike) v(xn.fire)
+
+* Without reset fire rises once and stays high, so its slow rising edge
+* carries no reset charge; this kick is compared with the one read above.
+alter ireset dc=0
+tran 5n 20u
+wrdata neuron_no_reset.txt v(vdd) v(mem) v(spike) v(xn.fire)
 .endc
 .end

@@ -16,7 +16,7 @@ Shold hold mem release 0 hold_switch
 Vrelease release 0 PWL(0 1 2u 1 2.01u 0)
 .model hold_switch sw vt=0.5 vh=0.1 ron=10k roff=1e16
 
-.save v(vdd) v(mem) v(spike) v(release)
+.save v(vdd) v(mem) v(vthr) v(spike) v(xn.fire) v(release)
 
 .control
 set wr_singlescale
@@ -27,11 +27,11 @@ set wr_vecnames
 alterparam hold_top=0
 reset
 tran 5n 100u
-wrdata powerup_0.txt v(vdd) v(mem) v(spike) v(release)
+wrdata powerup_0.txt v(vdd) v(mem) v(vthr) v(spike) v(xn.fire) v(release)
 
 alterparam hold_top=1
 reset
 tran 5n 100u
-wrdata powerup_1.txt v(vdd) v(mem) v(spike) v(release)
+wrdata powerup_1.txt v(vdd) v(mem) v(vthr) v(spike) v(xn.fire) v(release)
 .endc
 .end

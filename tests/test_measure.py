@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -60,6 +61,17 @@ def test_threshold_offset_known_answer_and_sign(tmp_path):
     assert measure.bench_threshold(tmp_path)["offset_mv"] == pytest.approx(-20, abs=0.5)
 
 
+def test_threshold_takes_the_first_rising_crossing(tmp_path):
+    threshold_trace(tmp_path, 7.52e-6)
+    path = os.path.join(tmp_path, "threshold.txt")
+    trace = measure.load(path)
+    # a falling edge at 9 us and a second rising one at 10 us, where mem is far higher
+    out = [1.8 if 7.52e-6 <= t < 9e-6 or t >= 10e-6 else 0.0 for t in trace.time]
+    write(tmp_path, "threshold.txt", {"time": trace.time, "v(vdd)": trace["v(vdd)"], "v(mem)": trace["v(mem)"],
+                                      "v(vthr)": trace["v(vthr)"], "v(xn.cmp_out)": out})
+    assert measure.bench_threshold(tmp_path)["offset_mv"] == pytest.approx(20, abs=0.5)
+
+
 def test_threshold_without_a_crossing_fails(tmp_path):
     threshold_trace(tmp_path, 20e-6)
     with pytest.raises(measure.MeasurementError):
@@ -112,6 +124,18 @@ def test_power_and_peak_known_answer(tmp_path):
     assert figures["average_uw"] == pytest.approx(1.8 * 0.28, rel=1e-2)
 
 
+def test_peak_current_takes_the_larger_peak_in_either_order(tmp_path):
+    time = grid(100e-6, 2e-8)
+    spike = spike_train(time, 10e-6, 5e-6)
+    for first, second in ((1.3e-6, 0.9e-6), (0.9e-6, 1.3e-6)):
+        current = [-200e-9] * len(time)
+        for moment, peak in ((25.5e-6, first), (45.5e-6, second)):
+            index = min(range(len(time)), key=lambda i: abs(time[i] - moment))
+            current[index] = -peak
+        write(tmp_path, "power.txt", {"time": time, "v(vdd)": [1.8] * len(time), "v(spike)": spike, "i(vdd)": current})
+        assert measure.bench_power(tmp_path)["peak_ua"] == pytest.approx(1.3, rel=1e-6)
+
+
 def test_power_with_too_few_spikes_fails(tmp_path):
     time = grid(100e-6, 2e-8)
     spike = spike_train(time, 30e-6, 5e-6)
@@ -137,17 +161,74 @@ def test_interval_that_rises_with_reset_is_negative():
     assert measure.smallest_fall_pct({40: 20.0, 60: 14.0, 80: 12.0, 120: 12.6}) == pytest.approx(-5)
 
 
+def cycle_columns(time, period, first, ton=0.5e-6, toff=0.3e-6, high=5e-6, dips=(), supply=1.8):
+    """Firing neuron: fire and spike rise at first + k * period and stay high for high; mem is above
+    vthr from ton before each rise to toff before each fall, and dips to each (time, level) given"""
+    fire, mem = [], []
+    for t in time:
+        k = math.floor((t - first + ton) / period) if t >= first - ton else -1
+        rise = first + k * period
+        firing = k >= 0 and rise <= t < rise + high
+        above = k >= 0 and rise - ton <= t < rise + high - toff
+        fire.append(supply if firing else 0.0)
+        mem.append(0.8 if above else 0.6)
+    for moment, level in dips:
+        index = min(range(len(time)), key=lambda i: abs(time[i] - moment))
+        mem[index] = level
+    return {"time": time, "v(vdd)": [supply] * len(time), "v(mem)": mem, "v(vthr)": [0.7] * len(time),
+            "v(spike)": fire, "v(xn.fire)": fire}
+
+
+def write_sweep(folder, dips_at_60=()):
+    time = grid(80e-6, 1e-8)
+    for sink, period, toff in ((40, 20e-6, 0.9e-6), (60, 14e-6, 0.3e-6), (80, 12e-6, 0.3e-6), (120, 11e-6, 0.2e-6)):
+        dips = dips_at_60 if sink == 60 else ()
+        write(folder, f"reset_{sink}.txt", cycle_columns(time, period, 2e-6, toff=toff, dips=dips))
+
+
 def test_reset_sweep_known_answer(tmp_path):
-    time = grid(80e-6, 2e-8)
-    for sink, period in ((40, 20e-6), (60, 14e-6), (80, 12e-6), (120, 11e-6)):
-        mem = [0.2 + 0.001 * sink if 30e-6 < t < 31e-6 else 0.5 for t in time]
-        write(tmp_path, f"reset_{sink}.txt", {"time": time, "v(vdd)": [1.8] * len(time), "v(mem)": mem,
-                                              "v(spike)": spike_train(time, period, 2e-6)})
+    write_sweep(tmp_path, dips_at_60=((23e-6, 0.26),))
     figures = measure.bench_reset_sweep(tmp_path)
     assert figures["interval_40_us"] == pytest.approx(20, rel=1e-3)
     assert figures["interval_120_us"] == pytest.approx(11, rel=1e-3)
     assert figures["mem_min_60_v"] == pytest.approx(0.26, abs=1e-6)
     assert figures["min_drop_pct"] == pytest.approx(1 / 12 * 100, rel=1e-3)
+    assert figures["ton_60_us"] == pytest.approx(0.5, abs=0.02)
+    assert figures["toff_60_us"] == pytest.approx(0.3, abs=0.02)
+    assert figures["toff_us"] == pytest.approx(0.9, abs=0.02)
+    assert figures["toff_120_us"] == pytest.approx(0.2, abs=0.02)
+
+
+def test_membrane_minimum_takes_the_deeper_dip_in_either_order(tmp_path):
+    for dips in (((23e-6, 0.26), (37e-6, 0.21)), ((23e-6, 0.21), (37e-6, 0.26))):
+        write_sweep(tmp_path, dips_at_60=dips)
+        figures = measure.bench_reset_sweep(tmp_path)
+        assert figures["mem_min_60_v"] == pytest.approx(0.21, abs=1e-6)
+        assert figures["mem_min_v"] == pytest.approx(0.21, abs=1e-6)
+
+
+def test_decision_delays_tell_the_edges_apart(tmp_path):
+    time = grid(40e-6, 1e-8)
+    columns = cycle_columns(time, 14e-6, 2e-6, ton=0.6e-6, toff=0.2e-6)
+    write(tmp_path, "cycle.txt", columns)
+    trace = measure.load(os.path.join(tmp_path, "cycle.txt"))
+    delays = measure.decision_delays(trace, 0, 40e-6)
+    assert delays["ton"] == pytest.approx([0.6e-6] * 3, abs=2e-8)
+    assert delays["toff"] == pytest.approx([0.2e-6] * 3, abs=2e-8)
+
+
+def test_reset_sweep_with_a_missing_reset_fails(tmp_path):
+    write_sweep(tmp_path)
+    os.remove(os.path.join(tmp_path, "reset_80.txt"))
+    assert measure.main(["reset_sweep", "--folder", str(tmp_path)]) == 1
+
+
+def test_reset_sweep_with_a_garbled_file_fails(tmp_path):
+    write_sweep(tmp_path)
+    with open(os.path.join(CASES, "garbled_wrdata.txt")) as source, \
+            open(os.path.join(tmp_path, "reset_120.txt"), "w") as handle:
+        handle.write(source.read())
+    assert measure.main(["reset_sweep", "--folder", str(tmp_path)]) == 1
 
 
 # step
@@ -163,32 +244,61 @@ def test_step_counts_silence_and_latency(tmp_path):
     assert figures["latency_us"] == pytest.approx(12, abs=0.05)
 
 
+def test_step_without_its_file_fails(tmp_path):
+    assert measure.main(["step", "--folder", str(tmp_path)]) == 1
+
+
+def test_step_with_a_garbled_file_fails(tmp_path):
+    with open(os.path.join(CASES, "garbled_wrdata.txt")) as source, \
+            open(os.path.join(tmp_path, "step.txt"), "w") as handle:
+        handle.write(source.read())
+    assert measure.main(["step", "--folder", str(tmp_path)]) == 1
+
+
+def test_step_without_the_input_vector_fails(tmp_path):
+    time = grid(125e-6, 2e-8)
+    write(tmp_path, "step.txt", {"time": time, "v(vdd)": [1.8] * len(time), "v(spike)": [0.0] * len(time)})
+    assert measure.main(["step", "--folder", str(tmp_path)]) == 1
+
+
 # kick
 
-def kick_trace(folder, step, supply=1.8):
-    time = grid(40e-6)
-    edge = 20e-6
-    fire = [0.0 if t < edge - 0.2e-6 else supply if t > edge + 0.2e-6 else supply * (t - edge + 0.2e-6) / 0.4e-6
-            for t in time]
-    mem = []
+def kick_trace(folder, step, supply=1.8, name="neuron.txt", falling_ns=5.0):
+    """fire high from 10 us to 20 us; mem ramps up at 62.5 mV/us, down at 87.5 mV/us while fire
+    is high, and falls by step with the falling edge of fire"""
+    time = grid(40e-6, 1e-9 if falling_ns < 50 else 1e-8)
+    rise, fall = 10e-6, 20e-6
+    edge = falling_ns * 1e-9
+    fire, mem = [], []
     for t in time:
-        if t < edge - 0.2e-6:
+        if t < rise:
+            fire.append(0.0)
             mem.append(0.2 + 62.5e3 * t)
-        elif t > edge + 0.2e-6:
-            mem.append(0.2 + 62.5e3 * edge + step - 87.5e3 * (t - edge))
+        elif t < fall:
+            fire.append(supply)
+            mem.append(0.2 + 62.5e3 * rise + 0.45 - 87.5e3 * (t - rise))
         else:
-            mem.append(0.2 + 62.5e3 * edge + step * (t - edge + 0.2e-6) / 0.4e-6)
-    write(folder, "neuron.txt", {"time": time, "v(vdd)": [supply] * len(time), "v(mem)": mem,
-                                 "v(spike)": spike_train(time, 14e-6, 6e-6), "v(xn.fire)": fire})
+            share = min(1.0, (t - fall) / edge)
+            fire.append(supply * (1 - share))
+            mem.append(0.2 + 62.5e3 * rise + 0.45 - 87.5e3 * (fall - rise) - step * share
+                       + 62.5e3 * (t - fall))
+    write(folder, name, {"time": time, "v(vdd)": [supply] * len(time), "v(mem)": mem,
+                         "v(spike)": spike_train(time, 14e-6, 6e-6), "v(xn.fire)": fire})
 
 
-def test_kick_known_answer(tmp_path):
-    kick_trace(tmp_path, 0.45)
+def test_kick_known_answer_at_the_falling_edge(tmp_path):
+    for step, share in ((0.45, 0.25), (0.9, 0.5)):
+        kick_trace(tmp_path, step)
+        trace = measure.load(os.path.join(tmp_path, "neuron.txt"))
+        # read from the edge middle at 2.5 ns to 20 ns later, while the ramps move on both sides
+        drift = (87.5e3 * 2.5e-9 + 62.5e3 * 22.5e-9) / 1.8
+        assert measure.kick_share(trace, edge=1) == pytest.approx(share - drift, abs=1e-4)
+
+
+def test_kick_is_a_step_down_and_not_the_rising_step(tmp_path):
+    kick_trace(tmp_path, -0.45)
     trace = measure.load(os.path.join(tmp_path, "neuron.txt"))
-    assert measure.kick_share(trace, edge=1) == pytest.approx(0.25, abs=2e-3)
-    kick_trace(tmp_path, 0.9)
-    trace = measure.load(os.path.join(tmp_path, "neuron.txt"))
-    assert measure.kick_share(trace, edge=1) == pytest.approx(0.5, abs=2e-3)
+    assert measure.kick_share(trace, edge=1) < 0
 
 
 def test_kick_needs_its_fire_edge(tmp_path):
@@ -198,20 +308,175 @@ def test_kick_needs_its_fire_edge(tmp_path):
         measure.kick_share(trace, edge=2)
 
 
+def test_kick_on_a_slow_falling_edge_fails(tmp_path):
+    kick_trace(tmp_path, 0.45, falling_ns=200)
+    trace = measure.load(os.path.join(tmp_path, "neuron.txt"))
+    with pytest.raises(measure.MeasurementError):
+        measure.kick_share(trace, edge=1)
+
+
+def rising_trace(folder, step, supply=1.8):
+    """fire rises over 0.4 us at 20 us and mem steps up with it, no reset"""
+    time = grid(40e-6)
+    edge = 20e-6
+    fire = [0.0 if t < edge - 0.2e-6 else supply if t > edge + 0.2e-6 else supply * (t - edge + 0.2e-6) / 0.4e-6
+            for t in time]
+    mem = [0.2 + 25e3 * t + step * min(1.0, max(0.0, (t - edge + 0.2e-6) / 0.4e-6)) for t in time]
+    write(folder, "neuron_no_reset.txt", {"time": time, "v(vdd)": [supply] * len(time), "v(mem)": mem,
+                                          "v(spike)": [0.0] * len(time), "v(xn.fire)": fire})
+
+
+def test_rising_kick_known_answer(tmp_path):
+    rising_trace(tmp_path, 0.45)
+    trace = measure.load(os.path.join(tmp_path, "neuron_no_reset.txt"))
+    assert measure.rising_kick_share(trace) == pytest.approx(0.25, abs=1e-4)
+    rising_trace(tmp_path, 0.9)
+    trace = measure.load(os.path.join(tmp_path, "neuron_no_reset.txt"))
+    assert measure.rising_kick_share(trace) == pytest.approx(0.5, abs=1e-4)
+
+
+def test_neuron_known_answer(tmp_path):
+    time = grid(100e-6, 1e-8)
+    spike = spike_train(time, 14e-6, 6e-6)
+    fire = []
+    mem = []
+    for t in time:
+        phase = (t - 6e-6) % 14e-6 if t >= 6e-6 else None
+        high = phase is not None and phase < 5e-6
+        fire.append(1.8 if high else 0.0)
+        if phase is None:
+            mem.append(0.25 + 0.075e6 * t)
+        elif high:
+            mem.append(1.15 - 0.09e6 * phase)
+        else:
+            mem.append(0.25 + 0.05e6 * (phase - 5e-6))
+    write(tmp_path, "neuron.txt", {"time": time, "v(vdd)": [1.8] * len(time), "v(mem)": mem,
+                                   "v(spike)": spike, "v(xn.fire)": fire})
+    rising_trace(tmp_path, 0.45)
+    figures = measure.bench_neuron(tmp_path)
+    # spikes at 6, 20, 34, 48, 62, 76 and 90 us
+    assert figures["spikes"] == 7
+    assert figures["interval_us"] == pytest.approx(14, rel=1e-3)
+    assert figures["kick_share_without_reset"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_neuron_without_its_run_without_reset_fails(tmp_path):
+    kick_trace(tmp_path, 0.45)
+    assert measure.main(["neuron", "--folder", str(tmp_path)]) == 1
+
+
 # power-up
+
+def powerup_columns(time, spikes, release_at=2e-6, mem_at_release=0.5, peak=None, runts=()):
+    """spike and fire high for 1 us at each spike; mem 0 V before the hold is released, then a slow
+    ramp that passes vthr at 80 % of the way to the first spike; fire runts of 0.3 V at the times given"""
+    fire = [1.8 if any(s <= t < s + 1e-6 for s in spikes) else 0.0 for t in time]
+    for runt in runts:
+        fire = [0.3 if runt <= t < runt + 0.5e-6 else value for t, value in zip(time, fire)]
+    mem = []
+    for t in time:
+        if t < release_at + 0.1e-6:
+            mem.append(mem_at_release)
+        elif t < spikes[0]:
+            mem.append(0.3 + 0.5 * (t - release_at) / (spikes[0] - release_at))
+        else:
+            mem.append(0.5)
+    if peak is not None:
+        moment, level = peak
+        index = min(range(len(time)), key=lambda i: abs(time[i] - moment))
+        mem[index] = level
+    return {"time": time, "v(vdd)": [1.8] * len(time), "v(mem)": mem, "v(vthr)": [0.7] * len(time),
+            "v(spike)": fire, "v(xn.fire)": fire, "v(release)": [1.0 if t < release_at else 0.0 for t in time]}
+
+
+STEADY = [5e-6, 19e-6, 33e-6, 47e-6, 61e-6, 75e-6]
+
 
 def test_settle_takes_the_worse_start_in_either_order(tmp_path):
     time = grid(100e-6, 2e-8)
-    release = [1.0 if t < 2e-6 else 0.0 for t in time]
-    early = [3e-6, 17e-6, 32e-6, 46e-6, 60e-6, 74e-6]    # second interval 15 us against 14 us
-    steady = [3e-6, 17e-6, 31e-6, 45e-6, 59e-6, 73e-6]
-    for first, second in ((early, steady), (steady, early)):
+    early = [5e-6, 19e-6, 34e-6, 48e-6, 62e-6, 76e-6]    # second interval 15 us against 14 us
+    for first, second in ((early, STEADY), (STEADY, early)):
         for start, spikes in ((0, first), (1, second)):
-            spike = [1.8 if any(s <= t < s + 1e-6 for s in spikes) else 0.0 for t in time]
-            write(tmp_path, f"powerup_{start}.txt", {"time": time, "v(vdd)": [1.8] * len(time),
-                                                     "v(mem)": [0.5] * len(time), "v(spike)": spike,
-                                                     "v(release)": release})
+            write(tmp_path, f"powerup_{start}.txt", powerup_columns(time, spikes))
         assert measure.bench_powerup(tmp_path)["settle_pct"] == pytest.approx(100 / 14, rel=1e-3)
+
+
+def test_powerup_release_and_peak_known_answer(tmp_path):
+    time = grid(100e-6, 2e-8)
+    write(tmp_path, "powerup_0.txt", powerup_columns(time, STEADY, mem_at_release=0.0))
+    write(tmp_path, "powerup_1.txt", powerup_columns(time, STEADY, mem_at_release=1.75, peak=(10e-6, 1.9)))
+    figures = measure.bench_powerup(tmp_path)
+    assert figures["mem_release_0_v"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["mem_release_1_v"] == pytest.approx(1.75, abs=1e-3)
+    assert figures["mem_peak_1_v"] == pytest.approx(1.9, abs=1e-6)
+    assert figures["false_fires"] == 0
+
+
+def test_false_fires_count_runts_before_mem_reaches_vthr(tmp_path):
+    time = grid(100e-6, 2e-8)
+    # two runts before the first crossing at 5 us; the one at 12 us comes after it
+    write(tmp_path, "powerup_0.txt", powerup_columns(time, STEADY, mem_at_release=0.0, runts=(1e-6, 3e-6, 12e-6)))
+    write(tmp_path, "powerup_1.txt", powerup_columns(time, STEADY, mem_at_release=1.75))
+    assert measure.bench_powerup(tmp_path)["false_fires"] == 2
+
+
+def test_powerup_with_a_missing_start_fails(tmp_path):
+    time = grid(100e-6, 2e-8)
+    write(tmp_path, "powerup_0.txt", powerup_columns(time, STEADY))
+    assert measure.main(["powerup", "--folder", str(tmp_path)]) == 1
+
+
+def test_powerup_with_a_garbled_file_fails(tmp_path):
+    time = grid(100e-6, 2e-8)
+    write(tmp_path, "powerup_0.txt", powerup_columns(time, STEADY))
+    with open(os.path.join(CASES, "garbled_wrdata.txt")) as source, \
+            open(os.path.join(tmp_path, "powerup_1.txt"), "w") as handle:
+        handle.write(source.read())
+    assert measure.main(["powerup", "--folder", str(tmp_path)]) == 1
+
+
+# charge
+
+def charge_columns(time, total_ff, driven_ff, supply=1.8, leak=25e-9):
+    """mem forced from 0.7 V to 0.25 V and fire from vdd to 0 V at 1 us over 5 ns, with a steady
+    current on the mem source"""
+    share = [min(1.0, max(0.0, (t - 1e-6) / 5e-9)) for t in time]
+    current_mem, current_fb = [], []
+    for index in range(len(time)):
+        slope = (share[index] - share[index - 1]) / (time[index] - time[index - 1]) if index else 0.0
+        current_mem.append(total_ff * 1e-15 * 0.45 * slope + leak)
+        current_fb.append(-driven_ff * 1e-15 * supply * slope)
+    return {"time": time, "v(vdd)": [supply] * len(time), "v(mem)": [0.7 - 0.45 * x for x in share],
+            "v(fb_fire)": [supply * (1 - x) for x in share], "i(vmem)": current_mem, "i(vfb_mem)": current_fb}
+
+
+def write_charge_runs(folder, driven_ff=100.0, step_ff=20.0):
+    time = grid(1.6e-6, 1e-9)
+    for code in range(16):
+        write(folder, f"charge_{code:04b}.txt", charge_columns(time, 240 + step_ff * code, driven_ff))
+
+
+def test_charge_known_answer_and_best_code(tmp_path):
+    write_charge_runs(tmp_path)
+    figures = measure.bench_charge(tmp_path)
+    assert figures["ctot_0000_ff"] == pytest.approx(240, rel=1e-3)
+    assert figures["ctot_1000_ff"] == pytest.approx(400, rel=1e-3)
+    assert figures["cfb_ff"] == pytest.approx(100, rel=1e-3)
+    assert figures["share_1000"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["best_code"] == 8
+    write_charge_runs(tmp_path, driven_ff=120.0)
+    assert measure.bench_charge(tmp_path)["best_code"] == 12
+
+
+def test_charge_with_the_feedback_sign_swapped_fails(tmp_path):
+    write_charge_runs(tmp_path, driven_ff=-100.0)
+    assert measure.main(["charge", "--folder", str(tmp_path)]) == 1
+
+
+def test_charge_with_a_missing_code_fails(tmp_path):
+    write_charge_runs(tmp_path)
+    os.remove(os.path.join(tmp_path, "charge_0111.txt"))
+    assert measure.main(["charge", "--folder", str(tmp_path)]) == 1
 
 
 # energy
@@ -230,6 +495,18 @@ def test_energy_removes_synaptic_and_reference_charge(tmp_path):
     # 145 nA for 10 us at 2 V is 2.9 pJ; without references, 100 nA gives 2 pJ
     assert figures["pj_per_spike"] == pytest.approx(2.9, rel=1e-3)
     assert figures["pj_per_spike_without_references"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_energy_without_its_file_fails(tmp_path):
+    assert measure.main(["energy", "--folder", str(tmp_path)]) == 1
+
+
+def test_energy_without_a_reference_current_fails(tmp_path):
+    time = grid(80e-6, 2e-8)
+    write(tmp_path, "energy.txt", {"time": time, "v(vdd)": [2.0] * len(time),
+                                   "v(spike)": spike_train(time, 10e-6, 5e-6), "i(vdd)": [-2e-7] * len(time),
+                                   "@isyn[current]": [30e-9] * len(time)})
+    assert measure.main(["energy", "--folder", str(tmp_path)]) == 1
 
 
 # bad input
