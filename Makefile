@@ -7,7 +7,7 @@ CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_SCRIPTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
 
-.PHONY: neuron bench check test signoff layout
+.PHONY: neuron bench check test signoff layout crossings
 
 # neuron at the test setting, typical corner
 neuron:
@@ -43,3 +43,10 @@ signoff:
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# corner crossings on the schematic, outside CI; the table is recorded in doc/corners.md
+CROSSINGS := ss_1v62_0c,ss_1v62_70c,ss_1v98_0c,ss_1v98_70c,ff_1v62_0c,ff_1v62_70c,ff_1v98_0c,ff_1v98_70c,ss_low_rc,ff_high_rc
+crossings:
+	$(SIGNOFF) sim benches/crossings/crossings.toml cmp_ramp cmp_headroom mirrors spike_driver arrays threshold neuron \
+		--corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
+	cat build/crossings/spec/table.md
