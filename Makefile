@@ -7,7 +7,7 @@ CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_SCRIPTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
 
-.PHONY: neuron bench check test signoff layout
+.PHONY: neuron bench check test signoff layout pngs
 
 # neuron at the test setting, typical corner
 neuron:
@@ -25,6 +25,12 @@ layout:
 	@for script in $(LAYOUT_SCRIPTS); do \
 		echo "== $$script"; \
 		$(KLAYOUT_PYTHON) $$script || exit 1; \
+	done
+
+# plots of every drawn block for the documentation
+pngs:
+	@for gds in build/gds/*.gds; do \
+		$(KLAYOUT_PYTHON) scripts/layout_png.py $$(basename $$gds .gds) || exit 1; \
 	done
 
 # test tools in a local environment
