@@ -14,7 +14,4 @@ Xdiode tap ileak vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58
 Xout_top mem ileak mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches the reference
 Xout mid ileak vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches the reference
 
-Cwire_ileak ileak vss 1f  $ wire estimate
-Cwire_tap tap vss 0.5f  $ wire estimate
-Cwire_mid mid vss 0.5f  $ wire estimate
 .ends leak_sink

@@ -22,8 +22,4 @@ Xout3 mid ireset vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=
 * switch
 Xswitch tail fire mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ l=1.5 keeps off-leakage under 10 pA at 70 C
 
-Cwire_ireset ireset vss 1f  $ wire estimate
-Cwire_tap tap vss 0.5f  $ wire estimate
-Cwire_tail tail vss 0.5f  $ wire estimate
-Cwire_mid mid vss 0.5f  $ wire estimate
 .ends reset_sink

@@ -157,6 +157,37 @@ def mos(cell, x, y, w, l, kind="nfet", fingers=1, lvt=False, sd=SD):
     return Mos(diff, centres, gates, sd_top, gate_top, box)
 
 
+def mos_row(cell, sizes, kind="nfet", gap=0.4, y=0.0):
+    """Transistors left to right from x = 0, bottoms aligned at y.
+
+    sizes holds (w, l) or (w, l, fingers) per device; returns the Mos list.
+    """
+    devices = []
+    x = 0.0
+    for size in sizes:
+        w, l, fingers = (tuple(size) + (1,))[:3]
+        device = mos(cell, x, y, w, l, kind=kind, fingers=fingers)
+        devices.append(device)
+        x = device.diff.right + gap
+    return devices
+
+
+def hook_up(cell, device, nets, tracks, rail, rail_net):
+    """Strap every terminal of a device to its net's track, or to the rail.
+
+    nets is (source, gate, drain); with fingers the straps alternate source
+    and drain from the left.
+    """
+    source, gate, drain = nets
+    terminals = [(x, source if j % 2 == 0 else drain, device.sd_top) for j, x in enumerate(device.sd)]
+    terminals += [(x, gate, device.gate_top) for x in device.gates]
+    for x, net, y in terminals:
+        if net == rail_net:
+            strap(cell, x, y - 0.1, rail.top)
+        else:
+            tracks.connect(net, x, y - 0.1)
+
+
 def strap(cell, x, y1, y2, width=STRAP):
     """Vertical met1 strap."""
     return rect(cell, "met1", x - width / 2, y1, x + width / 2, y2)
@@ -180,6 +211,7 @@ class Tracks:
         self.cell = cell
         self.y = {net: y + TRACK / 2 + i * pitch for i, net in enumerate(nets)}
         self.spans = {}
+        self.vias = {}
         self.bottom = y
         self.top = y + (len(nets) - 1) * pitch + TRACK
 
@@ -188,6 +220,11 @@ class Tracks:
         end = y + VIA1_PAD[1] / 2 if y_from < y else y - VIA1_PAD[1] / 2
         strap(self.cell, x, y_from, end)
         via1(self.cell, x, y)
+        # neighbouring pads of one net would sit under the met1 spacing, so join them
+        for other in self.vias.setdefault(net, []):
+            if abs(other - x) < VIA1_PAD[0] + 0.14:
+                rect(self.cell, "met1", other, y - VIA1_PAD[1] / 2, x, y + VIA1_PAD[1] / 2)
+        self.vias[net].append(x)
         low, high = self.spans.get(net, (x, x))
         self.spans[net] = (min(low, x), max(high, x))
 

@@ -6,52 +6,32 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import primitives as p
 
-W, L = 2.0, 8.0
-DUMMY_L = 1.0
-GAP = 0.4
+# name, w, l and (source, gate, drain)
+ROW = [
+    ("dummy", 2.0, 1.0, ("vdd", "vdd", "vdd")),
+    ("diode", 2.0, 8.0, ("vdd", "isyn", "isyn")),
+    ("out", 2.0, 8.0, ("vdd", "isyn", "mem")),
+    ("dummy", 2.0, 1.0, ("vdd", "vdd", "vdd")),
+]
 
 layout = p.new_layout()
 top = layout.create_cell("synapse_mirror")
 
-# device row, every device with its source on the left
-row = [("dummy", DUMMY_L), ("diode", L), ("out", L), ("dummy", DUMMY_L)]
-devices = []
-x = 0.0
-for name, length in row:
-    device = p.mos(top, x, 0.0, W, length, kind="pfet")
-    devices.append((name, device))
-    x = device.diff.right + GAP
-right = devices[-1][1].diff.right
+devices = p.mos_row(top, [(w, l) for _, w, l, _ in ROW], kind="pfet")
+right = devices[-1].diff.right
 
 # gate and drain tracks above the row, n-tap rail above them
-gate_top = max(device.gate_top for _, device in devices)
-tracks = p.Tracks(top, ["isyn", "mem"], gate_top + 0.3)
+tracks = p.Tracks(top, ["isyn", "mem"], max(d.gate_top for d in devices) + 0.3)
 rail = p.tap_row(top, 0.0, right, tracks.top + 0.45, kind="ntap")
-
-nets = {
-    "dummy": ("vdd", "vdd", "vdd"),
-    "diode": ("vdd", "isyn", "isyn"),
-    "out": ("vdd", "isyn", "mem"),
-}
-for name, device in devices:
-    source, gate, drain = nets[name]
-    for x_sd, net in zip(device.sd, (source, drain)):
-        if net == "vdd":
-            p.strap(top, x_sd, device.sd_top - 0.1, rail.top)
-        else:
-            tracks.connect(net, x_sd, device.sd_top - 0.1)
-    for x_gate in device.gates:
-        if gate == "vdd":
-            p.strap(top, x_gate, device.gate_top - 0.1, rail.top)
-        else:
-            tracks.connect(gate, x_gate, device.gate_top - 0.1)
+for device, (_, _, _, nets) in zip(devices, ROW):
+    p.hook_up(top, device, nets, tracks, rail, "vdd")
 spans = tracks.draw()
 
 # one well over the row and its tap
 p.rect(top, "nwell", -0.18, -0.18, right + 0.18, rail.top + 0.18)
 
-p.label(top, "met2", "isyn", spans["isyn"].center().x, spans["isyn"].center().y)
-p.label(top, "met2", "mem", spans["mem"].center().x, spans["mem"].center().y)
+for net, span in spans.items():
+    p.label(top, "met2", net, span.center().x, span.center().y)
 p.label(top, "met1", "vdd", rail.center().x, rail.center().y)
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

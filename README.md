@@ -56,6 +56,18 @@ Open items are listed in `signoff/pending`. Besides the parts not built yet (the
 
 The reset current must exceed the net input current, or the neuron latches with `fire` high. Feedback code 0000 gives no hysteresis and is not a valid setting. The codes are static and are changed only while the neuron is idle. The test setting is membrane code 0111 with feedback code 1010, about 400 fF on `mem` in all with 100 fF driven.
 
+## Drawn blocks
+
+The three membrane current paths are drawn. Each has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone, and `signoff/neuron.toml` simulates them from their extraction. In each row the diode sits among its outputs with dummy devices at the ends, which are tied to the rail and dropped by LVS. Figures are from the extracted blocks.
+
+| block | area | row | bench | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|---|
+| synapse_mirror | 105.8 um2 | gain error, `mem` from 0.1 V to vdd − 0.3 V | synapse | 0.68 % | 0.75 % | 0.59 % | 5 % |
+| leak_sink | 175.7 um2 | gain error, `mem` from 0.1 V to vdd − 0.3 V | leak | 1.86 % | 1.68 % | 2.32 % | 5 % |
+| reset_sink | 373.9 um2 | off-leakage into `mem` at vdd − 0.3 V, `fire` low | reset | 4.2 pA | 3.6 pA | 7.3 pA | 10 pA |
+
+At `mem` = 0.7 V the mirrors give 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio). The reset sink is 2.1 % high at ss_cold, as in its schematic. `make layout` draws every block and `make pngs` plots them (`doc/layout_synapse_mirror.png`, for example).
+
 ## Layout of the project
 
 | path | content |
@@ -63,8 +75,10 @@ The reset current must exceed the net input current, or the neuron latches with 
 | `cells/` | one hand-written SPICE subcircuit for each block, and `neuron.spice`, which only joins them |
 | `benches/` | the neuron's testbenches (plain ngspice decks), their shared fixture and `measure.py`, which turns the saved waveforms into figures |
 | `benches/blocks/` | block testbenches and their configurations, run while designing |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and the log of design failures |
+| `signoff/` | the sign-off configuration, the locked limits, one analog configuration for each drawn block and the pending list |
+| `layout/` | `primitives.py`, the device primitives drawn with `klayout.db`, and one script for each drawn block, which writes `build/gds/BLOCK.gds` |
+| `scripts/` | `layout_png.py`, which plots a block's layout into `doc/layout_BLOCK.png` |
+| `doc/` | design review table, the log of design failures and the layout plots |
 | `tests/` | tests of `measure.py` |
 
 ## Building and checking

@@ -37,3 +37,9 @@ A diode under the gain device, meant to lift the low level of `out`, moved the t
 
 ## Comparator mismatch over its budget
 The threshold bench's sigma is 5.9 mV at tt and 6.2 mV at ff_hot over 20 samples, so 4 sigma is about 24 mV against the 14 mV mismatch budget. The lvt pair units mismatch about twice as much as the kit notes give for the standard pfet. The threshold row is met, but the budget is not, and it stays on the pending list. A larger pair (about 30 um2 a side) or a standard-Vt mirror are the options, and each costs either membrane capacitance or a new clamp level.
+
+## Folded reset outputs leaked more
+The first drawing of the reset sink folded each 3 um upper output device into two 1.5 um fingers. Its extraction leaked 11.0 pA into `mem` with `fire` low at ff_hot (block bench `reset`, `mem` at vdd − 0.3 V) against 10 pA, where the schematic gave 7.3 pA, and 7.8 pA against 4.2 pA at tt. The 1.5 um fingers fall into another width bin of the kit. The upper devices are now drawn unfolded as in the schematic, and the extraction gives 7.3 pA at ff_hot. The leak sink's 4 um upper devices stay folded into two 2 um fingers, because its extracted currents agree with the schematic within 0.1 %.
+
+## Via pads of one net side by side
+A diode-connected device with l = 0.5 um that has its gate and drain on one track puts the two via pads 0.135 um apart, under the 0.14 um met1 spacing (KLayout m1.2 and Magic met1.2 in the leak sink). The track helper now joins pads of one net that sit this close.
