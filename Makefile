@@ -4,7 +4,6 @@ SIGNOFF ?= signoff
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_SCRIPTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
 
 .PHONY: neuron bench check test signoff layout pngs crossings
@@ -20,17 +19,17 @@ bench:
 check: test layout signoff
 
 # every drawn block, from its klayout.db script into build/gds
-layout:
+layout: $(VENV)/bin/python
 	@mkdir -p build/gds
 	@for script in $(LAYOUT_SCRIPTS); do \
 		echo "== $$script"; \
-		$(KLAYOUT_PYTHON) $$script || exit 1; \
+		$(VENV)/bin/python $$script || exit 1; \
 	done
 
 # plots of every drawn block for the documentation
-pngs:
+pngs: $(VENV)/bin/python
 	@for gds in build/gds/*.gds; do \
-		$(KLAYOUT_PYTHON) scripts/layout_png.py $$(basename $$gds .gds) || exit 1; \
+		$(VENV)/bin/python scripts/layout_png.py $$(basename $$gds .gds) || exit 1; \
 	done
 
 # test tools in a local environment
