@@ -43,3 +43,9 @@ The first drawing of the reset sink folded each 3 um upper output device into tw
 
 ## Via pads of one net side by side
 A diode-connected device with l = 0.5 um that has its gate and drain on one track puts the two via pads 0.135 um apart, under the 0.14 um met1 spacing (KLayout m1.2 and Magic met1.2 in the leak sink). The track helper now joins pads of one net that sit this close.
+
+## Starved inverters kicked their bias lines
+At each edge of `fire` the `istarve_p` line dropped 37 mV, the starved pull-ups ran at about twice their setting, and the power bench's peak was 1.23 uA at tt and 1.30 uA at ff_hot against the 1.1 uA budget. A starving device that leaves saturation when its inverter switches takes its channel charge from the shared gate line, and at l = 2 um that charge is large. Shortening the units to l = 0.5 um alone still left 30 mV on the p-line and 18 mV on the n-line (power bench, tt, schematic). Decoupling alone at l = 2 um, 300 fF on the p-line and 100 fF on the n-line, still left 11.7 and 7.7 mV (power bench, tt), and 5 mV would have needed about 1 pF. Both together hold every line within 3.8 mV at the three corners (spike-driver bench). Each line's decoupling goes to the rail away from its diode, so the line starts overdriven at power-up and its diode pulls it back. The power bench's peak is now 0.80, 0.65 and 0.93 uA (tt, ss_cold, ff_hot, schematic).
+
+## Steady bias lines slowed ton
+With the kick gone the pull-ups ran at their nominal currents, and `ton` grew from 0.526 to 0.571 us at ff_hot (power bench, schematic), close to the 0.6 us budget. The inv1 pull-down went from 50 to 70 nA and inv3's pull-down from l = 1 to l = 0.15 um, to lighten `out1`, which gives 0.43, 0.44 and 0.45 us in the spike-driver bench (tt, ss_cold, ff_hot). Cutting inv2 to 150 nA instead, to save decoupling, gave 0.51 us at ff_hot and 0.54 us at ss_cold (spike-driver bench) and was dropped. Two n-line decoupling devices left 5.02 mV at the rise of `fire` at ff_hot (spike-driver bench); a third gives 3.71 mV.
