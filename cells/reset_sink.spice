@@ -20,6 +20,6 @@ Xout2 mid ireset vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=
 Xout3 mid ireset vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit copy
 
 * switch
-Xswitch tail fire mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ l=1.5 keeps off-leakage under 10 pA at 70 C
+Xswitch tail fire mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small gate, little charge into the cascode node at the fall of fire
 
 .ends reset_sink

@@ -25,7 +25,7 @@ ROW = [
     ("diode_top", 1.5, 0.5, 1, ("tap", "ireset", "ireset")),
     ("out_top1", 3.0, 0.5, 1, UPPER),
     ("dummy", 3.0, 0.5, 1, DUMMY),
-    ("switch", 0.42, 1.5, 1, ("mid", "fire", "tail")),
+    ("switch", 0.42, 0.5, 1, ("mid", "fire", "tail")),
 ]
 
 layout = p.new_layout()

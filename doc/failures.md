@@ -49,3 +49,6 @@ At each edge of `fire` the `istarve_p` line dropped 37 mV, the starved pull-ups 
 
 ## Steady bias lines slowed ton
 With the kick gone the pull-ups ran at their nominal currents, and `ton` grew from 0.526 to 0.571 us at ff_hot (power bench, schematic), close to the 0.6 us budget. The inv1 pull-down went from 50 to 70 nA and inv3's pull-down from l = 1 to l = 0.15 um, to lighten `out1`, which gives 0.43, 0.44 and 0.45 us in the spike-driver bench (tt, ss_cold, ff_hot). Cutting inv2 to 150 nA instead, to save decoupling, gave 0.51 us at ff_hot and 0.54 us at ss_cold (spike-driver bench) and was dropped. Two n-line decoupling devices left 5.02 mV at the rise of `fire` at ff_hot (spike-driver bench); a third gives 3.71 mV.
+
+## Kick read at the falling edge counted the reset switch's charge
+Read at the falling edge of `fire`, the kick came out 0.0061 of vdd above the reading at the rising edge of a run without reset current (neuron bench, tt, schematic arrays and comparator with extracted mirrors), against an agreement of 0.005. Probing the reset sink showed its cascode node pulled from 39 mV to −22 mV by the switch's gate as `fire` fell, so the upper output devices took about 5 fC from `mem` within the edge. Reading the kick 0.8 to 1.5 us after the edge counted even more, because the cascode node keeps charging from `mem` for about 0.4 us, so the kick is read 20 ns after the edge middle. The switch went from l = 1.5 um to 0.5 um, which cuts its gate charge to a third. The disagreement is now 0.0049, 0.0036 and 0.0034 of vdd (tt, ss_cold, ff_hot, neuron bench), and the extracted reset sink leaks 7.7 pA at ff_hot against 10 pA (block bench `reset`). A 0.3 um switch gained only 0.0002 more, leaked 9.0 pA and failed DRC, and was dropped.
