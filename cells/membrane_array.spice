@@ -9,19 +9,19 @@ Xfixed2 mem vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
 
 * bit 0
 Xunit0_0 mem plate0 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
-Xswitch0 plate0 cm0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum drain, under 5 kOhm on 20 fF
+Xswitch0 plate0 cm0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2688 as=0.2688 pd=2.12 ps=2.12  $ minimum drain, under 5 kOhm on 20 fF
 
 * bit 1
 Xunit1_0 mem plate1 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
 Xunit1_1 mem plate1 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
-Xswitch1 plate1 cm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum drain, under 5 kOhm on 40 fF
+Xswitch1 plate1 cm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2688 as=0.2688 pd=2.12 ps=2.12  $ minimum drain, under 5 kOhm on 40 fF
 
 * bit 2
 Xunit2_0 mem plate2 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
 Xunit2_1 mem plate2 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
 Xunit2_2 mem plate2 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
 Xunit2_3 mem plate2 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
-Xswitch2 plate2 cm2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum drain, under 5 kOhm on 80 fF
+Xswitch2 plate2 cm2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2688 as=0.2688 pd=2.12 ps=2.12  $ minimum drain, under 5 kOhm on 80 fF
 
 * bit 3
 Xunit3_0 mem plate3 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
@@ -32,13 +32,6 @@ Xunit3_4 mem plate3 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
 Xunit3_5 mem plate3 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
 Xunit3_6 mem plate3 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
 Xunit3_7 mem plate3 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ 20.0 fF at tt
-Xswitch3 plate3 cm3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum drain, under 5 kOhm on 160 fF
-
-* wire estimates
-Cwire_mem mem vss 8f  $ wire estimate
-Cwire_plate0 plate0 vss 0.5f  $ wire estimate
-Cwire_plate1 plate1 vss 0.8f  $ wire estimate
-Cwire_plate2 plate2 vss 1.2f  $ wire estimate
-Cwire_plate3 plate3 vss 2f  $ wire estimate
+Xswitch3 plate3 cm3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.2688 as=0.2688 pd=2.12 ps=2.12  $ minimum drain, under 5 kOhm on 160 fF
 
 .ends membrane_array

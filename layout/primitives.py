@@ -100,9 +100,10 @@ def mos(cell, x, y, w, l, kind="nfet", fingers=1, lvt=False, sd=SD):
     Every source/drain gets a licon column, li and an mcon column under a met1
     strap; the gates are joined by a poly bar above the diffusion with licons,
     an li bar and one met1 stub per finger. A pfet gets its own nwell margin,
-    which the block joins to its tap's well. Keep l at 0.5 um or more (or widen
-    sd) when straps from the sources and drains pass the gate stubs.
+    which the block joins to its tap's well. Under l = 0.5 um the sources and
+    drains are widened, so that their straps clear the gate stubs and pads.
     """
+    sd = max(sd, round(0.79 - l, 3))
     pitch = l + sd
     length = fingers * l + (fingers + 1) * sd
     diff = rect(cell, "diff", x, y, x + length, y + w)
@@ -283,6 +284,52 @@ def mim_unit(cell, x, y, side):
         for cy in cut_row(count, 0.2, 0.2, y, y + side):
             square(cell, "via3", cx, cy, 0.2)
     return {"capm": capm, "bottom": bottom, "top": top}
+
+
+# MIM arrays: a capm gap that keeps each plate's via tab 1.34 um from the next capm (Magic capm.11)
+MIM_GAP = 1.9
+SLOT = 0.5
+
+
+def mim_array(cell, rows, side, x, y, gap=MIM_GAP):
+    """MIM units on a grid from (x, y), rows listed bottom up, each site naming its bottom-plate net.
+
+    Top plates are joined to their neighbours on met4 as mem. A site named
+    None is a dummy, whose top plate is tied down to its own bottom plate on
+    vss. Every bottom plate leaves through a tab below its unit, stacked down
+    to met1 at its own x in the column (one slot per row). Returns the mem top
+    plates and (net, x, y) for each bottom plate's met1 pad.
+    """
+    pitch = side + gap
+    count = len(rows)
+    tops, drops = {}, []
+    for r, row in enumerate(rows):
+        for c, net in enumerate(row):
+            left, bottom = x + c * pitch, y + r * pitch
+            unit = mim_unit(cell, left, bottom, side)
+            offset = (r - (count - 1) / 2) * SLOT
+            drop_x = left + side / 2 + offset
+            via_stack(cell, drop_x, bottom - 0.25, "met1", "met3")
+            if net is None:
+                tie_x = drop_x + (0.45 if offset <= 0 else -0.45)
+                via_stack(cell, tie_x, bottom - 0.25, "met3", "met4")
+                rect(cell, "met3", drop_x, bottom - 0.5, tie_x, bottom)
+                rect(cell, "met4", tie_x - 0.25, bottom - 0.25, tie_x + 0.25, bottom + 0.3)
+                net = "vss"
+            else:
+                tops[r, c] = unit["top"]
+            drops.append((net, drop_x, bottom - 0.25))
+
+    # mem between neighbouring top plates
+    strap = min(1.0, side - 0.2)
+    for (r, c), top in tops.items():
+        if (r, c + 1) in tops:
+            mid = top.center().y
+            rect(cell, "met4", top.right, mid - strap / 2, tops[r, c + 1].left, mid + strap / 2)
+        if (r + 1, c) in tops:
+            mid = top.center().x
+            rect(cell, "met4", mid - strap / 2, top.top, mid + strap / 2, tops[r + 1, c].bottom)
+    return tops, drops
 
 
 def finish(cell):

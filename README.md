@@ -58,15 +58,21 @@ The reset current must exceed the net input current, or the neuron latches with 
 
 ## Drawn blocks
 
-The three membrane current paths are drawn. Each has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone, and `signoff/neuron.toml` simulates them from their extraction. In each row the diode sits among its outputs with dummy devices at the ends, which are tied to the rail and dropped by LVS. Figures are from the extracted blocks.
+The three membrane current paths and both capacitor arrays are drawn. Each has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone, and `signoff/neuron.toml` simulates them from their extraction. In each row the diode sits among its outputs with dummy devices at the ends, which are tied to the rail and dropped by LVS. Figures are from the extracted blocks.
+
+In each array every bit's units are placed point-symmetric about the centre, inside a ring of dummy units (the maps are at the top of `layout/membrane_array.py` and `layout/feedback_array.py`). Both plates of a dummy are tied to `vss`, so LVS drops it as a shorted device. The three fixed membrane units share the centre as their centroid, with three inner dummies opposite them. `mem` is the top plate on met4, joined between neighbouring units on met4, and each bottom plate leaves through a via tab below its unit and runs on met1 and met2 to its switch or driver, left of the array.
 
 | block | area | row | bench | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|
 | synapse_mirror | 105.8 um2 | gain error, `mem` from 0.1 V to vdd − 0.3 V | synapse | 0.68 % | 0.75 % | 0.59 % | 5 % |
 | leak_sink | 175.7 um2 | gain error, `mem` from 0.1 V to vdd − 0.3 V | leak | 1.86 % | 1.68 % | 2.32 % | 5 % |
 | reset_sink | 373.9 um2 | off-leakage into `mem` at vdd − 0.3 V, `fire` low | reset | 4.2 pA | 3.6 pA | 7.3 pA | 10 pA |
+| membrane_array | 1558.5 um2 | capacitance on `mem` at code 1000, charge over a 0.7 to 0.25 V step | membrane | 265.4 fF | 298.9 fF | 243.4 fF | 184 to 320 fF |
+| feedback_array | 1767.0 um2 | lower driven plate at code 1010, 100 ns after a 5 ns `fire` edge, over vdd | feedback | 1.00 | 1.00 | 1.00 | 0.99 or more |
 
-At `mem` = 0.7 V the mirrors give 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio). The reset sink is 2.1 % high at ss_cold, as in its schematic. `make layout` draws every block and `make pngs` plots them (`doc/layout_synapse_mirror.png`, for example).
+At `mem` = 0.7 V the mirrors give 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio). The reset sink is 2.1 % high at ss_cold, as in its schematic. The membrane array gives 120.3 fF at code 0000 and 384.5 fF at code 1111 at tt, and the feedback array pushes 104.5 fF worth of charge into `mem` at code 1010.
+
+On the extracted arrays the charge bench at tt gives `Cfb` = 107.0 fF and `Ctot` from 293.3 fF at membrane code 0000 to 561.7 fF at code 1111, so `Cfb/Ctot` is nearest 0.25 at code 0111 (0.2557) and 0.2429 at code 1000. The comparator and the spike driver are still simulated from their schematics in these runs. `make layout` draws every block and `make pngs` plots them (`doc/layout_synapse_mirror.png`, for example).
 
 ## Layout of the project
 

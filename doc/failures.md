@@ -43,3 +43,9 @@ The first drawing of the reset sink folded each 3 um upper output device into tw
 
 ## Via pads of one net side by side
 A diode-connected device with l = 0.5 um that has its gate and drain on one track puts the two via pads 0.135 um apart, under the 0.14 um met1 spacing (KLayout m1.2 and Magic met1.2 in the leak sink). The track helper now joins pads of one net that sit this close.
+
+## Short gates against their straps
+At l = 0.15 um the 0.29 um source and drain put a gate's via pad 0.125 um from the strap beside it, under the 0.14 um met1 spacing (KLayout m1.2 and Magic met1.2 in the first membrane array). `mos` now widens the source and drain to 0.79 um − l for short gates, which leaves the blocks drawn before unchanged.
+
+## Via2 beside a MIM unit
+Magic checks via2 against capm with the cut grown by its 0.04 um surround (capm.8 − via2.4), a rule the KLayout deck does not have. The first bottom-plate tabs had their via2 0.11 um below capm and failed on all 45 units of the membrane array. The via2 now sits 0.15 um below capm. The tab then reaches 0.5 um below its unit, so the units are 1.9 um apart to keep every tab 1.34 um from the next capm (Magic capm.11).
