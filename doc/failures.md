@@ -52,3 +52,9 @@ With the kick gone the pull-ups ran at their nominal currents, and `ton` grew fr
 
 ## Kick read at the falling edge counted the reset switch's charge
 Read at the falling edge of `fire`, the kick came out 0.0061 of vdd above the reading at the rising edge of a run without reset current (neuron bench, tt, schematic arrays and comparator with extracted mirrors), against an agreement of 0.005. Probing the reset sink showed its cascode node pulled from 39 mV to −22 mV by the switch's gate as `fire` fell, so the upper output devices took about 5 fC from `mem` within the edge. Reading the kick 0.8 to 1.5 us after the edge counted even more, because the cascode node keeps charging from `mem` for about 0.4 us, so the kick is read 20 ns after the edge middle. The switch went from l = 1.5 um to 0.5 um, which cuts its gate charge to a third. The disagreement is now 0.0049, 0.0036 and 0.0034 of vdd (tt, ss_cold, ff_hot, neuron bench), and the extracted reset sink leaks 7.7 pA at ff_hot against 10 pA (block bench `reset`). A 0.3 um switch gained only 0.0002 more, leaked 9.0 pA and failed DRC, and was dropped.
+
+## Short gates against their straps
+At l = 0.15 um the 0.29 um source and drain put a gate's via pad 0.125 um from the strap beside it, under the 0.14 um met1 spacing (KLayout m1.2 and Magic met1.2 in the first membrane array). `mos` now widens the source and drain to 0.79 um − l for short gates, which leaves the blocks drawn before unchanged.
+
+## Via2 beside a MIM unit
+Magic checks via2 against capm with the cut grown by its 0.04 um surround (capm.8 − via2.4), a rule the KLayout deck does not have. The first bottom-plate tabs had their via2 0.11 um below capm and failed on all 45 units of the membrane array. The via2 now sits 0.15 um below capm. The tab then reaches 0.5 um below its unit, so the units are 1.9 um apart to keep every tab 1.34 um from the next capm (Magic capm.11).
