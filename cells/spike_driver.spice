@@ -82,13 +82,4 @@ Xstarve3_p2 up3 istarve_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218
 Xinv3_p spike out1 up3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 Xinv3_n spike out1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, light load on out1
 
-Cwire_fire fire vss 10f  $ wire estimate
-Cwire_out1 out1 vss 1f  $ wire estimate
-Cwire_up1 up1 vss 0.5f  $ wire estimate
-Cwire_down1 down1 vss 0.5f  $ wire estimate
-Cwire_up2 up2 vss 0.5f  $ wire estimate
-Cwire_up3 up3 vss 0.5f  $ wire estimate
-Cwire_spike spike vss 2f  $ wire estimate
-Cwire_istarve_p istarve_p vdd 1f  $ wire estimate
-Cwire_istarve_n istarve_n vss 1f  $ wire estimate
 .ends spike_driver

@@ -157,6 +157,27 @@ def mos(cell, x, y, w, l, kind="nfet", fingers=1, lvt=False, sd=SD):
     return Mos(diff, centres, gates, sd_top, gate_top, box)
 
 
+def mos_flipped(cell, x, y, w, l, kind="nfet", fingers=1, lvt=False, sd=SD):
+    """mos() mirrored about its diffusion's middle, so the gate bar lies below.
+
+    Its straps start at their lower ends: sd_top and gate_top hold those ends
+    plus 0.2, so that hook_up starts each strap 0.1 inside the metal.
+    """
+    scratch = cell.layout().create_cell("flipped")
+    device = mos(scratch, x, y, w, l, kind=kind, fingers=fingers, lvt=lvt, sd=sd)
+    middle = y + w / 2
+    mirror = db.DTrans(db.DTrans.M0, db.DVector(0, 2 * middle))
+    cell.insert(db.DCellInstArray(scratch.cell_index(), mirror)).flatten()
+    cell.layout().delete_cell(scratch.cell_index())
+
+    def mirrored(value):
+        return 2 * middle - value
+
+    box = db.DBox(x, mirrored(device.gate_top), device.box.right, mirrored(device.box.bottom))
+    return Mos(device.diff, device.sd, device.gates, mirrored(device.sd_top) + 0.2,
+               mirrored(device.gate_top) + 0.2, box)
+
+
 def mos_row(cell, sizes, kind="nfet", gap=0.4, y=0.0):
     """Transistors left to right from x = 0, bottoms aligned at y.
 

@@ -43,3 +43,9 @@ The first drawing of the reset sink folded each 3 um upper output device into tw
 
 ## Via pads of one net side by side
 A diode-connected device with l = 0.5 um that has its gate and drain on one track puts the two via pads 0.135 um apart, under the 0.14 um met1 spacing (KLayout m1.2 and Magic met1.2 in the leak sink). The track helper now joins pads of one net that sit this close.
+
+## Wire load on out1 in the drawn spike driver
+The first drawing of the spike driver ran both inverter rows into one channel of nine tracks, so every connection to `out1` crossed the whole channel beside the gate and drain straps of its neighbours. The extraction carried 4.7 fF of wiring on `out1`, and `ton` to `fire` at mid-supply reached 0.605 us at ff_hot (driver bench of `signoff/spike_driver.toml`) against 0.6 us. Taking the 4.6 fF of `out1` wiring out of a later netlist that gave 0.603 us brought the bench to 0.534 us, so each fF there costs about 15 ns, because inv1 pulls `out1` down with only 70 nA. The inverter pfets are now drawn flipped and face the nfets across the `in` and `out1` tracks alone, the source tracks pass over the pfets, and `fire`, `spike` and `down1` run below the nfet row. `out1` carries 2.6 fF of wiring, and `ton` is 0.484, 0.431 and 0.581 us at tt, ss_cold and ff_hot (extracted).
+
+## Bias line kicked through the drawn spike driver
+In the same first drawing the gate straps of the pfet units ran down beside their drain straps to a track next to `up1`. The extracted `istarve_p` had about 16 fF to `up1`, `up2` and `up3` and moved 21 mV at the rise of `fire` (spike_driver block bench, tt, extracted), against 3.2 mV on the schematic. The units now reach `istarve_p` on a track above the row, the decoupling has its own piece of track, and `istarve_n` runs where only short nets lie beside it. The coupling of `istarve_p` fell to about 3 fF, and the lines move 6.9, 5.3 and 10.0 mV (`istarve_p`) and 3.2, 2.8 and 4.1 mV (`istarve_n`) at tt, ss_cold and ff_hot. `istarve_p` is still above the 5 mV of the design review and stays on the pending list. Note that the kick had been speeding up the pull-ups. The steps that removed the coupling moved `ton` at ff_hot from 0.568 to 0.586 us, and the last trim of `out1` brought it back to 0.581 us.
