@@ -22,9 +22,6 @@ Vreset_mem reset_mem 0 0.7
 xreset 0 ireset fire reset_mem reset_sink
 
 * feedback array at code 1010 onto a membrane at code 0111
-* The arrays are not drawn yet, so their schematics stand in for them.
-.include cells/feedback_array.spice
-.include cells/membrane_array.spice
 Rcf0 cf0 0 1k
 Rcf1 cf1 vload 1k
 Rcf2 cf2 0 1k
