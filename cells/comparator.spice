@@ -13,17 +13,54 @@ Xload1 out icmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1
 Xload2 out icmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit copy
 
 * input pair in matched lvt units
-* The vthr side has five units against three on mem. The 5:3 ratio is the
-* designed offset, about -29 mV at every corner, which centres the ramp
-* delay; it adds no mismatch of its own and keeps the load on mem small.
+* While out is low the vthr side has five units against three on mem, a
+* designed offset that centres the rising ramp delay (-24 mV on the slow
+* ramp of cmp_ramp, schematic, three corners). About half a microsecond
+* after out rises, Xoffset takes the three offset units out, so the falling
+* decision is made by two units against three, 14 to 18 mV above vthr on the
+* slow falling ramp, ahead of its own delay.
 Xin_thr0 upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ lvt for tail headroom at ss_cold
 Xin_thr1 upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit
-Xin_thr2 upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit
-Xin_thr3 upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit
-Xin_thr4 upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit
+Xin_thr2 offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit, offset
+Xin_thr3 offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit, offset
+Xin_thr4 offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit, offset
 Xin_mem0 stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit, 8.4 um2 with its two twins
 Xin_mem1 stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit
 Xin_mem2 stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit
+
+* offset switch
+* It returns into the diode node rather than into upper, which sits a diode
+* drop higher and would leave the switch almost no drive at ss_cold.
+Xoffset offset offset_on diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* offset delay
+* A starved inverter from out moves offset_on only after the kick has lifted
+* mem well clear of vthr. The offset goes 0.45 to 0.62 us after out rises,
+* with mem at least 225 mV above vthr, and returns 0.20 to 0.23 us after out
+* falls (reset_sweep with the comparator nodes saved, schematic, three
+* corners). Switched by out without the delay, the pair would hand the
+* decision back before fire rises. Without a kick the comparator oscillates
+* between the two decision levels (period about 1.2 us with equal inputs at
+* tt), which is one more reason that feedback code 0000 is not valid.
+Xdelay_source delay_up icmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit copy, conducts only while offset_on rises
+Xdelay_p offset_on out delay_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, loads out
+Xdelay_n offset_on out delay_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, loads out
+Xdelay_sink delay_down diode vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small copy of the mirror, small gate on diode
+Xdelay_cap vss offset_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate capacitance, sets the delay
+
+* power-up hold
+* At power-up icmp follows vdd and is then discharged by 10 nA, so the load
+* of out wakes while the tail is still charging the pair, and out would rise
+* with mem at 0 V. The gate of Xstartup_cap lifts startup with vdd to about a
+* pfet threshold below it (0.85 V at ss_cold), and Xstartup_hold keeps out
+* low until the first stage runs. Then stage1 high (mem below vthr) or upper
+* high (mem above) discharges startup for good, and nothing charges it
+* again. startup leaks about 10 mV/us at ff_hot (powerup, schematic), so the
+* hold relies on a supply ramp of some microseconds, not milliseconds.
+Xstartup_cap vdd startup vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrelease_low startup stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt like Xgain, so it tracks the trip
+Xrelease_high startup upper vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xstartup_hold out startup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * mirror load
 Xshift upper upper diode vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lifts the gate of the lower clamp
@@ -52,4 +89,9 @@ Cwire_diode diode vss 2f  $ wire estimate
 Cwire_tail tail vss 8f  $ wire estimate, with the n-well of the pair
 Cwire_icmp icmp vdd 1f  $ wire estimate
 Cwire_out out vss 3f  $ wire estimate
+Cwire_offset offset vss 2f  $ wire estimate, across the pair like upper
+Cwire_offset_on offset_on vss 1f  $ wire estimate
+Cwire_delay_up delay_up vss 0.5f  $ wire estimate
+Cwire_delay_down delay_down vss 0.5f  $ wire estimate
+Cwire_startup startup vss 1f  $ wire estimate
 .ends comparator

@@ -1,4 +1,4 @@
-* comparator headroom and stage currents with both inputs at 0.7 V
+* comparator headroom and stage currents with the threshold at 0.7 V
 
 Vdd vdd 0 {vdd}
 Vcmp_meter vdd cmp_vdd 0
@@ -7,10 +7,15 @@ Vcmp_meter vdd cmp_vdd 0
 Icmp icmp 0 10n
 Rcmp icmp 0 1T
 
-* both inputs at 0.7 V through 10 kOhm
+* inputs through 10 kOhm, mem 0.1 V above vthr
+* With equal inputs the comparator sits between its two decision levels and,
+* without the kick of the neuron, oscillates with a period of about 1.2 us.
+* Here the offset units are off and the whole tail runs through the two vthr
+* units that stay on, which lifts the tail higher than at balance, so the
+* headroom read here is the smaller one.
 Vthr_source thr_source 0 0.7
 Rthr thr_source vthr 10k
-Vmem_source mem_source 0 0.7
+Vmem_source mem_source 0 0.8
 Rmem mem_source mem 10k
 
 xcmp cmp_vdd 0 mem vthr icmp out comparator
@@ -59,8 +64,6 @@ echo "stage2_na = $&stage2_na"
 echo "supply_na = $&supply_na"
 
 * mem 0.45 V below vthr, out low, second stage at its working current
-* The designed offset leaves out high at equal inputs, so the second
-* stage draws its full current only here.
 alter Vmem_source dc = 0.25
 tran 10n 5u
 let stage2_i = abs(@m.xcmp.xgain.msky130_fd_pr__nfet_01v8_lvt[id])

@@ -1,6 +1,7 @@
 * comparator ramp error from the saturated first stage, spike driver as load
 
 .param inet=25n
+.param mem_start=0.25
 
 Vdd vdd 0 {vdd}
 Vcmp_meter vdd cmp_vdd 0
@@ -19,7 +20,7 @@ Rthr thr_source vthr 10k
 Cmem mem 0 400f
 Imem 0 mem pwl(0 0 5u 0 5.1u {inet})
 Rmem mem 0 1T
-.ic v(mem)=0.25
+.ic v(mem)={mem_start}
 
 xcmp cmp_vdd 0 mem vthr icmp out comparator
 
@@ -92,6 +93,54 @@ if mem_cross < 0
 else
   let ramp_error_fast_mv = (mem_cross - thr_cross) * 1000
   echo "ramp_error_fast_mv = $&ramp_error_fast_mv"
+end
+
+* falling ramp, 35 nA out of 400 fF
+* This is the reset phase at 60 nA against 25 nA of input. The membrane
+* starts a kick above vthr and waits 5 us, so the first stage is saturated
+* the other way and the offset units are off when the ramp begins.
+alterparam inet=-35n
+alterparam mem_start=1.15
+reset
+tran 10n 14u
+let half = v(vdd)[0] / 2
+let mem_fall = -1
+let vthr_fall = -1
+let thr_fall = -1
+let out_fall = -1
+meas tran thr_fall when v(mem)=v(vthr) fall=1
+meas tran out_fall when v(out)=$&half fall=1
+meas tran mem_fall find v(mem) when v(out)=$&half fall=1
+meas tran vthr_fall find v(vthr) when v(out)=$&half fall=1
+if thr_fall < 0
+  echo "cmp_ramp: mem did not fall through vthr on the falling ramp"
+else
+  if mem_fall < 0
+    echo "cmp_ramp: out did not fall through mid-supply on the falling ramp"
+  else
+    let fall_delay_us = (out_fall - thr_fall) * 1e6
+    let fall_error_mv = (mem_fall - vthr_fall) * 1000
+    echo "fall_delay_us = $&fall_delay_us"
+    echo "fall_error_mv = $&fall_error_mv"
+  end
+end
+
+* slow falling ramp, 5 nA out of 400 fF
+* With the offset units off the falling decision sits above vthr. This gives
+* that level almost statically.
+alterparam inet=-5n
+reset
+tran 10n 96u
+let half = v(vdd)[0] / 2
+let mem_fall = -1
+let vthr_fall = -1
+meas tran mem_fall find v(mem) when v(out)=$&half fall=1
+meas tran vthr_fall find v(vthr) when v(out)=$&half fall=1
+if mem_fall < 0
+  echo "cmp_ramp: out did not fall through mid-supply on the slow falling ramp"
+else
+  let fall_error_slow_mv = (mem_fall - vthr_fall) * 1000
+  echo "fall_error_slow_mv = $&fall_error_slow_mv"
 end
 .endc
 
