@@ -64,3 +64,9 @@ The first drawing of the spike driver ran both inverter rows into one channel of
 
 ## Bias line kicked through the drawn spike driver
 In the same first drawing the gate straps of the pfet units ran down beside their drain straps to a track next to `up1`. The extracted `istarve_p` had about 16 fF to `up1`, `up2` and `up3` and moved 21 mV at the rise of `fire` (spike_driver block bench, tt, extracted), against 3.2 mV on the schematic. The units now reach `istarve_p` on a track above the row, the decoupling has its own piece of track, and `istarve_n` runs where only short nets lie beside it. The coupling of `istarve_p` fell to about 3 fF, and the lines move 6.9, 5.3 and 10.0 mV (`istarve_p`) and 3.2, 2.8 and 4.1 mV (`istarve_n`) at tt, ss_cold and ff_hot. `istarve_p` is still above the 5 mV of the design review and stays on the pending list. Note that the kick had been speeding up the pull-ups. The steps that removed the coupling moved `ton` at ff_hot from 0.568 to 0.586 us, and the last trim of `out1` brought it back to 0.581 us.
+
+## Falling decision late by the designed offset
+The five-against-three offset that centres the rising decision also delays the falling one, so `cmp_out` fell 0.64 us after `mem` crossed `vthr` downwards on a 87.5 mV/us ramp (comparator ramp bench, tt), and `toff` was 0.56 to 0.70 us at 60 nA reset against its 0.3 us budget. A first attempt switched two of the five `vthr` units out while `out` is high. The pair was then three against three, and the falling decision still came 0.32 us after the crossing (comparator ramp bench, tt), because the first stage must recover from its lower clamp, which gives about 0.36 us of `toff`. The second attempt switches three units out, so the falling decision comes 14 to 18 mV above `vthr`, ahead of its own delay. `toff` is now 0.05 to 0.17 us at the three corners (reset sweep, schematic comparator and driver with the other blocks extracted). The switch is driven through a starved inverter with a gate-capacitor delay, because switched on `out` directly the pair hands the decision back before `fire` rises. A first delay sink, a 0.42/8 copy of the mirror, put 3.4 um2 of gate on the diode node and made the ramp error 1.9 mV worse at 62.5 mV/us and 7 mV worse at 240 mV/us (comparator ramp bench, tt), so it is now a 0.42/2 copy with a 0.42/0.5 gate capacitor on the switch's gate.
+
+## Comparator fired at power-up
+With `mem` held at 0 V while the supply ramped, `cmp_out` sat at 1.77 to 1.80 V from 3.6 to 5.1 us, and `fire` reached 0.29 V (powerup bench, tt). The PMOS gate line `icmp` follows vdd up and is discharged by only 10 nA, so the second-stage load wakes before the first stage decides. A hold device now keeps `out` low from power-up until the first stage runs. A first release gated by the tail let go at ss_cold with the tail at 0.55 V, before the lvt pair conducted, so `out` rose to 1.56 V and `fire` reached 0.19 V (powerup bench, ss_cold). Released by `stage1` alone, the hold never let go with `mem` started at vdd, where `stage1` rests on its lower clamp at 0.21 to 0.30 V (powerup bench, tt and ss_cold). The release is now an lvt device on `stage1`, which tracks the gain device, with a second one on `upper`, which rises when the `vthr` side conducts. The powerup bench counts no false fire at the three corners.
