@@ -36,16 +36,16 @@ def units(name, count, kind, drain):
 
 
 p1 = units("starve1_p", 10, "p", "up1")
-p2 = units("starve2_p", 20, "p", "up2")
+p2 = units("starve2_p", 28, "p", "up2")
 p3 = units("starve3_p", 3, "p", "up3")
 n1 = units("starve1_n", 7, "n", "down1")
 
 # each bias diode among its unit copies, dummies at the row ends
 P_UNITS = [
     ("dummy", UNIT, ("vdd", "vdd", "vdd")),
-    *p2[:10], *p1[:5], p3[0],
+    *p2[:len(p2) // 2], *p1[:5], p3[0],
     ("bias_p", UNIT, ("vdd", "istarve_p", "istarve_p")),
-    *p3[1:], *p1[5:], *p2[10:],
+    *p3[1:], *p1[5:], *p2[len(p2) // 2:],
     ("dummy", UNIT, ("vdd", "vdd", "vdd")),
 ]
 N_UNITS = [
@@ -56,7 +56,7 @@ N_UNITS = [
     ("dummy", UNIT, ("vss", "vss", "vss")),
 ]
 P_CAPS = [(f"decouple_n{i}", CAP, ("vdd", "istarve_n", "vdd")) for i in range(3)]
-N_CAPS = [(f"decouple_p{i}", CAP, ("vss", "istarve_p", "vss")) for i in range(4)]
+N_CAPS = [(f"decouple_p{i}", CAP, ("vss", "istarve_p", "vss")) for i in range(5)]
 
 # Channel tracks from the nfet row upwards. The inverters close in on in and
 # out1 from both sides and the source tracks pass over the flipped pfets, so
