@@ -68,9 +68,9 @@ In the same first drawing the gate straps of the pfet units ran down beside thei
 ## Feedback plates loaded fire through their routing
 With the drawn arrays as the load, `ton` into `fire` grew from 0.48, 0.43 and 0.58 us to 0.71, 0.66 and 0.81 us (driver bench of `signoff/spike_driver.toml`, tt, ss_cold, ff_hot, extracted). The first drawing of the feedback array took every unit's bottom plate down its column on a met1 strap to a bus of tracks under the array, which ran about 40 um to the switches at the left. At code 1010 the driven plates carried 42 fF of wiring to `vss`, the undriven plates and the code nets, and `fire` 14 fF of its own, against 100 fF of MIM units. Plate 3 alone had 16.8 fF to `vss`, mostly from its long track beside the `vss` track and its eight straps.
 
-The array was redrawn with the switches under it. Bit 3 fills most of the lower and upper core rows and bit 2 sits in pairs at the ends, so that their bottom plates join on met3, and the dummy ring is one met3 ring. Each plate group leaves once, down its own column gap, onto a track a place apart from the next, and `fire` takes the lowest track, under the pass gates. The driven plates now carry 18.9 fF and `fire` 3.6 fF of wiring (extracted, tt), and `ton` fell to 0.58, 0.53 and 0.68 us. A first cut with `fire` above the code tracks left 11.8 fF on it and gave 0.60, 0.55 and 0.70 us.
+The array was redrawn with the switches under it. Bit 3 fills most of the lower and upper core rows and bit 2 sits in pairs at the ends, so that their bottom plates join on met3, and the dummy ring is one met3 ring. Each plate group leaves once, down its own column gap, onto a track a place apart from the next, and `fire` takes the lowest track, under the pass gates. The driven plates now carry 18.9 fF and `fire` 3.6 fF of wiring (extracted), and `ton` fell to 0.58, 0.53 and 0.68 us. A first cut with `fire` above the code tracks left 11.8 fF on it and gave 0.60, 0.55 and 0.70 us.
 
 ## inv2 too weak for the drawn load
-Even with the shorter routes, the MIM units' own fringe and the bottom plates' edges to the substrate keep about 25 fF of the extracted load, so 200 nA could not bring `ton` under 0.6 us at ff_hot. inv2's pull-up went from 20 to 28 unit copies (280 nA), which gives 0.454, 0.397 and 0.558 us (driver bench, extracted). The extra units kicked `istarve_p` by about 1.2 mV more, so the p-line got a fifth decoupling device, and the lines now move at most 7.0, 5.4 and 9.5 mV (`istarve_p`) and 3.2, 2.8 and 4.0 mV (`istarve_n`) at tt, ss_cold and ff_hot (spike_driver block bench, schematic arrays). The p-line now settles within 5 mV in 8.2 us at tt after power-up instead of 6.7 us.
+Even with the shorter routes, the MIM units' own fringe and the bottom plates' edges to the substrate keep about 25 fF of the extracted load, so 200 nA could not bring `ton` under 0.6 us at ff_hot. inv2's pull-up went from 20 to 28 unit copies (280 nA), which gives 0.454, 0.397 and 0.558 us (driver bench, extracted). The extra units kicked `istarve_p` by 1.2 to 1.4 mV more, so the p-line got a fifth decoupling device, and the lines now move at most 7.0, 5.4 and 9.5 mV (`istarve_p`) and 3.2, 2.8 and 4.0 mV (`istarve_n`) at tt, ss_cold and ff_hot (spike_driver block bench, schematic arrays). The p-line now settles within 5 mV in 8.2 us at tt after power-up instead of 6.7 us.
 
 The power bench's peak is set at the falling edge of `fire`, not by inv2's pull-up. It was 1.37 uA at tt with the first feedback array and is 1.08, 1.02 and 1.22 uA at tt, ss_cold and ff_hot now, so ff_hot is still above the 1.1 uA budget. In the neuron, `ton` from the membrane's crossing to `fire` is 0.49 us at tt and 0.81 us at ff_hot (reset_sweep), where the comparator's slow rise up to inv1's trip of 1.65 V takes the rest.
