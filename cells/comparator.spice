@@ -12,21 +12,37 @@ Xload0 out icmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1
 Xload1 out icmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit copy
 Xload2 out icmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit copy
 
-* input pair in matched lvt units
+* input pair in matched lvt half units
 * While out is low the vthr side has five units against three on mem, a
-* designed offset that centres the rising ramp delay (-24 mV on the slow
-* ramp of cmp_ramp, schematic, three corners). About half a microsecond
-* after out rises, Xoffset takes the three offset units out, so the falling
-* decision is made by two units against three, 14 to 18 mV above vthr on the
-* slow falling ramp, ahead of its own delay.
-Xin_thr0 upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ lvt for tail headroom at ss_cold
-Xin_thr1 upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit
-Xin_thr2 offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit, offset
-Xin_thr3 offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit, offset
-Xin_thr4 offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit, offset
-Xin_mem0 stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit, 8.4 um2 with its two twins
-Xin_mem1 stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit
-Xin_mem2 stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ unit
+* designed offset that centres the rising ramp delay. About half a
+* microsecond after out rises, Xoffset takes the three offset units out, so
+* the falling decision is made by two units against three, above vthr and
+* ahead of its own delay. On the slow ramps of cmp_ramp the rising decision
+* sits 17 to 18 mV below vthr and the falling one 16 to 21 mV above it
+* (extracted, three corners).
+* Each unit is two halves of its own, so that ten halves against six share
+* one centroid in a single row, which five whole units against three cannot.
+* A half is 0.7/2, the area of half a 0.7/4 unit. It raises the nominal ramp
+* error by 3 to 4 mV and leaves the tail 80 mV more headroom at ss_cold
+* (cmp_ramp and cmp_headroom, schematic with the former wire estimates). A
+* 0.42/3.35 half moved the ramp error by 1 mV but made the row half as long
+* again.
+Xin_thr0a upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_thr0b upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_thr1a upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_thr1b upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_thr2a offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_thr2b offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_thr3a offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_thr3b offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_thr4a offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_thr4b offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_mem0a stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_mem0b stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_mem1a stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_mem1b stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_mem2a stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_mem2b stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
 
 * offset switch
 * It returns into the diode node rather than into upper, which sits a diode
@@ -62,10 +78,12 @@ Xrelease_low startup stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad
 Xrelease_high startup upper vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xstartup_hold out startup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* mirror load
+* mirror load, each side in two halves, drawn A B and B A either side of stage1
 Xshift upper upper diode vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lifts the gate of the lower clamp
-Xmirror_in diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 um2 for offset
-Xmirror_out stage1 diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 um2 for offset
+Xmirror_in0 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.145 pd=2.58 ps=1.29
+Xmirror_in1 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.145 pd=2.58 ps=1.29
+Xmirror_out0 stage1 diode vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.145 as=0.145 pd=1.29 ps=1.29
+Xmirror_out1 stage1 diode vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.145 as=0.145 pd=1.29 ps=1.29
 
 * stage1 clamps, about 0.12 V either side of the trip
 * The clamps use the standard nfet against the lvt mirror and gain device;
@@ -83,15 +101,4 @@ Xhold stage1 stage1 diode vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0
 * second stage
 Xgain out stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ trips with stage1 near 0.40 V at tt, small gate
 
-Cwire_stage1 stage1 vss 3f  $ wire estimate
-Cwire_upper upper vss 2f  $ wire estimate
-Cwire_diode diode vss 2f  $ wire estimate
-Cwire_tail tail vss 8f  $ wire estimate, with the n-well of the pair
-Cwire_icmp icmp vdd 1f  $ wire estimate
-Cwire_out out vss 3f  $ wire estimate
-Cwire_offset offset vss 2f  $ wire estimate, across the pair like upper
-Cwire_offset_on offset_on vss 1f  $ wire estimate
-Cwire_delay_up delay_up vss 0.5f  $ wire estimate
-Cwire_delay_down delay_down vss 0.5f  $ wire estimate
-Cwire_startup startup vss 1f  $ wire estimate
 .ends comparator

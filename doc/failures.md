@@ -64,3 +64,12 @@ The first drawing of the spike driver ran both inverter rows into one channel of
 
 ## Bias line kicked through the drawn spike driver
 In the same first drawing the gate straps of the pfet units ran down beside their drain straps to a track next to `up1`. The extracted `istarve_p` had about 16 fF to `up1`, `up2` and `up3` and moved 21 mV at the rise of `fire` (spike_driver block bench, tt, extracted), against 3.2 mV on the schematic. The units now reach `istarve_p` on a track above the row, the decoupling has its own piece of track, and `istarve_n` runs where only short nets lie beside it. The coupling of `istarve_p` fell to about 3 fF, and the lines move 6.9, 5.3 and 10.0 mV (`istarve_p`) and 3.2, 2.8 and 4.1 mV (`istarve_n`) at tt, ss_cold and ff_hot. `istarve_p` is still above the 5 mV of the design review and stays on the pending list. Note that the kick had been speeding up the pull-ups. The steps that removed the coupling moved `ton` at ff_hot from 0.568 to 0.586 us, and the last trim of `out1` brought it back to 0.581 us.
+
+## Wire load on out and stage1 in the first comparator drawing
+The first drawing of the comparator put the bias row over the pair over the nfets, each facing one channel, and carried out and the offset and start-up nets between the channels on met3. Its ramp error was 26.5 to 31.0 mV (ramp bench of `signoff/comparator.toml`, three corners, extracted) against 18 mV, with 9.4 fF of wiring on out and 11 fF on stage1 at tt. Taking the capacitors of one net at a time out of that netlist gave about 2 mV per fF on out, which the 30 nA load slews, and about 1 mV per fF on stage1, and showed that every strap crossing a track adds about 0.07 fF. Empty tracks beside out and stage1 alone brought it to 19.8 to 22.6 mV. The block is now drawn with the nfets between two channels: the gain device reaches stage1 in the channel above it and out in the channel below it, the loads stand right under it, and their gate bar is joined to icmp under the row, so that no icmp strap or track runs near out. The wiring is 4.3 fF on out and 6.5 fF on stage1, and the ramp error is 13.7, 12.6 and 15.3 mV at tt, ss_cold and ff_hot.
+
+## Pair dummies on the end drain
+Dummies that shared the pair's end drains, with their gates on tail, counted as a fourth lvt pfet in LVS of the comparator, because netgen drops a dummy only when all its terminals are on one net. Tying their gates to offset as well would have put 2.8 um2 of gate on that node. The dummies now stand on their own diffusion with every terminal on tail.
+
+## Vias of two rows on one track
+In the comparator the delay inverter's nfet and pfet both reach offset_on in the lower channel, 0.01 um apart, and their two vias merged into one cut 0.16 um long (KLayout via.1a_b). A strap that lands beside a via of its own net now joins that via's pad. The nfet row also needs a p-tap between the mirror halves, or the stage1 devices are more than 15 um from a tap (Magic LU.2 only).
