@@ -80,3 +80,12 @@ The array was redrawn with the switches under it. Bit 3 fills most of the lower 
 Even with the shorter routes, the MIM units' own fringe and the bottom plates' edges to the substrate keep about 25 fF of the extracted load, so 200 nA could not bring `ton` under 0.6 us at ff_hot. inv2's pull-up went from 20 to 28 unit copies (280 nA), which gives 0.454, 0.397 and 0.558 us (driver bench, extracted). The extra units kicked `istarve_p` by 1.2 to 1.4 mV more, so the p-line got a fifth decoupling device, and the lines now move at most 7.0, 5.4 and 9.5 mV (`istarve_p`) and 3.2, 2.8 and 4.0 mV (`istarve_n`) at tt, ss_cold and ff_hot (spike_driver block bench, schematic arrays). The p-line now settles within 5 mV in 8.2 us at tt after power-up instead of 6.7 us.
 
 The power bench's peak is set at the falling edge of `fire`, not by inv2's pull-up. It was 1.37 uA at tt with the first feedback array and is 1.08, 1.02 and 1.22 uA at tt, ss_cold and ff_hot now, so ff_hot is still above the 1.1 uA budget. In the neuron, `ton` from the membrane's crossing to `fire` is 0.49 us at tt and 0.81 us at ff_hot (reset_sweep), where the comparator's slow rise up to inv1's trip of 1.65 V takes the rest.
+
+## Wire load on out and stage1 in the first comparator drawing
+The first drawing of the comparator put the bias row over the pair over the nfets, each facing one channel, and carried out and the offset and start-up nets between the channels on met3. Its ramp error was 26.5 to 31.0 mV (ramp bench of `signoff/comparator.toml`, three corners, extracted) against 18 mV, with 9.4 fF of wiring on out and 11 fF on stage1 at tt. Taking the capacitors of one net at a time out of that netlist gave about 2 mV per fF on out, which the 30 nA load slews, and about 1 mV per fF on stage1, and showed that every strap crossing a track adds about 0.07 fF. Empty tracks beside out and stage1 alone brought it to 19.8 to 22.6 mV. The block is now drawn with the nfets between two channels: the gain device reaches stage1 in the channel above it and out in the channel below it, the loads stand right under it, and their gate bar is joined to icmp under the row, so that no icmp strap or track runs near out. The wiring is 4.3 fF on out and 6.5 fF on stage1, and the ramp error is 13.7, 12.6 and 15.3 mV at tt, ss_cold and ff_hot.
+
+## Pair dummies on the end drain
+Dummies that shared the pair's end drains, with their gates on tail, counted as a fourth lvt pfet in LVS of the comparator, because netgen drops a dummy only when all its terminals are on one net. Tying their gates to offset as well would have put 2.8 um2 of gate on that node. The dummies now stand on their own diffusion with every terminal on tail.
+
+## Vias of two rows on one track
+In the comparator the delay inverter's nfet and pfet both reach offset_on in the lower channel, 0.01 um apart, and their two vias merged into one cut 0.16 um long (KLayout via.1a_b). A strap that lands beside a via of its own net now joins that via's pad. The nfet row also needs a p-tap between the mirror halves, or the stage1 devices are more than 15 um from a tap (Magic LU.2 only).
