@@ -13,15 +13,17 @@ Xload1 out icmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1
 Xload2 out icmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit copy
 
 * input pair in matched lvt half units
-* While out is low the vthr side has five units against three on mem, a
+* While out is low the vthr side has six units against three on mem, a
 * designed offset that centres the rising ramp delay. About half a
-* microsecond after out rises, Xoffset takes the three offset units out, so
+* microsecond after out rises, Xoffset takes the four offset units out, so
 * the falling decision is made by two units against three, above vthr and
 * ahead of its own delay. On the slow ramps of cmp_ramp the rising decision
-* sits 17 to 18 mV below vthr and the falling one 16 to 21 mV above it
-* (extracted, three corners).
-* Each unit is two halves of its own, so that ten halves against six share
-* one centroid in a single row, which five whole units against three cannot.
+* sits 27 to 28 mV below vthr and the falling one 16 to 21 mV above it, and
+* at 62.5 mV/us the rising decision comes 4.0 to 5.0 mV late (extracted, tt,
+* ss_cold and ff_hot). The sixth unit lowers the rising decision by about
+* 10 mV, which leaves room for the wiring that the drawn neuron adds on out.
+* Each unit is two halves of its own, so that twelve halves against six
+* share one centroid in a single row.
 * A half is 0.7/2, the area of half a 0.7/4 unit. It raises the nominal ramp
 * error by 3 to 4 mV and leaves the tail 80 mV more headroom at ss_cold
 * (cmp_ramp and cmp_headroom, schematic with the former wire estimates). A
@@ -37,6 +39,8 @@ Xin_thr3a offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 
 Xin_thr3b offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
 Xin_thr4a offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
 Xin_thr4b offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_thr5a offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
+Xin_thr5b offset vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
 Xin_mem0a stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
 Xin_mem0b stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
 Xin_mem1a stage1 mem tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99

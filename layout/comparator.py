@@ -17,14 +17,14 @@ import primitives as p
 # lower one, and few other tracks run where those two nets do.
 
 # The input pair is one diffusion of 0.7/2 halves, each gate contacted on its
-# own. Ten vthr halves against six mem halves share their centroid: offset
+# own. Twelve vthr halves against six mem halves share their centroid: offset
 # (o) and upper (u) halves stand symmetrically about the mem (m) halves in the
-# middle, which keeps the three stage1 drains within 10 um. The dummies at
-# the ends stand on their own diffusion with every terminal on tail: a dummy
-# sharing the end drain would need its gate on offset to drop out of LVS, and
-# would put its gate capacitance there.
+# middle, which keeps the three stage1 drains within 10 um. Neighbouring
+# halves of one group share a drain, so the row starts and ends on tail. The
+# dummies at the ends stand on their own diffusion with every terminal on
+# tail.
 PAIR = (0.7, 2.0)
-PAIR_GATES = "ouuoommmmmmoouuo"
+PAIR_GATES = "oouuoommmmmmoouuoo"
 GATE_NET = {"o": "vthr", "u": "vthr", "m": "mem"}
 DRAIN_NET = {"o": "offset", "u": "upper", "m": "stage1"}
 
@@ -166,7 +166,7 @@ def pair_row(cell, x, y):
     straps, gates, device = chain(cell, dummy.diff.right + UNIT_GAP, y, w, l, len(PAIR_GATES), lvt=True)
     found += [(gx, GATE_NET[kind], device.gate_top) for gx, kind in zip(gates, PAIR_GATES)]
     for k, sx in enumerate(straps):
-        net = "tail" if k % 2 else DRAIN_NET[PAIR_GATES[min(k, len(PAIR_GATES) - 1)]]
+        net = DRAIN_NET[PAIR_GATES[k]] if k % 2 else "tail"
         found.append((sx, net, device.sd_top))
     straps, gates, dummy = chain(cell, device.diff.right + UNIT_GAP, y, w, l, 1, lvt=True)
     found += terminals(straps, ["tail", "tail"], gates, "tail", dummy)

@@ -89,3 +89,6 @@ Dummies that shared the pair's end drains, with their gates on tail, counted as 
 
 ## Vias of two rows on one track
 In the comparator the delay inverter's nfet and pfet both reach offset_on in the lower channel, 0.01 um apart, and their two vias merged into one cut 0.16 um long (KLayout via.1a_b). A strap that lands beside a via of its own net now joins that via's pad. The nfet row also needs a p-tap between the mirror halves, or the stage1 devices are more than 15 um from a tap (Magic LU.2 only).
+
+## Kick ahead of mid-supply after the sixth offset unit
+The drawn comparator's wiring moved its rising decision up by about 15 mV, so a sixth offset unit was added as two halves at the ends of the pair row. The ramp bench of `signoff/comparator.toml` went from 13.7, 12.6 and 15.3 mV to 4.7, 4.0 and 5.0 mV at tt, ss_cold and ff_hot (extracted), and `mem` less `vthr` where `cmp_out` passes 0.3 V in the threshold bench went from a mean of +4.9 to −5.6 mV over 20 samples (ff_hot). The two extra devices change the order of the mismatch draws, so every sample of the neuron is drawn afresh, the spike driver's included. In samples 19 and 20 inv1 now trips with `cmp_out` at 0.93 and 0.87 V at tt and 0.96 and 0.88 V at ff_hot, below mid-supply, so the kick is already lifting `mem` when the bench reads it. Sample 20 reads 65.7 mV at ff_hot against 40 mV (threshold bench) and shifts by 45.5 mV against 10 mV (supply bench, ff_hot), although `mem` was 2.4 mV below `vthr` when `cmp_out` passed 0.3 V. In the former draw the lowest inv1 trip was 1.11 V (threshold bench, ff_hot). More offset moves the decision and the kick together and cannot help, so the fix belongs in the spike driver, which needs inv1's trip to stay above mid-supply under mismatch.
