@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import primitives as p
 
 UNIT = (0.42, 0.5, p.SD)
+N_UNIT = (0.42, 2.0, p.SD)
 CAP = (5.0, 2.0, p.SD)
 
 # Short devices get long sources and drains, so that their gate strap clears
@@ -18,7 +19,8 @@ SHORT = 0.65
 INV2_P = 1.14
 
 # inverter columns, pfet over nfet with their gates at one x; the pfets are
-# drawn flipped, gate bar down, and sit in the channel:
+# drawn flipped, gate bar down, and sit in the channel, and the two switches of
+# the hold current stand alone:
 # name, (w, l, source/drain length) and (source, gate, drain)
 INVERTERS = [
     (("inv1_p", (0.84, 0.15, SHORT), ("up1", "in", "out1")),
@@ -27,35 +29,38 @@ INVERTERS = [
      ("inv2_n", (0.42, 1.0, p.SD), ("vss", "out1", "fire"))),
     (("inv3_p", (0.42, 0.15, SHORT), ("up3", "out1", "spike")),
      ("inv3_n", (0.42, 0.15, SHORT), ("vss", "out1", "spike"))),
+    (("hold2_switch", (0.42, 0.15, SHORT), ("hold1", "out1", "up2")), None),
+    (("hold1_switch", (0.42, 1.0, p.SD), ("hold1", "fire", "up1")), None),
 ]
 
 
 def units(name, count, kind, drain):
-    rail = "vdd" if kind == "p" else "vss"
-    return [(f"{name}{i}", UNIT, (rail, "istarve_" + kind, drain)) for i in range(count)]
+    rail, size = ("vdd", UNIT) if kind == "p" else ("vss", N_UNIT)
+    return [(f"{name}{i}", size, (rail, "istarve_" + kind, drain)) for i in range(count)]
 
 
 p1 = units("starve1_p", 10, "p", "up1")
-p2 = units("starve2_p", 28, "p", "up2")
+hold = units("hold1_p", 10, "p", "hold1")
+p2 = units("starve2_p", 18, "p", "up2")
 p3 = units("starve3_p", 3, "p", "up3")
-n1 = units("starve1_n", 7, "n", "down1")
+n1 = units("starve1_n", 6, "n", "down1")
 
 # each bias diode among its unit copies, dummies at the row ends
 P_UNITS = [
     ("dummy", UNIT, ("vdd", "vdd", "vdd")),
-    *p2[:len(p2) // 2], *p1[:5], p3[0],
+    *p2[:len(p2) // 2], *hold[:5], *p1[:5], p3[0],
     ("bias_p", UNIT, ("vdd", "istarve_p", "istarve_p")),
-    *p3[1:], *p1[5:], *p2[len(p2) // 2:],
+    *p3[1:], *p1[5:], *hold[5:], *p2[len(p2) // 2:],
     ("dummy", UNIT, ("vdd", "vdd", "vdd")),
 ]
 N_UNITS = [
-    ("dummy", UNIT, ("vss", "vss", "vss")),
+    ("dummy", N_UNIT, ("vss", "vss", "vss")),
     *n1[:3],
-    ("bias_n", UNIT, ("vss", "istarve_n", "istarve_n")),
+    ("bias_n", N_UNIT, ("vss", "istarve_n", "istarve_n")),
     *n1[3:],
-    ("dummy", UNIT, ("vss", "vss", "vss")),
+    ("dummy", N_UNIT, ("vss", "vss", "vss")),
 ]
-P_CAPS = [(f"decouple_n{i}", CAP, ("vdd", "istarve_n", "vdd")) for i in range(3)]
+P_CAPS = [(f"decouple_n{i}", CAP, ("vdd", "istarve_n", "vdd")) for i in range(6)]
 N_CAPS = [(f"decouple_p{i}", CAP, ("vss", "istarve_p", "vss")) for i in range(5)]
 
 # Channel tracks from the nfet row upwards. The inverters close in on in and
@@ -65,13 +70,16 @@ N_CAPS = [(f"decouple_p{i}", CAP, ("vss", "istarve_p", "vss")) for i in range(5)
 # the source tracks off the pfet gate stubs on out1. Right of the inverters,
 # the height of in carries istarve_n and the decoupling's piece of istarve_p,
 # with only short nets beside them; the pfet units have their own istarve_p
-# track above. down1, spike and fire run below the nfets.
-NETS = ["in", "out1", "", "up1", "up2", "up3"]
+# track above. down1, spike and fire run below the nfets. The switch on fire
+# stands in the last column, so its gate strap passes the nfet row where it is
+# empty.
+NETS = ["in", "out1", "", "up1", "up2", "up3", "hold1"]
 BELOW = ["down1", "spike", "fire"]
 
 UNIT_GAP = 0.27
 GAP = 0.4
 UNIT_PITCH = UNIT[1] + 2 * p.SD + UNIT_GAP
+N_UNIT_PITCH = N_UNIT[1] + 2 * p.SD + UNIT_GAP
 CLEAR = 0.32         # channel tracks to the lowest poly or met1 of a row
 
 
@@ -101,23 +109,27 @@ def place_rows(cell, n_y, p_y, inverter_y):
     # inverters
     x = 0.0
     for p_spec, n_spec in INVERTERS:
-        offsets = [gate_offset(*spec[1][1:]) for spec in (p_spec, n_spec)]
-        gate = x + max(offsets)
-        right = max(draw(p_row, "pfet", gate - offsets[0], inverter_y, p_spec, flipped=True).diff.right,
-                    draw(n_row, "nfet", gate - offsets[1], n_y, n_spec).diff.right)
+        specs = [spec for spec in (p_spec, n_spec) if spec]
+        gate = x + max(gate_offset(*spec[1][1:]) for spec in specs)
+        pfet = draw(p_row, "pfet", gate - gate_offset(*p_spec[1][1:]), inverter_y, p_spec, flipped=True)
+        right = pfet.diff.right
+        if n_spec:
+            nfet = draw(n_row, "nfet", gate - gate_offset(*n_spec[1][1:]), n_y, n_spec)
+            right = max(right, nfet.diff.right)
         x = right + GAP
 
     # pfet units, nfet decoupling under the first of them and the nfet units
-    # under the last of them on one pitch
+    # ending under the last of them
     start = x + 0.2
     for i, spec in enumerate(P_UNITS):
         draw(p_row, "pfet", start + i * UNIT_PITCH, p_y, spec)
     x = start
     for spec in N_CAPS:
         x = draw(n_row, "nfet", x, n_y, spec).diff.right + GAP
-    first = len(P_UNITS) - len(N_UNITS)
+    first = start + len(P_UNITS) * UNIT_PITCH - len(N_UNITS) * N_UNIT_PITCH
+    assert first >= x, "nfet units run into the decoupling"
     for i, spec in enumerate(N_UNITS):
-        draw(n_row, "nfet", start + (first + i) * UNIT_PITCH, n_y, spec)
+        draw(n_row, "nfet", first + i * N_UNIT_PITCH, n_y, spec)
 
     # pfet decoupling past the end of both rows
     x = max(device.diff.right for device, _ in p_row + n_row) + GAP
@@ -182,7 +194,7 @@ decouple_p.draw()
 
 # one well over the pfet row, its tap and the lowered inverter pfets
 p.rect(top, "nwell", -0.18, p_y - 0.18, right + 0.18, vdd.top + 0.18)
-inverters = [device for device, nets in p_row if nets[1] in ("in", "out1")]
+inverters = [device for device, nets in p_row if nets[1] in ("in", "out1", "fire")]
 p.rect(top, "nwell", -0.18, min(d.diff.bottom for d in inverters) - 0.18,
        max(d.diff.right for d in inverters) + 0.18, p_y)
 

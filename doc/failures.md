@@ -92,3 +92,12 @@ In the comparator the delay inverter's nfet and pfet both reach offset_on in the
 
 ## Kick ahead of mid-supply after the sixth offset unit
 The drawn comparator's wiring moved its rising decision up by about 15 mV, so a sixth offset unit was added as two halves at the ends of the pair row. The ramp bench of `signoff/comparator.toml` went from 13.7, 12.6 and 15.3 mV to 4.7, 4.0 and 5.0 mV at tt, ss_cold and ff_hot (extracted), and `mem` less `vthr` where `cmp_out` passes 0.3 V in the threshold bench went from a mean of +4.9 to −5.6 mV over 20 samples (ff_hot). The two extra devices change the order of the mismatch draws, so every sample of the neuron is drawn afresh, the spike driver's included. In samples 19 and 20 inv1 now trips with `cmp_out` at 0.93 and 0.87 V at tt and 0.96 and 0.88 V at ff_hot, below mid-supply, so the kick is already lifting `mem` when the bench reads it. Sample 20 reads 65.7 mV at ff_hot against 40 mV (threshold bench) and shifts by 45.5 mV against 10 mV (supply bench, ff_hot), although `mem` was 2.4 mV below `vthr` when `cmp_out` passed 0.3 V. In the former draw the lowest inv1 trip was 1.11 V (threshold bench, ff_hot). More offset moves the decision and the kick together and cannot help, so the fix belongs in the spike driver, which needs inv1's trip to stay above mid-supply under mismatch.
+
+## inv1 tripped below mid-supply under mismatch
+inv1 had 10 pull-up units (100 nA) against 7 pull-down units (70 nA), and each bias diode moves all of its copies together. The `inv1_trip` deck of `benches/blocks/driver.toml` reads `in` where `out1` crosses mid-supply, and on that driver it spread from 0.18 to 0.88 of vdd over 20 samples, four of them below 0.5 (ff_hot, extracted). In 100 seeded draws of the two mirrors alone the ratio spread by 0.41 in ln(I), most of it from the narrow nfet diode and its copies, against a nominal ratio of 1.29 (ff_hot, schematic).
+
+A first attempt made the nfet units 0.84/1 and gave inv1 16 pull-up units. `driver_ton` rose from 0.558 to 0.602 us (driver bench of `signoff/spike_driver.toml`, ff_hot, extracted) and the power bench's peak from 1.30 to 1.88 uA (ff_hot, extracted). The larger pull-up charged `out1` faster at the fall of `in`, so `fire` fell faster and drew more displacement current from `vdd`. A second attempt kept 100 nA of pull-up and added 100 nA of hold through a switch that `fire` opens, with six nfet units of 0.42/2. The ratio held, but `driver_ton` reached 0.668 us at ff_hot, because the hold lets go only when `fire` is nearly high.
+
+The hold current is now steered. A second switch, on `out1`, hands it to inv2 as soon as `out1` falls, and inv2 keeps 18 units of its own, so `fire` still rises on 280 nA. The nfet line has six decoupling devices. Over 20 samples the trip is 0.69 to 0.73, 0.58 to 0.63 and 0.80 to 0.84 of vdd at tt, ss_cold and ff_hot, and the threshold bench spans −5.3 to +14.8, −11.6 to +8.1 and +1.1 to +22.3 mV. The supply bench shifts by 3.4 to 4.2 mV (ff_hot), `driver_ton` is 0.447, 0.372 and 0.574 us, and `ton` in the reset sweep is 0.51 us at tt and 0.79 us at ff_hot (all extracted). The lines move at most 6.7, 5.3 and 9.2 mV (`istarve_p`) and 3.8, 3.7 and 4.7 mV (`istarve_n`) in the spike_driver block bench. Its DC trip now reads 0.85 to 0.92 V, because the sweep settles on states inside the hold loop, so the slow ramp of `inv1_trip` takes its place.
+
+The power bench's peak rose from 1.13 to 1.39 uA at tt and from 1.30 to 1.35 uA at ff_hot (extracted), against the 1.1 uA budget. It comes at the fall of `fire`, when the hold current returns to inv1. With six hold units and 22 of inv2's own, a copy of the power bench that reads each spike's peak apart gave a mean of 1.06 uA against 1.14 uA (tt, schematic), and the ratio would still be 2.7, 3.9 sigma at ss_cold from the kit's constants.
