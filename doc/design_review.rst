@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the neuron was reviewed before any circuit was built, by reviewers who had only the specification and the plan. A second review of the plan later added two cases (S1 and S2). Each row gives the failing case that was shown, its severity, the fix that went into the design or the reason for none, and the test or run that covers it, with its latest result. Figures come from schematic runs with estimated wire loads. The neuron's rows are from the CI run of ``signoff run`` on this version, and the block figures from ``signoff sim`` of the block testbenches at the corner named.
+The plan of the neuron was reviewed before any circuit was built, by reviewers who had only the specification and the plan. A second review of the plan later added two cases (S1 and S2), and a review of the first cut and of the layout plan added R10 to R20. Each row gives the failing case that was shown, its severity, the fix that went into the design or the reason for none, and the test or run that covers it, with its latest result. Figures come from schematic runs with estimated wire loads. The neuron's rows are from the CI run of ``signoff run`` on this version, and the block figures from ``signoff sim`` of the block testbenches at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +57,61 @@ The plan of the neuron was reviewed before any circuit was built, by reviewers w
      - Medium
      - The toff budget of R2 and a code rule that the membrane minimum stays at 0.1 V or more.
      - reset_sweep membrane minimum at 120 nA: 0.125 V (tt), 0.168 V (ss_cold), 0.097 V (ff_hot). The ff_hot figure is 3 mV under the rule and stays listed, and the datasheet's code table is not written yet.
+   * - R10
+     - The test setting is not a quarter-supply kick. The whole mem net carries 371 to 383 fF at membrane code 0111, and extraction grows a 10 fF feedback unit faster than a 20 fF membrane unit, so a code chosen by a 400 fF total gives a kick of 0.29 to 0.30 on the extracted arrays.
+     - High
+     - Feedback code 1010 stays, and the membrane code is the one whose Cfb/Ctot, both from charge runs of the same netlists, is nearest 0.25 at tt. The charge bench forces a 0.7 to 0.25 V step on mem with every block attached and fire low, and a falling step on fire of the feedback array alone with mem held.
+     - Charge bench at tt on the extracted arrays: Cfb 107.0 fF, Ctot 293.3 fF at code 0000 to 561.7 fF at 1111, Cfb/Ctot 0.2557 at 0111 and 0.2429 at 1000, so the test setting is membrane code 0111 (it was 1000 on the schematic arrays, at 0.2461). KICK_FIGURES
+   * - R11
+     - The kick is read where the reset already runs. fire takes 0.75 us to rise and the reset switch conducts from about 0.6 V, so the rising-edge reading counts reset charge.
+     - Medium
+     - The kick is read at the falling edge of fire, from the reset ramp extrapolated to the edge middle to mem 20 ns after it. The reset switch went from l = 1.5 to 0.5 um, because its gate charge, pushed into the cascode node as fire falls, took about 5 fC from mem within the edge.
+     - The neuron bench also runs without reset current and reads that kick at the rising edge. AGREEMENT_FIGURES
+   * - R12
+     - The unbiased comparator says fire at power-up. With mem held at 0 V, cmp_out sits high from 3.6 to 5.1 us and fire shows 0.29 V runts, because the icmp gate line wakes the second-stage load before the first stage decides.
+     - High
+     - A hold device keeps out low from power-up until the first stage runs; it is released by stage1 (lvt, tracking the gain device) or by upper, and draws nothing once released.
+     - Row false_fires of the project's own in signoff/neuron.toml: fire excursions above 10 % of vdd before mem first reaches vthr from the 0 V start. FALSE_FIRES
+   * - R13
+     - The falling decision is late, so the membrane restarts low. cmp_out fell 0.61 us after mem crossed vthr downwards at 60 nA reset, and the membrane minimum at 120 nA and ff_hot was 0.097 V.
+     - High
+     - Four of the six vthr units (of ten against six half units after R19 and the offset repair) leave the pair through a delayed switch about 0.5 us after out rises, so the falling decision comes 14 to 21 mV above vthr, ahead of its own delay. toff met its budget at the second of three allowed attempts (failure log).
+     - reset_sweep prints ton and toff at each reset. TOFF_FIGURES
+   * - R14
+     - The inverters' bias line is kicked at every edge and sets the peak current: istarve_p dropped 37 mV at the fall of fire and the power bench's peak was 1.23 uA against the 1.1 uA budget.
+     - Medium
+     - Starving units shortened from l = 2 to 0.5 um, MOS decoupling on each line to the rail away from its diode, and inv1 and inv2 resized to keep ton.
+     - Spike-driver bench: largest line excursion 3.2, 2.8 and 3.8 mV on the schematic (tt, ss_cold, ff_hot), and LINE_FIGURES on the extraction, over the 5 mV target and listed. PEAK_FIGURES
+   * - R15
+     - The rate falls with the input past In = Irst/2 and latches at In >= Irst.
+     - High
+     - The datasheet gives the operating rule Irst >= 2 In with the measured rate against input.
+     - Not built yet: the rate sweep (make rate) and the datasheet come with the model.
+   * - R16
+     - The threshold error follows the input slope, because the designed offset centres the ramp delay at one slope.
+     - Medium
+     - The datasheet gives the threshold error against input current, and the model predicts it.
+     - Comparator ramp bench on the extracted comparator at tt: RAMP_FIGURES. The rate sweep and the datasheet curve are not built yet, and the figure stays listed (threshold_vs_input).
+   * - R17
+     - The membrane leaves its range at legal codes (membrane code 0000 or feedback code 1111 at vthr = 0.7 V).
+     - Medium
+     - The datasheet's code table gives the valid code pairs and vthr range.
+     - Not built yet: the code sweep (make codes) and the datasheet come with the model.
+   * - R18
+     - The whole neuron cannot be listed as first planned: a block with ideal wire capacitors fails LVS, and a parent listed without its leaves has no subcircuits to match.
+     - High
+     - Each drawn block lost its wire estimates; neuron.spice stays a subcircuit of instances; while only the leaves are drawn, signoff/neuron.toml lists them, each with its layout, and the decks include neuron.spice.
+     - The structure was tried on the synapse mirror first (signoff extract, its own analog configuration, its layout key in the neuron configuration), then every leaf was drawn. Each of the seven analog configurations passes DRC in KLayout and Magic and LVS (CI run). The neuron's benches simulate the schematic top level around the seven extracted leaves, with no top-level wires.
+   * - R19
+     - Five units against three have no common centroid in one row.
+     - Low
+     - Every pair unit is split into two 0.7/2 halves, each its own instance, placed o o u u o o m m m m m m o o u u o o on one diffusion (o the switched offset units, u the vthr units that always conduct, m the mem units), with dummies at both ends, so all three groups share one centroid.
+     - layout/comparator.py. Threshold row on the extracted comparator: THRESHOLD_FIGURES.
+   * - R20
+     - cmp_out is the threshold's most sensitive wire: at ff_hot each fF adds about 2.4 mV.
+     - Medium
+     - The comparator's gain device sits between two wiring channels with its loads directly under it; the spike driver goes against the comparator's output when the neuron is drawn.
+     - Extracted comparator at tt: 4.2 fF of wiring on out and 6.4 fF on stage1, against about 3 fF each in the budget; the first drawing had 9.4 and 11 fF and a ramp error of 26 to 31 mV (failure log). The top-level cmp_out wire is not drawn yet.
    * - S1
      - The whole neuron is never extracted or LVS-checked, so the rows the specification gives as extracted pass on estimated wires. An extra 3 fF on cmp_out adds about 5.6 mV of threshold error, and a swapped top-level connection would pass.
      - High

@@ -95,12 +95,8 @@ echo "static_na = $&static_na"
 set p_rest = $&p_rest_rise
 set n_rest = $&n_rest_rise
 
-* inv1 trip from a slow sweep of in
-let supply_v = v(vdd)[0]
-dc Vin 0 $&supply_v 1m
-let half_dc = v(vdd)[0] / 2
-meas dc trip_dc when v(xdriver.out1)=$&half_dc fall=1
-echo "inv1_trip_v = $&trip_dc"
+* inv1's trip is read by inv1_trip.sp on a slow ramp, because a DC sweep
+* settles inside the loop of the steered hold current.
 
 * power-up with in low, time for each line to come within 5 mV of its rest level
 alterparam start=0
