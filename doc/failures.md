@@ -101,3 +101,6 @@ A first attempt made the nfet units 0.84/1 and gave inv1 16 pull-up units. `driv
 The hold current is now steered. A second switch, on `out1`, hands it to inv2 as soon as `out1` falls, and inv2 keeps 18 units of its own, so `fire` still rises on 280 nA. The nfet line has six decoupling devices. Over 20 samples the trip is 0.69 to 0.73, 0.58 to 0.63 and 0.80 to 0.84 of vdd at tt, ss_cold and ff_hot, and the threshold bench spans −5.3 to +14.8, −11.6 to +8.1 and +1.1 to +22.3 mV. The supply bench shifts by 3.4 to 4.2 mV (ff_hot), `driver_ton` is 0.447, 0.372 and 0.574 us, and `ton` in the reset sweep is 0.51 us at tt and 0.79 us at ff_hot (all extracted). The lines move at most 6.7, 5.3 and 9.2 mV (`istarve_p`) and 3.8, 3.7 and 4.7 mV (`istarve_n`) in the spike_driver block bench. Its DC trip now reads 0.85 to 0.92 V, because the sweep settles on states inside the hold loop, so the slow ramp of `inv1_trip` takes its place.
 
 The power bench's peak rose from 1.13 to 1.39 uA at tt and from 1.30 to 1.35 uA at ff_hot (extracted), against the 1.1 uA budget. It comes at the fall of `fire`, when the hold current returns to inv1. With six hold units and 22 of inv2's own, a copy of the power bench that reads each spike's peak apart gave a mean of 1.06 uA against 1.14 uA (tt, schematic), and the ratio would still be 2.7, 3.9 sigma at ss_cold from the kit's constants.
+
+## False fire at power-up at ss_cold
+The power-up hold of the comparator was tried at ss_cold with the first spike driver, whose bias lines came up slowly and kept `fire` down during the ramp. With the repaired driver, whose decoupled lines start with every starved inverter on, the powerup bench counts one false fire at ss_cold and none at tt and ff_hot. On the schematic, `cmp_out` floats to about 0.6 of vdd during the 1 us supply ramp, before the hold device has the gate voltage to conduct, and `fire` reaches 0.23 V with vdd at 0.49 V (powerup bench, ss_cold, schematic). With every block extracted, the ramp excursion stays at 0.15 V, but `cmp_out` rises to 1.0 V at 5 us, while `mem` is at 0.18 V, and `fire` reaches 0.27 V (powerup bench, ss_cold, extracted). Neither is repaired yet, and the row stays on the pending list with these figures.
