@@ -17,26 +17,29 @@ The synaptic current charges `mem` through a PMOS mirror and the leak drains it 
 
 ## Results
 
-Every figure below comes from the schematic of the blocks, with junction areas and estimated wire loads, simulated in ngspice by the testbench named, in the CI run of `signoff run signoff/neuron.toml` on a clean clone of this version. No block is drawn yet, so nothing here is extracted. Threshold figures span 20 fixed-seed mismatch samples.
+Every figure below comes from the CI run of `signoff run signoff/neuron.toml` on a clean clone of this version (ngspice, testbench named). All seven leaf blocks are drawn, and each is simulated from its own Magic extraction (capacitance only). The top level is still the schematic `cells/neuron.spice`, which joins the extracted blocks with no wires, because the whole neuron is not drawn yet. The rows that the specification gives as extracted are therefore met on the schematic until the neuron is drawn and extracted. Threshold figures span 20 fixed-seed mismatch samples.
 
 | row | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
-| threshold error | threshold | −9.4 to +11.9 mV | −15.3 to +6.2 mV | +1.2 to +20.8 mV | ±40 mV | met |
-| threshold shift, 1.62 to 1.98 V | supply | 2.3 to 3.0 mV | 1.8 to 2.5 mV | 3.2 to 4.0 mV | ±10 mV | met |
-| peak supply current | power | 1.23 uA | 0.70 uA | 1.30 uA | 2 uA | met |
-| average power, 30 nA in, 60 nA reset | power | 0.346 uW | | | 0.75 uW | met |
-| smallest interval fall, reset 40 to 120 nA | reset_sweep | 9.3 % | 9.1 % | 9.1 % | 1 % or more | met |
-| first-spike latency after a 2 to 30 nA step | step | 11.5 us | 13.1 us | 10.4 us | 20 us | met |
+| threshold error | threshold | −5.3 to +14.8 mV | −11.6 to +8.1 mV | +1.1 to +22.3 mV | ±40 mV | met on the schematic (blocks extracted) |
+| threshold shift, 1.62 to 1.98 V | supply | 2.8 to 3.5 mV | 2.5 to 3.1 mV | 3.4 to 4.2 mV | ±10 mV | met on the schematic (blocks extracted) |
+| peak supply current | power | 1.39 uA | 1.38 uA | 1.35 uA | 2 uA | met on the schematic (blocks extracted) |
+| average power, 30 nA in, 60 nA reset | power | 0.358 uW | | | 0.75 uW | met |
+| smallest interval fall, reset 40 to 120 nA | reset_sweep | 8.8 % | 8.5 % | 9.1 % | 1 % or more | met |
+| first-spike latency after a 2 to 30 nA step | step | 13.1 us | 14.6 us | 12.0 us | 20 us | met |
 | spikes at 2 nA | step | 0 | 0 | 0 | 0 | met |
-| power-up settling, both membrane starts | powerup | 0.044 % | 0.011 % | 0.008 % | 2 % | met |
+| power-up settling, both membrane starts | powerup | 0.025 % | 0.49 % | 0.0024 % | 2 % | met |
 | spikes in 100 us | neuron | 7 | | | 5 or more | met |
-| feedback kick, share of vdd | neuron | 0.243 | 0.255 | 0.228 | 0.2 to 0.3 | met |
+| feedback kick, share of vdd | neuron | 0.250 | 0.257 | 0.238 | 0.2 to 0.3 | met |
+| false fires at power-up (project's own) | powerup | 0 | 1 | 0 | 0 | unmet at ss_cold, pending |
 | model interval against the circuit | model | | | | ±10 % | model not built |
-| energy per spike at 120 nA reset (stretch) | energy | 3.26 pJ | | | 2 pJ | unmet |
+| energy per spike at 120 nA reset (stretch) | energy | 3.32 pJ | | | 2 pJ | unmet |
 
-At tt the interval is 21.1, 14.3, 12.5 and 11.4 us at reset 40, 60, 80 and 120 nA (reset_sweep), close to what the interval equation gives with the measured delays. The energy without the bias references is 1.92 pJ per spike. The stretch row gates nothing and is printed as unmet.
+At tt the interval is 20.2, 13.9, 12.2 and 11.1 us at reset 40, 60, 80 and 120 nA (reset_sweep). In the same runs `ton` is 0.51, 0.30 and 0.79 us and `toff` at most 0.17, 0.18 and 0.15 us (tt, ss_cold, ff_hot), and the membrane minimum at 120 nA reset is 0.205, 0.240 and 0.186 V. The energy without the bias references is 2.02 pJ per spike. The stretch row gates nothing and is printed as unmet.
 
-Open items are listed in `signoff/pending`. Besides the parts not built yet (the model, the layout of every block and of the whole neuron, the datasheet and the planted faults), they hold four design budgets that the first cut misses: the comparator's mismatch (sigma 5.9 to 6.2 mV against a 3.5 mV budget), its threshold error at fast ramps (+88 mV at about 100 nA input), the reset turn-off delay (0.56 to 0.70 us against 0.3 us) and the membrane minimum at 120 nA reset at ff_hot (0.097 V against 0.1 V). The design review table (`doc/design_review.rst`) and the failure log (`doc/failures.md`) give the details.
+The test setting is membrane code 0111 with feedback code 1010. The charge bench on the extracted arrays at tt gives 107.0 fF of driven feedback capacitance and 418.4 fF on the whole `mem` net at code 0111, a ratio of 0.2557, the nearest to a quarter-supply kick (code 1000 gives 0.2429).
+
+Open items are listed in `signoff/pending`. Besides the parts not built yet (the model, the whole neuron's layout, the datasheet, the rate and code sweeps and the planted fault that moves a model figure), they hold a false fire at power-up at ss_cold and the design budgets that the drawn blocks still miss: the comparator's mismatch (sigma 4.4 to 4.9 mV against 3.5 mV), its ramp delay (32 mV against 18 mV, centred by the designed offset) and its error at fast ramps, `ton` at ff_hot (0.79 us against 0.6 us), the peak supply current (1.35 to 1.39 uA against a 1.1 uA budget), the `istarve_p` excursion of the drawn spike driver, and the agreement of the two kick readings (0.006 of vdd against 0.005). The design review table (`doc/design_review.rst`), the failure log (`doc/failures.md`) and the corner crossings (`doc/corners.md`) give the details.
 
 ## Using it
 
@@ -48,31 +51,36 @@ Open items are listed in `signoff/pending`. Besides the parts not built yet (the
 | ileak | current | leak, fed into the NMOS diode, copied 1:1 |
 | ireset | current | reset, fed into the NMOS diode, copied 4:1 up (15 nA at the pin for a 60 nA sink) |
 | icmp | current | comparator bias, 10 nA drawn out of a PMOS diode |
-| istarve_p, istarve_n | current | inverter bias, 10 nA each, copied about 20:1 up into the inverters |
+| istarve_p, istarve_n | current | inverter bias, 10 nA each, copied up to 28:1 into the inverters |
 | cm[3:0] | digital in | membrane code, 60 fF fixed plus 20 fF per unit |
 | cf[3:0] | digital in | feedback code, 10 fF per unit |
 | spike | digital out | high while the neuron fires |
 | mem | analog | membrane monitor, left open in use |
 
-The reset current must exceed the net input current, or the neuron latches with `fire` high. Feedback code 0000 gives no hysteresis and is not a valid setting. The codes are static and are changed only while the neuron is idle. The test setting is membrane code 0111 with feedback code 1010, about 400 fF on `mem` in all with 100 fF driven.
+The reset current must exceed the net input current, or the neuron latches with `fire` high. Feedback code 0000 gives no hysteresis and is not a valid setting. It also leaves the comparator's offset switch without the kick that carries `mem` clear of its two decision levels, and the comparator then oscillates. The codes are static and are changed only while the neuron is idle. The supply must ramp up within a few microseconds, because the comparator's power-up hold is lifted by the ramp and leaks away afterwards.
 
 ## Drawn blocks
 
-The three membrane current paths and both capacitor arrays are drawn. Each has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone, and `signoff/neuron.toml` simulates them from their extraction. In each row the diode sits among its outputs with dummy devices at the ends, which are tied to the rail and dropped by LVS. Figures are from the extracted blocks.
+Every leaf block is drawn by its own short `klayout.db` script in `layout/`, from the device primitives in `layout/primitives.py`, and has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone. Each passes with SIGNOFF PASS in the CI run above, and the figures below are from those extracted blocks. Matched devices are separate instances, and every row of matched devices has dummies at its ends, tied so that LVS drops them.
 
-In each array every bit's units are placed point-symmetric about the centre, inside a ring of dummy units (the maps are at the top of `layout/membrane_array.py` and `layout/feedback_array.py`). Both plates of a dummy are tied to `vss`, so LVS drops it as a shorted device. The three fixed membrane units share the centre as their centroid, with three inner dummies opposite them. `mem` is the top plate on met4, joined between neighbouring units on met4, and each bottom plate leaves through a via tab below its unit and runs on met1 and met2 to its switch or driver, left of the array.
+- In each mirror the diode sits among its outputs in one row.
+- Both capacitor arrays place every bit's units point-symmetric about the centre, inside a ring of dummy units whose plates are tied to `vss` (the maps are at the top of each script). `mem` is the top plate on met4, and each bottom plate leaves its unit on lower metal to its switch, left of the membrane array, or to its driver, under the feedback array.
+- The comparator's input pair is drawn in half units, twelve on `vthr` against six on `mem`, in one row on one centroid (`o o u u o o m m m m m m o o u u o o`, where `o` are the switched offset units and `u` the `vthr` units that always conduct). Its NMOS mirror halves are interleaved, and the PMOS bias copies sit in one row with their reference among them.
+- The spike driver keeps each bias diode among its unit copies, with each inverter's PMOS above its NMOS.
 
 | block | area | row | bench | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|
 | synapse_mirror | 105.8 um2 | gain error, `mem` from 0.1 V to vdd − 0.3 V | synapse | 0.68 % | 0.75 % | 0.59 % | 5 % |
 | leak_sink | 175.7 um2 | gain error, `mem` from 0.1 V to vdd − 0.3 V | leak | 1.86 % | 1.68 % | 2.32 % | 5 % |
-| reset_sink | 373.9 um2 | off-leakage into `mem` at vdd − 0.3 V, `fire` low | reset | 4.2 pA | 3.6 pA | 7.3 pA | 10 pA |
+| reset_sink | 366.2 um2 | off-leakage into `mem` at vdd − 0.3 V, `fire` low | reset | 4.2 pA | 3.6 pA | 7.7 pA | 10 pA |
 | membrane_array | 1558.5 um2 | capacitance on `mem` at code 1000, charge over a 0.7 to 0.25 V step | membrane | 265.4 fF | 298.9 fF | 243.4 fF | 184 to 320 fF |
-| feedback_array | 1767.0 um2 | lower driven plate at code 1010, 100 ns after a 5 ns `fire` edge, over vdd | feedback | 1.00 | 1.00 | 1.00 | 0.99 or more |
+| feedback_array | 1214.8 um2 | lower driven plate at code 1010, 100 ns after a 5 ns `fire` edge, over vdd | feedback | 1.00 | 1.00 | 1.00 | 0.99 or more |
+| spike_driver | 1505.4 um2 | `ton`, input at mid-supply to `fire` at mid-supply, into the drawn arrays and reset sink | driver | 0.45 us | 0.37 us | 0.57 us | 0.6 us |
+| comparator | 1090.9 um2 | ramp error at 62.5 mV/us from the saturated first stage, spike driver as load | ramp | 4.5 mV | 4.0 mV | 4.8 mV | ±18 mV |
 
-At `mem` = 0.7 V the mirrors give 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio). The reset sink is 2.1 % high at ss_cold, as in its schematic. The membrane array gives 120.3 fF at code 0000 and 384.5 fF at code 1111 at tt, and the feedback array pushes 104.5 fF worth of charge into `mem` at code 1010.
+The blocks add up to about 6020 um2 before the top level is placed. At `mem` = 0.7 V the mirrors give 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio). The extracted comparator carries 4.2 fF of wiring on `out` and 6.4 fF on its first-stage node at tt. `make layout` draws every block into `build/gds`, and `make pngs` plots them into `doc/` (`doc/layout_comparator.png`, for example).
 
-On the extracted arrays the charge bench at tt gives `Cfb` = 107.0 fF and `Ctot` from 293.3 fF at membrane code 0000 to 561.7 fF at code 1111, so `Cfb/Ctot` is nearest 0.25 at code 0111 (0.2557) and 0.2429 at code 1000. The comparator and the spike driver are still simulated from their schematics in these runs. `make layout` draws every block and `make pngs` plots them (`doc/layout_synapse_mirror.png`, for example).
+The feedback array's planted faults are checked in each CI run: a PMOS of the transmission gates gated by its bit instead of the complement (caught by the array's row) and a membrane unit typed into the wrong bit in the placement map (caught by LVS). Both are patches in `tests/faults/`, applied by `signoff` to a copy of the project.
 
 ## Layout of the project
 
@@ -81,19 +89,20 @@ On the extracted arrays the charge bench at tt gives `Cfb` = 107.0 fF and `Ctot`
 | `cells/` | one hand-written SPICE subcircuit for each block, and `neuron.spice`, which only joins them |
 | `benches/` | the neuron's testbenches (plain ngspice decks), their shared fixture and `measure.py`, which turns the saved waveforms into figures |
 | `benches/blocks/` | block testbenches and their configurations, run while designing |
+| `benches/crossings/` | the configuration of the corner crossings (`make crossings`) |
 | `signoff/` | the sign-off configuration, the locked limits, one analog configuration for each drawn block and the pending list |
 | `layout/` | `primitives.py`, the device primitives drawn with `klayout.db`, and one script for each drawn block, which writes `build/gds/BLOCK.gds` |
 | `scripts/` | `layout_png.py`, which plots a block's layout into `doc/layout_BLOCK.png` |
-| `doc/` | design review table, the log of design failures and the layout plots |
-| `tests/` | tests of `measure.py` |
+| `doc/` | design review table, the log of design failures, the corner crossings and the layout plots |
+| `tests/` | tests of `measure.py`, their input cases, and the planted faults (`tests/faults/`) |
 
 ## Building and checking
 
-The project needs ngspice, the sky130 kit under `$PDK_ROOT` and `signoff`, the sign-off tool that judges every figure against the specification's limits. Two commands do all the set-up:
+The project needs ngspice, Magic, Netgen and KLayout, the sky130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against the specification's limits. The layout scripts and tests run in a local Python environment with `klayout` and `pytest` from PyPI (`requirements.txt`). Two commands do all the set-up:
 
 ```
 make neuron     # simulates the neuron at the test setting at tt and prints its figures
-make check      # tests of the measurements, then signoff run on every configuration in signoff/
+make check      # tests of the measurements, the layout of every block, then signoff run on every configuration in signoff/
 ```
 
-`make bench BENCH=threshold CORNER=ss_cold` runs a single testbench at one corner. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints after the run together with the parts that are not built yet.
+`make bench BENCH=threshold CORNER=ss_cold` runs a single testbench at one corner. `make layout` writes every block's GDS into `build/gds`, `make pngs` plots them, and `make crossings` runs the corner crossings of `doc/corners.md`. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints after the run together with the parts that are not built yet.
