@@ -26,7 +26,7 @@ The plan of the neuron was reviewed before any circuit was built, by reviewers w
      - No tail headroom at ss_cold. A standard pfet pair at W/L 0.5 leaves the tail 28 mV at 1.62 V, its current follows the supply and the threshold moves 8 to 11 mV.
      - High
      - lvt pair of 0.7/4 units, 8.4 um2 on the mem side, and a tail Vsd of at least 0.1 V at ss_cold.
-     - Headroom bench with both inputs at 0.7 V: tail Vsd 0.416 V and 39.6 nA at ss_cold (0.746 V and 39.9 nA at tt). The slow pair is the ss corner; no separate 3 sigma run was made. Supply bench, 20 samples: shift 1.8 to 2.5 mV (ss_cold), 2.3 to 3.0 mV (tt), 3.2 to 4.0 mV (ff_hot), met.
+     - Headroom bench, now read with mem 0.1 V above vthr, where the two vthr units that always conduct take the whole tail: tail Vsd at least 0.447 V over the corner crossings, lowest at slow transistors, 1.62 V and 0 C (schematic comparator, corner crossings). The slow pair is the ss corner; no separate 3 sigma run was made. Supply bench, 20 samples: shift 2.8 to 3.5 mV (tt), 2.5 to 3.1 mV (ss_cold), 3.4 to 4.2 mV (ff_hot), met (CI run).
    * - R4
      - Membrane parasitics under-budgeted. With membrane code 1001 the kick is 0.233 of vdd at tt and about 0.20 after the reset's share, at the row's floor.
      - Medium
@@ -36,7 +36,7 @@ The plan of the neuron was reviewed before any circuit was built, by reviewers w
      - The stretch energy dropped 175 nA of references, so it read lower than the row's definition (4.4 pJ with 1:1 references).
      - Medium
      - Every non-synaptic current from vdd is counted, the reset reference is 1:4 and the inverter references about 1:20, and the figure without references is printed under its own name.
-     - Energy bench at tt: 3.26 pJ per spike against the 2 pJ stretch, unmet as expected, and 1.92 pJ without references. Mirror bench: the reset sink gives 60.4 nA at 0.7 V from a 15 nA reference (tt).
+     - Energy bench at tt: 3.32 pJ per spike against the 2 pJ stretch, unmet as expected, and 2.02 pJ without references (CI run). Mirror bench: the reset sink gives 60.4 nA at 0.7 V from a 15 nA reference (tt).
    * - R6
      - A 1 GOhm shunt moves a 5 nA source by 28 %.
      - Medium
