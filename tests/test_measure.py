@@ -19,6 +19,11 @@ def write(folder, name, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
+def garble(folder, name):
+    with open(os.path.join(CASES, "garbled_wrdata.txt")) as source, open(os.path.join(folder, name), "w") as handle:
+        handle.write(source.read())
+
+
 def grid(end, step=1e-8):
     return [index * step for index in range(int(round(end / step)) + 1)]
 
@@ -225,9 +230,7 @@ def test_reset_sweep_with_a_missing_reset_fails(tmp_path):
 
 def test_reset_sweep_with_a_garbled_file_fails(tmp_path):
     write_sweep(tmp_path)
-    with open(os.path.join(CASES, "garbled_wrdata.txt")) as source, \
-            open(os.path.join(tmp_path, "reset_120.txt"), "w") as handle:
-        handle.write(source.read())
+    garble(tmp_path, "reset_120.txt")
     assert measure.main(["reset_sweep", "--folder", str(tmp_path)]) == 1
 
 
@@ -249,9 +252,7 @@ def test_step_without_its_file_fails(tmp_path):
 
 
 def test_step_with_a_garbled_file_fails(tmp_path):
-    with open(os.path.join(CASES, "garbled_wrdata.txt")) as source, \
-            open(os.path.join(tmp_path, "step.txt"), "w") as handle:
-        handle.write(source.read())
+    garble(tmp_path, "step.txt")
     assert measure.main(["step", "--folder", str(tmp_path)]) == 1
 
 
@@ -429,9 +430,7 @@ def test_powerup_with_a_missing_start_fails(tmp_path):
 def test_powerup_with_a_garbled_file_fails(tmp_path):
     time = grid(100e-6, 2e-8)
     write(tmp_path, "powerup_0.txt", powerup_columns(time, STEADY))
-    with open(os.path.join(CASES, "garbled_wrdata.txt")) as source, \
-            open(os.path.join(tmp_path, "powerup_1.txt"), "w") as handle:
-        handle.write(source.read())
+    garble(tmp_path, "powerup_1.txt")
     assert measure.main(["powerup", "--folder", str(tmp_path)]) == 1
 
 
@@ -516,10 +515,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails(tmp_path):
-    with open(os.path.join(CASES, "garbled_wrdata.txt")) as source:
-        text = source.read()
-    with open(os.path.join(tmp_path, "threshold.txt"), "w") as handle:
-        handle.write(text)
+    garble(tmp_path, "threshold.txt")
     assert measure.main(["threshold", "--folder", str(tmp_path)]) == 1
 
 
