@@ -71,16 +71,22 @@ Xdelay_cap vss offset_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 
 * power-up hold
 * At power-up icmp follows vdd and is then discharged by 10 nA, so the load
 * of out wakes while the tail is still charging the pair, and out would rise
-* with mem at 0 V. The gate of Xstartup_cap lifts startup with vdd to about a
-* pfet threshold below it (0.85 V at ss_cold), and Xstartup_hold keeps out
-* low until the first stage runs. Then stage1 high (mem below vthr) or upper
-* high (mem above) discharges startup for good, and nothing charges it
-* again. startup leaks about 10 mV/us at ff_hot (powerup, schematic), so the
+* with mem at 0 V. The gates of Xstartup_cap lift startup with vdd, and
+* Xstartup_hold keeps out low until the first stage runs. Then stage1 high
+* (mem below vthr) or upper high (mem above) discharges startup for good,
+* and nothing charges it again. The capacitor must outweigh the wiring of
+* startup while it is still depleted: with 1 um2 of gate, startup reached
+* only 0.55 V at ss_cold, the hold barely conducted and out rose to 1.0 V as
+* icmp came down (powerup, extracted). With 12 um2 it stays near 0.8 of vdd
+* during the ramp and settles at 1.24 V (powerup, ss_cold, extracted).
+* startup leaks about 10 mV/us at ff_hot (powerup, schematic, 1 um2), so the
 * hold relies on a supply ramp of some microseconds, not milliseconds.
-Xstartup_cap vdd startup vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstartup_cap0 vdd startup vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstartup_cap1 vdd startup vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstartup_cap2 vdd startup vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrelease_low startup stage1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt like Xgain, so it tracks the trip
 Xrelease_high startup upper vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xstartup_hold out startup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xstartup_hold out startup vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt, conducts early in the ramp
 
 * mirror load, each side in two halves, drawn A B and B A either side of stage1
 Xshift upper upper diode vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lifts the gate of the lower clamp

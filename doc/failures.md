@@ -104,3 +104,10 @@ The power bench's peak rose from 1.13 to 1.39 uA at tt and from 1.30 to 1.35 uA 
 
 ## False fire at power-up at ss_cold
 The power-up hold of the comparator was tried at ss_cold with the first spike driver, whose bias lines came up slowly and kept `fire` down during the ramp. With the repaired driver, whose decoupled lines start with every starved inverter on, the powerup bench counts one false fire at ss_cold and none at tt and ff_hot. On the schematic, `cmp_out` floats to about 0.6 of vdd during the 1 us supply ramp, before the hold device has the gate voltage to conduct, and `fire` reaches 0.23 V with vdd at 0.49 V (powerup bench, ss_cold, schematic). With every block extracted, the ramp excursion stays at 0.15 V, but `cmp_out` rises to 1.0 V at 5 us, while `mem` is at 0.18 V, and `fire` reaches 0.27 V (powerup bench, ss_cold, extracted). Neither is repaired yet, and the row stays on the pending list with these figures.
+
+## Power-up hold too weak on the extraction
+Probing the extracted comparator at ss_cold showed `startup` at only 0.34 of vdd, 0.55 V once the supply was up. The 1 um2 gate of `Xstartup_cap` stays depleted while `startup` sits near vdd, and the drawn wiring of `startup` to `vss` outweighs it. `Xstartup_hold` then hardly conducted, `cmp_out` sat at 0.35 to 0.63 V from 1 to 4 us, and as `icmp` came down it rose to 1.02 V at 4.9 us. The driver fired a full spike, with `fire` at 1.16 V at 5.3 us (powerup bench, ss_cold, extracted). The capacitor is now three gates of 1/4 um (12 um2) and the hold device is lvt, so that it starts to conduct lower in the ramp. `startup` now stays near 0.8 of vdd during the ramp and settles at 1.24 V, `cmp_out` stays below 4 mV from the end of the ramp to the first crossing, and the hold lets go at 9.5 us, well before `mem` reaches `vthr` at 15.9 us (powerup bench, ss_cold, extracted). The powerup bench counts no false fire at tt, ss_cold and ff_hot (extracted), and the comparator's ramp error is 4.4, 3.9 and 4.8 mV (ramp bench of `signoff/comparator.toml`).
+
+A hold device of w = 1 um instead of 0.42 um was tried next, to pull `cmp_out` down earlier in the ramp. It left the ramp peak of `fire` at 0.161 V, against 0.162 V, and raised the ramp error at ff_hot from 4.8 to 6.2 mV, so it was dropped (powerup bench, ss_cold, extracted).
+
+The ramp peak does not come from the comparator. Below about 0.6 V of supply nothing in the driver has gain yet, and `fire` follows its own capacitive divider, about 0.33 of vdd extracted and 0.47 of vdd on the schematic, until inv2 and the feedback array's pass gates take it down. With `cmp_out` tied to `vss` inside the comparator, `fire` still peaks at 0.160 V at 0.34 us (extracted driver and arrays) and at 0.234 V at 0.32 us (schematic), which matches the runs with the comparator free (powerup bench, ss_cold). So the extracted neuron passes with only 1 to 2 mV of margin on this peak. The schematic still counts one false fire at ss_cold, and also one at tt, where `fire` peaks at 0.183 V against 0.180 V at 0.22 us both before and after the change (powerup bench, tt, schematic). Its fix belongs in the spike driver or the feedback array.
