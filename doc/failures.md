@@ -103,7 +103,7 @@ The hold current is now steered. A second switch, on `out1`, hands it to inv2 as
 The power bench's peak rose from 1.13 to 1.39 uA at tt and from 1.30 to 1.35 uA at ff_hot (extracted), against the 1.1 uA budget. It comes at the fall of `fire`, when the hold current returns to inv1. With six hold units and 22 of inv2's own, a copy of the power bench that reads each spike's peak apart gave a mean of 1.06 uA against 1.14 uA (tt, schematic), and the ratio would still be 2.7, 3.9 sigma at ss_cold from the kit's constants.
 
 ## False fire at power-up at ss_cold
-The power-up hold of the comparator was tried at ss_cold with the first spike driver, whose bias lines came up slowly and kept `fire` down during the ramp. With the repaired driver, whose decoupled lines start with every starved inverter on, the powerup bench counts one false fire at ss_cold and none at tt and ff_hot. On the schematic, `cmp_out` floats to about 0.6 of vdd during the 1 us supply ramp, before the hold device has the gate voltage to conduct, and `fire` reaches 0.23 V with vdd at 0.49 V (powerup bench, ss_cold, schematic). With every block extracted, the ramp excursion stays at 0.15 V, but `cmp_out` rises to 1.0 V at 5 us, while `mem` is at 0.18 V, and `fire` reaches 0.27 V (powerup bench, ss_cold, extracted). Neither is repaired yet, and the row stays on the pending list with these figures.
+The power-up hold of the comparator was tried at ss_cold with the first spike driver, whose bias lines came up slowly and kept `fire` down during the ramp. With the repaired driver, whose decoupled lines start with every starved inverter on, the powerup bench counts one false fire at ss_cold and none at tt and ff_hot. On the schematic, `cmp_out` floats to about 0.6 of vdd during the 1 us supply ramp, before the hold device has the gate voltage to conduct, and `fire` reaches 0.23 V with vdd at 0.49 V (powerup bench, ss_cold, schematic). With every block extracted, `cmp_out` rises to 1.0 V at 5 us, while `mem` is at 0.18 V, and `fire` reaches 0.27 V at that moment (powerup bench, ss_cold, extracted). The next entry repairs the extracted case and traces the ramp excursion to the spike driver.
 
 ## Power-up hold too weak on the extraction
 Probing the extracted comparator at ss_cold showed `startup` at only 0.34 of vdd, 0.55 V once the supply was up. The 1 um2 gate of `Xstartup_cap` stays depleted while `startup` sits near vdd, and the drawn wiring of `startup` to `vss` outweighs it. `Xstartup_hold` then hardly conducted, `cmp_out` sat at 0.35 to 0.63 V from 1 to 4 us, and as `icmp` came down it rose to 1.02 V at 4.9 us. The driver fired a full spike, with `fire` at 1.16 V at 5.3 us (powerup bench, ss_cold, extracted). The capacitor is now three gates of 1/4 um (12 um2) and the hold device is lvt, so that it starts to conduct lower in the ramp. `startup` now stays near 0.8 of vdd during the ramp and settles at 1.24 V, `cmp_out` stays below 4 mV from the end of the ramp to the first crossing, and the hold lets go at 9.5 us, well before `mem` reaches `vthr` at 15.9 us (powerup bench, ss_cold, extracted). The powerup bench counts no false fire at tt, ss_cold and ff_hot (extracted), and the comparator's ramp error is 4.4, 3.9 and 4.8 mV (ramp bench of `signoff/comparator.toml`).
