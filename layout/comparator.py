@@ -3,8 +3,6 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import primitives as p
 
@@ -316,11 +314,7 @@ for tracks in (lower, upper, gate_tracks):
 
 # Straps of one net that meet on one via leave zero-width joins in met1, and
 # neighbouring halves draw their shared straps twice; merging cleans both.
-for name in ("met1", "li", "licon", "mcon", "poly", "diff"):
-    layer = p.layer(top, name)
-    merged = db.Region(top.shapes(layer)).merged()
-    top.shapes(layer).clear()
-    top.shapes(layer).insert(merged)
+p.merge(top, "met1", "li", "licon", "mcon", "poly", "diff")
 
 for net in ("mem", "vthr", "out", "icmp", "vss"):
     p.label(top, "met2", net, spans[net].center().x, spans[net].center().y)

@@ -353,6 +353,15 @@ def mim_array(cell, rows, side, x, y, gap=MIM_GAP):
     return tops, drops
 
 
+def merge(cell, *names):
+    """Merge each named layer in place, dropping zero-width joins and double-drawn straps."""
+    for name in names:
+        index = layer(cell, name)
+        region = db.Region(cell.shapes(index)).merged()
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(region)
+
+
 def finish(cell):
     """Merge wells, implants and npc, closing gaps under their spacing rules.
 

@@ -3,8 +3,6 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import primitives as p
 
@@ -205,10 +203,7 @@ for net in ("in", "fire", "spike"):
 
 # Straps from both rows that meet on one via leave zero-width joins in met1;
 # merging drops them.
-met1 = p.layer(top, "met1")
-merged = db.Region(top.shapes(met1)).merged()
-top.shapes(met1).clear()
-top.shapes(met1).insert(merged)
+p.merge(top, "met1")
 
 for net in ("in", "fire", "spike", "istarve_p", "istarve_n"):
     p.label(top, "met2", net, spans[net].center().x, spans[net].center().y)
