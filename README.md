@@ -21,25 +21,25 @@ Every figure below comes from the CI run of `signoff run signoff/neuron.toml` on
 
 | row | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
-| threshold error | threshold | −5.3 to +14.8 mV | −11.6 to +8.1 mV | +1.1 to +22.3 mV | ±40 mV | met on the schematic (blocks extracted) |
-| threshold shift, 1.62 to 1.98 V | supply | 2.8 to 3.5 mV | 2.5 to 3.1 mV | 3.4 to 4.2 mV | ±10 mV | met on the schematic (blocks extracted) |
-| peak supply current | power | 1.39 uA | 1.38 uA | 1.35 uA | 2 uA | met on the schematic (blocks extracted) |
+| threshold error | threshold | −7.8 to +8.6 mV | −14.3 to +2.3 mV | −0.6 to +15.9 mV | ±40 mV | met on the schematic (blocks extracted) |
+| threshold shift, 1.62 to 1.98 V | supply | 2.6 to 3.5 mV | 2.2 to 3.1 mV | 3.2 to 4.1 mV | ±10 mV | met on the schematic (blocks extracted) |
+| peak supply current | power | 1.35 uA | 1.17 uA | 1.35 uA | 2 uA | met on the schematic (blocks extracted) |
 | average power, 30 nA in, 60 nA reset | power | 0.358 uW | | | 0.75 uW | met |
-| smallest interval fall, reset 40 to 120 nA | reset_sweep | 8.8 % | 8.5 % | 9.1 % | 1 % or more | met |
+| smallest interval fall, reset 40 to 120 nA | reset_sweep | 8.8 % | 8.5 % | 8.9 % | 1 % or more | met |
 | first-spike latency after a 2 to 30 nA step | step | 13.1 us | 14.6 us | 12.0 us | 20 us | met |
 | spikes at 2 nA | step | 0 | 0 | 0 | 0 | met |
-| power-up settling, both membrane starts | powerup | 0.025 % | 0.49 % | 0.0024 % | 2 % | met |
+| power-up settling, both membrane starts | powerup | 0.0052 % | 0.0055 % | 0.0024 % | 2 % | met |
 | spikes in 100 us | neuron | 7 | | | 5 or more | met |
 | feedback kick, share of vdd | neuron | 0.250 | 0.257 | 0.238 | 0.2 to 0.3 | met |
-| false fires at power-up (project's own) | powerup | 0 | 1 | 0 | 0 | unmet at ss_cold, pending |
+| false fires at power-up (project's own) | powerup | 0 | 0 | 0 | 0 | met |
 | model interval against the circuit | model | | | | ±10 % | model not built |
 | energy per spike at 120 nA reset (stretch) | energy | 3.32 pJ | | | 2 pJ | unmet |
 
-At tt the interval is 20.2, 13.9, 12.2 and 11.1 us at reset 40, 60, 80 and 120 nA (reset_sweep). In the same runs `ton` is 0.51, 0.30 and 0.79 us and `toff` at most 0.17, 0.18 and 0.15 us (tt, ss_cold, ff_hot), and the membrane minimum at 120 nA reset is 0.205, 0.240 and 0.186 V. The energy without the bias references is 2.02 pJ per spike. The stretch row gates nothing and is printed as unmet.
+At tt the interval is 20.2, 13.9, 12.2 and 11.1 us at reset 40, 60, 80 and 120 nA (reset_sweep). In the same runs `ton` is 0.51, 0.30 and 0.79 us and `toff` at most 0.17, 0.18 and 0.16 us (tt, ss_cold, ff_hot), and the membrane minimum at 120 nA reset is 0.205, 0.241 and 0.184 V. The energy without the bias references is 2.02 pJ per spike. The stretch row gates nothing and is printed as unmet.
 
 The test setting is membrane code 0111 with feedback code 1010. The charge bench on the extracted arrays at tt gives 107.0 fF of driven feedback capacitance and 418.4 fF on the whole `mem` net at code 0111, a ratio of 0.2557, the nearest to a quarter-supply kick (code 1000 gives 0.2429).
 
-Open items are listed in `signoff/pending`. Besides the parts not built yet (the model, the whole neuron's layout, the datasheet, the rate and code sweeps and the planted fault that moves a model figure), they hold a false fire at power-up at ss_cold and the design budgets that the drawn blocks still miss: the comparator's mismatch (sigma 4.4 to 4.9 mV against 3.5 mV), its ramp delay (32 mV against 18 mV, centred by the designed offset) and its error at fast ramps, `ton` at ff_hot (0.79 us against 0.6 us), the peak supply current (1.35 to 1.39 uA against a 1.1 uA budget), the `istarve_p` excursion of the drawn spike driver, and the agreement of the two kick readings (0.006 of vdd against 0.005). The design review table (`doc/design_review.rst`), the failure log (`doc/failures.md`) and the corner crossings (`doc/corners.md`) give the details.
+Open items are listed in `signoff/pending`. Besides the parts not built yet (the model, the whole neuron's layout, the datasheet, the rate and code sweeps and the planted fault that moves a model figure), they hold the thin margin of `fire` during the supply ramp at ss_cold and the design budgets that the drawn blocks still miss: the comparator's mismatch (sigma 5.1 to 5.4 mV against 3.5 mV), its ramp delay (32 mV against 18 mV, centred by the designed offset) and its error at fast ramps, `ton` at ff_hot (0.79 us against 0.6 us), the peak supply current (1.17 to 1.35 uA against a 1.1 uA budget), the `istarve_p` excursion of the drawn spike driver, and the agreement of the two kick readings (0.006 of vdd against 0.005). The design review table (`doc/design_review.rst`), the failure log (`doc/failures.md`) and the corner crossings (`doc/corners.md`) give the details.
 
 ## Using it
 
@@ -76,9 +76,9 @@ Every leaf block is drawn by its own short `klayout.db` script in `layout/`, fro
 | membrane_array | 1558.5 um2 | capacitance on `mem` at code 1000, charge over a 0.7 to 0.25 V step | membrane | 265.4 fF | 298.9 fF | 243.4 fF | 184 to 320 fF |
 | feedback_array | 1214.8 um2 | lower driven plate at code 1010, 100 ns after a 5 ns `fire` edge, over vdd | feedback | 1.00 | 1.00 | 1.00 | 0.99 or more |
 | spike_driver | 1505.4 um2 | `ton`, input at mid-supply to `fire` at mid-supply, into the drawn arrays and reset sink | driver | 0.45 us | 0.37 us | 0.57 us | 0.6 us |
-| comparator | 1090.9 um2 | ramp error at 62.5 mV/us from the saturated first stage, spike driver as load | ramp | 4.5 mV | 4.0 mV | 4.8 mV | ±18 mV |
+| comparator | 1279.6 um2 | ramp error at 62.5 mV/us from the saturated first stage, spike driver as load | ramp | 4.4 mV | 3.9 mV | 4.8 mV | ±18 mV |
 
-The blocks add up to about 6020 um2 before the top level is placed. At `mem` = 0.7 V the mirrors give 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio). The extracted comparator carries 4.2 fF of wiring on `out` and 6.4 fF on its first-stage node at tt. `make layout` draws every block into `build/gds`, and `make pngs` plots them into `doc/` (`doc/layout_comparator.png`, for example).
+The blocks add up to about 6210 um2 before the top level is placed. At `mem` = 0.7 V the mirrors give 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio). The extracted comparator carries 4.2 fF of wiring on `out` and 6.4 fF on its first-stage node at tt. `make layout` draws every block into `build/gds`, and `make pngs` plots them into `doc/` (`doc/layout_comparator.png`, for example).
 
 The feedback array's planted faults are checked in each CI run: a PMOS of the transmission gates gated by its bit instead of the complement (caught by the array's row) and a membrane unit typed into the wrong bit in the placement map (caught by LVS). Both are patches in `tests/faults/`, applied by `signoff` to a copy of the project.
 
