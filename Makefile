@@ -52,7 +52,7 @@ signoff:
 # corner crossings on the extracted blocks, outside CI; the table is recorded in doc/corners.md
 CROSSINGS := ss_1v62_0c,ss_1v62_70c,ss_1v98_0c,ss_1v98_70c,ff_1v62_0c,ff_1v62_70c,ff_1v98_0c,ff_1v98_70c,ss_low_rc,ff_high_rc
 crossings:
-	$(SIGNOFF) sim benches/crossings/crossings.toml cmp_ramp mirrors spike_driver inv1_trip arrays threshold neuron \
+	$(SIGNOFF) sim benches/crossings/crossings.toml cmp_ramp synapse leak reset spike_driver inv1_trip arrays threshold neuron \
 		--corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
 	cat build/crossings/spec/table.md
 	@# the headroom bench reads device currents, which only the schematic names

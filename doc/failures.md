@@ -9,10 +9,10 @@ The first reset sink had its switch between the output devices and `mem`. At eve
 A single wide device copying the 0.42 um starving diode missed its ratio by about four (bench and corner not recorded), because the kit bins narrow widths with their own parameters. Every starving device in the spike driver is now a unit copy of its bias diode.
 
 ## Leak sink output conductance
-A plain NMOS sink at L = 8 um still changed its current by about 10 % per volt over the membrane swing (bench and corner not recorded). Both sides of the leak and reset mirrors are self-cascoded with a wide, short upper device, so the pair saturates at about 0.1 V like one device. Over a membrane swing from 0.1 V to vdd − 0.3 V the block bench `mirrors` now gives at most 2.3 % of gain error for the leak and 6.2 % for the reset at the three corners.
+A plain NMOS sink at L = 8 um still changed its current by about 10 % per volt over the membrane swing (bench and corner not recorded). Both sides of the leak and reset mirrors are self-cascoded with a wide, short upper device, so the pair saturates at about 0.1 V like one device. Over a membrane swing from 0.1 V to vdd − 0.3 V the first cut's combined mirror bench gave at most 2.3 % of gain error for the leak and 6.2 % for the reset at the three corners.
 
 ## Reset sink off-leakage at 70 C
-With four 6 um upper devices at `mem`, the reset sink leaked 13.9 pA with `fire` low at ff_hot (block bench `mirrors`), against 10 pA. A longer switch (1.5 um instead of 0.5 um) still left 13.5 pA. With 3 um upper devices the sink leaked 10.9 pA, and 9.6 pA of that stayed with the switch gate pulled to −0.2 V, so most of it was junction leakage of the upper devices' drains and sources. The output now has two 3 um upper devices, and the reference's upper device is cut to 1.5 um so that both run at the same current density. The leakage is 6.3 pA at ff_hot and the sink's current at 0.7 V stays within 2.2 % of 60 nA at the three corners (block bench `mirrors`).
+With four 6 um upper devices at `mem`, the reset sink leaked 13.9 pA with `fire` low at ff_hot (the first cut's combined mirror bench), against 10 pA. A longer switch (1.5 um instead of 0.5 um) still left 13.5 pA. With 3 um upper devices the sink leaked 10.9 pA, and 9.6 pA of that stayed with the switch gate pulled to −0.2 V, so most of it was junction leakage of the upper devices' drains and sources. The output now has two 3 um upper devices, and the reference's upper device is cut to 1.5 um so that both run at the same current density. The leakage is 6.3 pA at ff_hot and the sink's current at 0.7 V stays within 2.2 % of 60 nA at the three corners (the same bench).
 
 ## Comparator fired late
 The first comparator cut fired 50 to 60 mV above `vthr` at tt in the whole neuron (neuron bench), and its threshold bench gave a mean of about +30 mV with a sigma of 7.4 mV over 20 samples (corner not recorded). Its first-stage node fell to 0 V after each kick, because the lower clamp never conducted, so the falling crossing also took 0.76 us to reach `cmp_out` (neuron bench, tt) and the membrane fell to 0.4 V before `fire` dropped. This is the large-signal recovery of the design review's first finding, on both edges. The comparator was rebuilt with a working two-sided clamp, a mirror hold and a designed offset (the entries below). Its threshold bench then spanned −15 to +21 mV over 20 samples at tt, ss_cold and ff_hot.
