@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 LAYOUT_SCRIPTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
 
-.PHONY: neuron bench check test signoff layout pngs crossings
+.PHONY: neuron bench check test signoff layout pngs crossings datasheet
 
 # neuron at the test setting, typical corner
 neuron:
@@ -58,3 +58,12 @@ crossings:
 	@# the headroom bench reads device currents, which only the schematic names
 	$(SIGNOFF) sim benches/crossings/crossings.toml cmp_headroom --schematic --corner $(CROSSINGS) -j 4 --out build/crossings_headroom
 	cat build/crossings_headroom/spec/table.md
+
+# datasheet curves: recorded runs into doc/data, then plots into doc/; outside CI
+$(VENV)/.doc: $(VENV)/bin/python requirements-doc.txt
+	$(VENV)/bin/pip install -q -r requirements-doc.txt
+	touch $@
+
+datasheet: $(VENV)/.doc
+	$(VENV)/bin/python scripts/datasheet.py collect
+	$(VENV)/bin/python scripts/datasheet.py plot
