@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-LAYOUT_SCRIPTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
+LAYOUT_SCRIPTS := $(filter-out layout/primitives.py layout/neuron.py,$(wildcard layout/*.py))
 
 .PHONY: neuron bench check test signoff layout pngs crossings
 
@@ -18,13 +18,15 @@ bench:
 
 check: test layout signoff
 
-# every drawn block, from its klayout.db script into build/gds
+# every drawn block, from its klayout.db script into build/gds; the neuron reads the blocks' GDS, so it comes last
 layout: $(VENV)/bin/python
 	@mkdir -p build/gds
 	@for script in $(LAYOUT_SCRIPTS); do \
 		echo "== $$script"; \
 		$(VENV)/bin/python $$script || exit 1; \
 	done
+	@echo "== layout/neuron.py"
+	@$(VENV)/bin/python layout/neuron.py
 
 # plots of every drawn block for the documentation
 pngs: $(VENV)/bin/python

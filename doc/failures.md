@@ -111,3 +111,9 @@ Probing the extracted comparator at ss_cold showed `startup` at only 0.34 of vdd
 A hold device of w = 1 um instead of 0.42 um was tried next, to pull `cmp_out` down earlier in the ramp. It left the ramp peak of `fire` at 0.161 V, against 0.162 V, and raised the ramp error at ff_hot from 4.8 to 6.2 mV, so it was dropped (powerup bench, ss_cold, extracted).
 
 The ramp peak does not come from the comparator. Below about 0.6 V of supply nothing in the driver has gain yet, and `fire` follows its own capacitive divider, about 0.33 of vdd extracted and 0.47 of vdd on the schematic, until inv2 and the feedback array's pass gates take it down. With `cmp_out` tied to `vss` inside the comparator, `fire` still peaks at 0.160 V at 0.34 us (extracted driver and arrays) and at 0.234 V at 0.32 us (schematic), which matches the runs with the comparator free (powerup bench, ss_cold). So the extracted neuron passes with only 1 to 2 mV of margin on this peak. The schematic still counts one false fire at ss_cold, and also one at tt, where `fire` peaks at 0.183 V against 0.180 V at 0.22 us both before and after the change (powerup bench, tt, schematic). Its fix belongs in the spike driver or the feedback array.
+
+## cmp_out above its 5 fF on the drawn neuron
+The design review gives `cmp_out` 5 fF of wiring. On the flat extraction of the drawn neuron it carries 5.62 fF (Magic, nominal). Before any top-level wire, the comparator's own wiring on `out` is 4.35 fF and the spike driver's input stub 0.84 fF, 5.19 fF together (each block's own extraction). The driver stands on its end under the comparator, so that its input stub lies right under the comparator's lowest `out` strap, and the top-level piece is 0.43 fF: the strap carried 1.2 um down on met1 under the comparator's `icmp` bar, one via, and 1.6 um of met2 across the comparator's `vdd` rail. The `out` track lies 5 um inside the comparator, under its bias row, and the driver's input 7 um inside the driver's long side, so the first attempt, the driver lying under the comparator, needed about 12 um of wire and more area. The threshold row on the drawn neuron reads 2.4, −3.9 and 9.5 mV at tt, ss_cold and ff_hot (neuron_threshold bench of `signoff/neuron_layout.toml`, no mismatch, extracted). Below 5 fF the fix belongs in the comparator's `out` wiring.
+
+## Reset sink's fire joined to its tail track
+The first neuron layout failed LVS with `fire` split from the reset switch's gate and the sink's `tail`, `mid` and `tap` nets unmatched. The script took the reset sink's track at y = 5.43 um, which runs to the cell's right edge, for `fire`. That track is `tail`; `fire` is a 0.5 um pad on the switch gate at y = 5.93 um, where its label sits. The wire now lands on the label's pad, and every connection to a block is made at a point read from that block's labels.
