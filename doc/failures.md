@@ -117,3 +117,6 @@ The design review gives `cmp_out` 5 fF of wiring. On the flat extraction of the 
 
 ## Reset sink's fire joined to its tail track
 The first neuron layout failed LVS with `fire` split from the reset switch's gate and the sink's `tail`, `mid` and `tap` nets unmatched. The script took the reset sink's track at y = 5.43 um, which runs to the cell's right edge, for `fire`. That track is `tail`; `fire` is a 0.5 um pad on the switch gate at y = 5.93 um, where its label sits. The wire now lands on the label's pad, and every connection to a block is made at a point read from that block's labels.
+
+## Kick readings that differ with the edge's direction
+The design review holds the neuron bench's kick, read at the falling edge of `fire`, within 0.005 of vdd of the kick that a run without reset current shows at its rising edge. On the flat extraction of the drawn neuron they read 0.2430 and 0.2362 at tt (neuron bench), 0.0068 apart. A copy of the neuron bench that also saved the comparator's `tail` and `offset_on` showed where the charge goes. As `fire` falls, `mem` drops 0.44 V and the three `mem` pair units turn fully on, so `tail` follows `mem` down, from 1.02 V to 0.63 V within about 0.2 us, and draws charge from `mem` through their gates. The bench reads `mem` 20 ns after the edge, when `tail` is still at 0.78 V. Extrapolating the ramp after the edge from 0.3 to 1.0 us back to the edge instead gives 0.2503, 0.0073 more. On the rising edge the `mem` units turn off and the `vthr` units hold `tail`, so that reading sees a smaller gate charge again. The gap is the input pair's gate charge, which depends on the direction of the step, and not reset charge, which the review's test was meant to catch. Reading later moves the falling figure away from the rising one. The pair's gate area is set by its mismatch, which is already over its budget, so the gap stays on the pending list. The earlier attempts were the shorter reset switch (l = 1.5 to 0.5 um, which took the disagreement from 0.0061 to 0.0049 at tt on the schematic) and a 0.3 um switch (0.0002 more, dropped), both in the entry on the reset switch's charge above.
