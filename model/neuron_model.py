@@ -1,0 +1,160 @@
+"""Interval, threshold error and jitter of the neuron from the figures of its blocks.
+
+Every quantity is in SI units (F, V, A, s). The block figures come from the
+model bench, which simulates each block at the corner of the run.
+"""
+
+import dataclasses
+import math
+
+
+@dataclasses.dataclass(frozen=True)
+class Blocks:
+    ctot: float                # every capacitance on mem
+    cfb: float                 # driven feedback units
+    vdd: float
+    vthr: float
+    isyn: float                # each current as the mirrors deliver it over the swing
+    ileak: float
+    ireset: float
+    driver_ton: float          # comparator output at mid-supply to the reset sink on
+    driver_toff: float         # and to the reset sink off
+    rise_offset: float         # static rising decision level less vthr
+    rise_delay: float          # ramp delay beyond that level, at rise_slope
+    rise_slope: float
+    fall_offset: float         # static falling decision level less vthr
+    fall_delay: float          # ramp delay beyond that level, at fall_slope
+    fall_slope: float
+    noise: float               # comparator input noise, rms over the stated band
+
+
+# currents and slopes
+
+def net_charging_current(isyn, ileak):
+    return isyn - ileak
+
+
+def net_reset_current(ireset, isyn, ileak):
+    return ireset - net_charging_current(isyn, ileak)
+
+
+def slope(current, ctot):
+    return current / ctot
+
+
+# operation
+
+def kick(vdd, cfb, ctot):
+    return vdd * cfb / ctot
+
+
+def reset_time(cfb, vdd, net_reset):
+    return cfb * vdd / net_reset
+
+
+def integrate_time(cfb, vdd, net_charging):
+    return cfb * vdd / net_charging
+
+
+def interval(cfb, vdd, net_charging, net_reset, ton, toff):
+    """ISI = t1 + t2 + ton (1 + In/Ir) + toff (1 + Ir/In)."""
+    if net_charging <= 0:
+        raise ValueError("the input does not exceed the leak, so the neuron never fires")
+    if net_reset <= 0:
+        raise ValueError("the reset does not exceed the net input, so fire latches high")
+    t1 = reset_time(cfb, vdd, net_reset)
+    t2 = integrate_time(cfb, vdd, net_charging)
+    return t1 + t2 + ton * (1 + net_charging / net_reset) + toff * (1 + net_reset / net_charging)
+
+
+def latency(vthr, ctot, net_charging, ton):
+    """First spike from rest, mem starting at 0 V."""
+    return vthr * ctot / net_charging + ton
+
+
+def membrane_minimum(vthr, kick_volts, net_reset, toff, ctot):
+    return vthr - kick_volts - net_reset * toff / ctot
+
+
+# comparator
+
+def ramp_delay(ramp_slope, reference_delay, reference_slope):
+    """The first stage leaves saturation in sqrt(2 C1 dV1 / (gm1 S)), so the delay goes as 1/sqrt(S)."""
+    return reference_delay * math.sqrt(reference_slope / ramp_slope)
+
+
+def threshold_error(offset, delay, ramp_slope):
+    return offset + delay * ramp_slope
+
+
+def comparator_ton(blocks, ramp_slope):
+    """mem rising through vthr to the comparator output at mid-supply."""
+    delay = ramp_delay(ramp_slope, blocks.rise_delay, blocks.rise_slope)
+    return threshold_error(blocks.rise_offset, delay, ramp_slope) / ramp_slope
+
+
+def comparator_toff(blocks, ramp_slope):
+    """mem falling through vthr to the comparator output at mid-supply; the decision level is above vthr."""
+    delay = ramp_delay(ramp_slope, blocks.fall_delay, blocks.fall_slope)
+    return delay - blocks.fall_offset / ramp_slope
+
+
+def jitter(noise, rising_slope, falling_slope):
+    """rms interval jitter from independent input noise at the rising and the falling crossing."""
+    return math.sqrt((noise / rising_slope) ** 2 + (noise / falling_slope) ** 2)
+
+
+# whole neuron
+
+def figures(blocks, isyn=None, ireset=None):
+    """Every model figure, at the bench's currents or at another input or reset current."""
+    isyn = blocks.isyn if isyn is None else isyn
+    ireset = blocks.ireset if ireset is None else ireset
+    net_charging = net_charging_current(isyn, blocks.ileak)
+    net_reset = net_reset_current(ireset, isyn, blocks.ileak)
+    rising = slope(net_charging, blocks.ctot)
+    falling = slope(net_reset, blocks.ctot)
+    ton = comparator_ton(blocks, rising) + blocks.driver_ton
+    toff = comparator_toff(blocks, falling) + blocks.driver_toff
+    kick_volts = kick(blocks.vdd, blocks.cfb, blocks.ctot)
+    return {
+        "net_charging": net_charging,
+        "net_reset": net_reset,
+        "rising_slope": rising,
+        "falling_slope": falling,
+        "kick": kick_volts / blocks.vdd,
+        "kick_volts": kick_volts,
+        "reset_time": reset_time(blocks.cfb, blocks.vdd, net_reset),
+        "integrate_time": integrate_time(blocks.cfb, blocks.vdd, net_charging),
+        "ton": ton,
+        "toff": toff,
+        "interval": interval(blocks.cfb, blocks.vdd, net_charging, net_reset, ton, toff),
+        "latency": latency(blocks.vthr, blocks.ctot, net_charging, ton),
+        "membrane_minimum": membrane_minimum(blocks.vthr, kick_volts, net_reset, toff, blocks.ctot),
+        "threshold_error": threshold_error(blocks.rise_offset, ramp_delay(rising, blocks.rise_delay, blocks.rise_slope), rising),
+        "jitter": jitter(blocks.noise, rising, falling),
+    }
+
+
+# sweeps
+
+def rate_against_input(blocks, inputs, ireset=None):
+    """(input, spike rate in Hz) for each synaptic current; None where the neuron is silent or latched."""
+    rates = []
+    for isyn in inputs:
+        try:
+            rates.append((isyn, 1 / figures(blocks, isyn, ireset)["interval"]))
+        except ValueError:
+            rates.append((isyn, None))
+    return rates
+
+
+def threshold_error_against_input(blocks, inputs):
+    """(input, threshold error in V) for each synaptic current, on the rising ramp."""
+    errors = []
+    for isyn in inputs:
+        rising = slope(net_charging_current(isyn, blocks.ileak), blocks.ctot)
+        if rising <= 0:
+            raise ValueError(f"an input of {isyn:.3g} A does not exceed the leak")
+        errors.append((isyn, threshold_error(blocks.rise_offset, ramp_delay(rising, blocks.rise_delay, blocks.rise_slope), rising)))
+    return errors

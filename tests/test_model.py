@@ -1,0 +1,236 @@
+import math
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import model_bench  # noqa: E402
+import neuron_model as model  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def blocks(**changes):
+    """Round block figures near the test setting, so that each case can be worked by hand."""
+    values = dict(
+        ctot=400e-15, cfb=100e-15, vdd=1.8, vthr=0.7,
+        isyn=30e-9, ileak=5e-9, ireset=60e-9,
+        driver_ton=0.4e-6, driver_toff=0.1e-6,
+        rise_offset=-27e-3, rise_delay=0.5e-6, rise_slope=62.5e3,
+        fall_offset=17e-3, fall_delay=0.25e-6, fall_slope=87.5e3,
+        noise=0.5e-3,
+    )
+    values.update(changes)
+    return model.Blocks(**values)
+
+
+# operation, worked by hand
+
+def test_interval_at_reset_60():
+    # t1 = 180 fC / 35 nA = 5.142857 us, t2 = 180 fC / 25 nA = 7.2 us,
+    # ton term 0.6 (1 + 25/35) = 1.028571 us, toff term 0.3 (1 + 35/25) = 0.72 us
+    assert model.interval(100e-15, 1.8, 25e-9, 35e-9, 0.6e-6, 0.3e-6) == pytest.approx(14.091429e-6, rel=1e-6)
+
+
+def test_interval_at_reset_40_and_120():
+    # 12 + 7.2 + 0.6 (1 + 25/15) + 0.3 (1 + 15/25) = 21.28 us
+    assert model.interval(100e-15, 1.8, 25e-9, 15e-9, 0.6e-6, 0.3e-6) == pytest.approx(21.28e-6, rel=1e-6)
+    # 1.894737 + 7.2 + 0.6 (1 + 25/95) + 0.3 (1 + 95/25) = 11.292632 us
+    assert model.interval(100e-15, 1.8, 25e-9, 95e-9, 0.6e-6, 0.3e-6) == pytest.approx(11.292632e-6, rel=1e-6)
+
+
+def test_interval_tells_ton_from_toff():
+    # Swapping In and Ir leaves t1 + t2 alone but not the delay terms:
+    # 7.2 + 5.142857 + 0.6 (1 + 35/25) + 0.3 (1 + 25/35) = 14.297143 us, against 14.091429 us.
+    assert model.interval(100e-15, 1.8, 35e-9, 25e-9, 0.6e-6, 0.3e-6) == pytest.approx(14.297143e-6, rel=1e-6)
+    # so does swapping ton and toff
+    assert model.interval(100e-15, 1.8, 25e-9, 35e-9, 0.3e-6, 0.6e-6) == pytest.approx(14.297143e-6, rel=1e-6)
+
+
+def test_interval_refuses_silent_and_latched_inputs():
+    with pytest.raises(ValueError):
+        model.interval(100e-15, 1.8, 0.0, 35e-9, 0.6e-6, 0.3e-6)
+    with pytest.raises(ValueError):
+        model.interval(100e-15, 1.8, 25e-9, -1e-9, 0.6e-6, 0.3e-6)
+
+
+def test_kick_latency_and_membrane_minimum():
+    assert model.kick(1.8, 100e-15, 400e-15) == pytest.approx(0.45)
+    # 0.7 V x 400 fF / 25 nA = 11.2 us, plus ton
+    assert model.latency(0.7, 400e-15, 25e-9, 0.5e-6) == pytest.approx(11.7e-6, rel=1e-9)
+    # 0.7 - 0.45 - 95 nA x 0.3 us / 400 fF = 0.17875 V
+    assert model.membrane_minimum(0.7, 0.45, 95e-9, 0.3e-6, 400e-15) == pytest.approx(0.17875, rel=1e-9)
+
+
+def test_jitter_adds_both_crossings_in_quadrature():
+    # 0.5 mV / 62.5 mV/us = 8 ns and 0.5 mV / 87.5 mV/us = 5.714 ns
+    assert model.jitter(0.5e-3, 62.5e3, 87.5e3) == pytest.approx(9.8311e-9, rel=1e-4)
+    assert model.jitter(0.5e-3, 87.5e3, 62.5e3) == pytest.approx(9.8311e-9, rel=1e-4)
+
+
+# comparator
+
+def test_threshold_error_is_offset_plus_delay_times_slope():
+    # -27 mV + 0.5 us x 62.5 mV/us = 4.25 mV
+    assert model.threshold_error(-27e-3, 0.5e-6, 62.5e3) == pytest.approx(4.25e-3, rel=1e-9)
+
+
+def test_ramp_delay_halves_at_four_times_the_slope():
+    assert model.ramp_delay(250e3, 0.5e-6, 62.5e3) == pytest.approx(0.25e-6, rel=1e-9)
+    assert model.ramp_delay(15.625e3, 0.5e-6, 62.5e3) == pytest.approx(1e-6, rel=1e-9)
+
+
+def test_comparator_delays_from_the_vthr_crossings():
+    neuron = blocks()
+    # rising: 4.25 mV past vthr at 62.5 mV/us is 68 ns
+    assert model.comparator_ton(neuron, 62.5e3) == pytest.approx(68e-9, rel=1e-9)
+    # falling: decided 17 mV above vthr, 0.25 us late at 87.5 mV/us, so 0.25 us - 194.29 ns
+    assert model.comparator_toff(neuron, 87.5e3) == pytest.approx(55.714e-9, rel=1e-4)
+
+
+def test_figures_at_the_test_setting():
+    figures = model.figures(blocks())
+    assert figures["net_charging"] == pytest.approx(25e-9)
+    assert figures["net_reset"] == pytest.approx(35e-9)
+    assert figures["kick"] == pytest.approx(0.25)
+    ton = 0.4e-6 + model.comparator_ton(blocks(), 25e-9 / 400e-15)
+    toff = 0.1e-6 + model.comparator_toff(blocks(), 35e-9 / 400e-15)
+    assert figures["ton"] == pytest.approx(ton)
+    assert figures["interval"] == pytest.approx(model.interval(100e-15, 1.8, 25e-9, 35e-9, ton, toff))
+    assert figures["jitter"] == pytest.approx(model.jitter(0.5e-3, 62.5e3, 87.5e3))
+
+
+def test_rate_against_input_rises_then_latches():
+    rates = dict(model.rate_against_input(blocks(), [4e-9, 15e-9, 30e-9, 70e-9]))
+    assert rates[4e-9] is None
+    assert rates[70e-9] is None
+    assert 0 < rates[15e-9] < rates[30e-9]
+    assert rates[30e-9] == pytest.approx(1 / model.figures(blocks())["interval"])
+
+
+def test_threshold_error_against_input_grows_with_the_slope():
+    errors = dict(model.threshold_error_against_input(blocks(), [30e-9, 105e-9]))
+    assert errors[30e-9] == pytest.approx(4.25e-3, rel=1e-9)
+    # four times the slope: -27 mV + 0.25 us x 250 mV/us
+    assert errors[105e-9] == pytest.approx(35.5e-3, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.threshold_error_against_input(blocks(), [5e-9])
+
+
+# reading the block runs
+
+def test_read_figures_takes_each_named_line():
+    text = "Note: something\nerror_mv = 4.7\nedge_ns = 120\nmem_cross = 6.1e-06\n"
+    assert model_bench.read_figures(text, ["error_mv", "edge_ns"], "ramp") == {"error_mv": 4.7, "edge_ns": 120.0}
+
+
+def test_read_figures_fails_on_a_missing_line():
+    with pytest.raises(model_bench.BenchError, match="printed no edge_ns"):
+        model_bench.read_figures("error_mv = 4.7\n", ["error_mv", "edge_ns"], "ramp")
+
+
+def test_read_figures_fails_on_a_garbled_value():
+    with open(os.path.join(CASES, "garbled_model_log.txt")) as handle:
+        text = handle.read()
+    with pytest.raises(model_bench.BenchError, match="not a number"):
+        model_bench.read_figures(text, ["ton_ns"], "driver")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_figures(text, ["toff_ns"], "driver")
+
+
+def write_table(folder, rows, header="v-sweep synapse leak reset"):
+    path = os.path.join(folder, "mirrors.txt")
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        for row in rows:
+            handle.write(" ".join(str(value) for value in row) + "\n")
+    return path
+
+
+def test_read_table_reads_the_mirror_sweep(tmp_path):
+    path = write_table(tmp_path, [(0.1, 30e-9, 5e-9, 60e-9), (0.2, 30e-9, 5e-9, 61e-9), (0.3, 30e-9, 5e-9, 62e-9)])
+    table = model_bench.read_table(path, "v-sweep")
+    assert table["reset"] == [60e-9, 61e-9, 62e-9]
+
+
+def test_read_table_fails_on_garbled_or_missing_input(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="missing"):
+        model_bench.read_table(os.path.join(tmp_path, "absent.txt"), "v-sweep")
+    path = write_table(tmp_path, [(0.1, 30e-9, 5e-9, 60e-9), (0.2, "3.0?e-08", 5e-9, 61e-9), (0.3, 30e-9, 5e-9, 62e-9)])
+    with pytest.raises(model_bench.BenchError, match="not numeric"):
+        model_bench.read_table(path, "v-sweep")
+    path = write_table(tmp_path, [(0.1, 30e-9, 5e-9, 60e-9), (0.2, 30e-9, 5e-9), (0.3, 30e-9, 5e-9, 62e-9)])
+    with pytest.raises(model_bench.BenchError, match="fields"):
+        model_bench.read_table(path, "v-sweep")
+    path = write_table(tmp_path, [(0.1, 30e-9, 5e-9, 60e-9), (0.2, "nan", 5e-9, 61e-9), (0.3, 30e-9, 5e-9, 62e-9)])
+    with pytest.raises(model_bench.BenchError, match="not finite"):
+        model_bench.read_table(path, "v-sweep")
+    path = write_table(tmp_path, [(0.2, 30e-9, 5e-9, 60e-9), (0.1, 30e-9, 5e-9, 61e-9), (0.3, 30e-9, 5e-9, 62e-9)])
+    with pytest.raises(model_bench.BenchError, match="does not rise"):
+        model_bench.read_table(path, "v-sweep")
+
+
+def test_harmonic_mean_of_a_linear_current():
+    # I = 10 nA + 20 nA x v over 0 to 1 V takes ln(3) / 20 nA per farad, so the mean is 20 nA / ln 3
+    axis = [index / 1000 for index in range(1001)]
+    current = [10e-9 + 20e-9 * v for v in axis]
+    assert model_bench.harmonic_mean(axis, current, 0.0, 1.0) == pytest.approx(20e-9 / math.log(3), rel=1e-5)
+    # between points, with both ends interpolated
+    assert model_bench.harmonic_mean(axis, current, 0.2505, 0.7505) == pytest.approx(
+        10e-9 / math.log((10 + 20 * 0.7505) / (10 + 20 * 0.2505)), rel=1e-5)
+
+
+def test_harmonic_mean_refuses_a_range_off_the_sweep_or_a_dead_current():
+    axis = [0.1, 0.2, 0.3]
+    with pytest.raises(model_bench.BenchError, match="outside"):
+        model_bench.harmonic_mean(axis, [1e-9, 1e-9, 1e-9], 0.05, 0.2)
+    with pytest.raises(model_bench.BenchError, match="zero"):
+        model_bench.harmonic_mean(axis, [1e-9, 0.0, 1e-9], 0.1, 0.3)
+
+
+def test_currents_over_swing_split_the_swing_at_vthr():
+    # A reset sink of 40 nA + 40 nA/V against 25 nA of net input: over 0.7 to 1.15 V the net reset
+    # current is 15 + 40 v nA, whose harmonic mean is 18 nA / ln(61/43).
+    axis = [0.1 + index * 0.001 for index in range(1301)]
+    table = {
+        "v-sweep": axis,
+        "synapse": [30e-9] * len(axis),
+        "leak": [5e-9] * len(axis),
+        "reset": [40e-9 + 40e-9 * v for v in axis],
+    }
+    currents = model_bench.currents_over_swing(table, 0.45)
+    assert currents["net_charging"] == pytest.approx(25e-9, rel=1e-9)
+    assert currents["net_reset"] == pytest.approx(18e-9 / math.log(61 / 43), rel=1e-5)
+    assert currents["ireset"] == pytest.approx(18e-9 / math.log(86 / 68), rel=1e-5)
+
+
+def test_build_blocks_keeps_the_net_currents_and_the_delays():
+    currents = {"isyn": 30e-9, "ileak": 5e-9, "net_charging": 25e-9, "ireset": 61e-9, "net_reset": 36e-9}
+    ramps = {"rise_error": 4.25e-3, "rise_slow_error": -27e-3, "fall_error": -4.875e-3, "fall_slow_error": 17e-3}
+    neuron = model_bench.build_blocks(1.8, 400e-15, 100e-15, currents, ramps, (0.4e-6, 0.1e-6), 0.5e-3)
+    assert model.net_charging_current(neuron.isyn, neuron.ileak) == pytest.approx(25e-9)
+    assert model.net_reset_current(neuron.ireset, neuron.isyn, neuron.ileak) == pytest.approx(36e-9)
+    # 31.25 mV beyond the slow level at 62.5 mV/us, and 21.875 mV at 90 mV/us
+    assert neuron.rise_delay == pytest.approx(0.5e-6, rel=1e-9)
+    assert neuron.fall_delay == pytest.approx(21.875e-3 / 90e3, rel=1e-9)
+
+
+def test_neuron_source_follows_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    config = tmp_path / "neuron.toml"
+    config.write_text('[[cell]]\nname = "comparator"\nlayout = "build/gds/comparator.gds"\n')
+    netlist.write_text(".subckt comparator vdd vss mem vthr icmp out\n.ends\n")
+    assert "cells/neuron.spice" in model_bench.neuron_source(str(netlist), str(config))
+    netlist.write_text(".subckt neuron vdd vss vthr\n.ends\n")
+    assert ".include" not in model_bench.neuron_source(str(netlist), str(config))
+
+
+def test_neuron_source_refuses_a_drawn_neuron_left_out_of_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    config = tmp_path / "neuron.toml"
+    config.write_text('[[cell]]\nname = "neuron"\nlayout = "build/gds/neuron.gds"\n')
+    netlist.write_text(".subckt comparator vdd vss mem vthr icmp out\n.ends\n")
+    with pytest.raises(model_bench.BenchError, match="must list neuron"):
+        model_bench.neuron_source(str(netlist), str(config))

@@ -111,3 +111,6 @@ Probing the extracted comparator at ss_cold showed `startup` at only 0.34 of vdd
 A hold device of w = 1 um instead of 0.42 um was tried next, to pull `cmp_out` down earlier in the ramp. It left the ramp peak of `fire` at 0.161 V, against 0.162 V, and raised the ramp error at ff_hot from 4.8 to 6.2 mV, so it was dropped (powerup bench, ss_cold, extracted).
 
 The ramp peak does not come from the comparator. Below about 0.6 V of supply nothing in the driver has gain yet, and `fire` follows its own capacitive divider, about 0.33 of vdd extracted and 0.47 of vdd on the schematic, until inv2 and the feedback array's pass gates take it down. With `cmp_out` tied to `vss` inside the comparator, `fire` still peaks at 0.160 V at 0.34 us (extracted driver and arrays) and at 0.234 V at 0.32 us (schematic), which matches the runs with the comparator free (powerup bench, ss_cold). So the extracted neuron passes with only 1 to 2 mV of margin on this peak. The schematic still counts one false fire at ss_cold, and also one at tt, where `fire` peaks at 0.183 V against 0.180 V at 0.22 us both before and after the change (powerup bench, tt, schematic). Its fix belongs in the spike driver or the feedback array.
+
+## Slow operating points in the model's noise run
+The model bench first found the comparator's decision level for `.noise` with a DC sweep of `mem` over ±0.1 V in 0.1 mV steps, with the spike driver as load. Every point needed dynamic gmin stepping, and the sweep took about two minutes of the bench's 2.6 minutes (model bench, tt, blocks extracted). The level is now found by 24 steps of bisection on single operating points, and the bench takes about 40 s per corner. The same first version integrated the input noise from 10 kHz to 10 MHz and printed 1.8 mV rms, most of it from 1 to 10 MHz, beyond the comparator's bandwidth of a few hundred kHz at its decision level, where the decision averages the noise out. The band is now 50 kHz to 1 MHz (499 uV rms at tt).
