@@ -120,3 +120,6 @@ The first neuron layout failed LVS with `fire` split from the reset switch's gat
 
 ## Kick readings that differ with the edge's direction
 The design review holds the neuron bench's kick, read at the falling edge of `fire`, within 0.005 of vdd of the kick that a run without reset current shows at its rising edge. On the flat extraction of the drawn neuron they read 0.2430 and 0.2362 at tt (neuron bench), 0.0068 apart. A copy of the neuron bench that also saved the comparator's `tail` and `offset_on` showed where the charge goes. As `fire` falls, `mem` drops 0.44 V and the three `mem` pair units turn fully on, so `tail` follows `mem` down, from 1.02 V to 0.63 V within about 0.2 us, and draws charge from `mem` through their gates. The bench reads `mem` 20 ns after the edge, when `tail` is still at 0.78 V. Extrapolating the ramp after the edge from 0.3 to 1.0 us back to the edge instead gives 0.2503, 0.0073 more. On the rising edge the `mem` units turn off and the `vthr` units hold `tail`, so that reading sees a smaller gate charge again. The gap is the input pair's gate charge, which depends on the direction of the step, and not reset charge, which the review's test was meant to catch. Reading later moves the falling figure away from the rising one. The pair's gate area is set by its mismatch, which is already over its budget, so the gap stays on the pending list. The earlier attempts were the shorter reset switch (l = 1.5 to 0.5 um, which took the disagreement from 0.0061 to 0.0049 at tt on the schematic) and a 0.3 um switch (0.0002 more, dropped), both in the entry on the reset switch's charge above.
+
+## Slow operating points in the model's noise run
+The model bench first found the comparator's decision level for `.noise` with a DC sweep of `mem` over ±0.1 V in 0.1 mV steps, with the spike driver as load. Every point needed dynamic gmin stepping, and the sweep took about two minutes of the bench's 2.6 minutes (model bench, tt, blocks extracted). The level is now found by 24 steps of bisection on single operating points, and the bench takes about 40 s per corner. The same first version integrated the input noise from 10 kHz to 10 MHz and printed 1.8 mV rms, most of it from 1 to 10 MHz, beyond the comparator's bandwidth of a few hundred kHz at its decision level, where the decision averages the noise out. The band is now 50 kHz to 1 MHz (499 uV rms at tt).
