@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -148,21 +147,12 @@ def fixture(neuron_source):
     return include.sub(lambda _: neuron_source, text)
 
 
-def neuron_source(netlist, config):
-    """How the whole-neuron decks get the neuron.
-
-    Drawn and listed in the bench's cell, the neuron is in the netlist as its flat extraction. Otherwise
-    the schematic top level is included around the leaves of the netlist, and that is allowed only while
-    the configuration gives the neuron no layout, so a drawn neuron is never left out by mistake.
-    """
+def neuron_source(netlist):
+    """The whole-neuron decks take the drawn neuron's flat extraction from the bench's netlist."""
     with open(netlist) as handle:
         if re.search(r"(?im)^\.subckt\s+neuron\s", handle.read()):
             return "* neuron from the bench's netlist"
-    with open(config, "rb") as handle:
-        settings = tomllib.load(handle)
-    if any(cell.get("name") == "neuron" and cell.get("layout") for cell in settings.get("cell", [])):
-        raise BenchError(f"{config} gives the neuron a layout, so the model bench must list neuron in its cell")
-    return f'.include "{os.path.join(ROOT, "cells", "neuron.spice")}"'
+    raise BenchError(f"{netlist} holds no neuron; the model bench must list neuron in its cell")
 
 
 # block runs
@@ -503,8 +493,7 @@ def build_blocks(vdd, ctot, cfb, currents, ramps, driver, noise):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--config", default="signoff/neuron.toml")
-    options = parser.parse_args(arguments)
+    parser.parse_args(arguments)
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -515,7 +504,7 @@ def main(arguments=None):
         return 1
 
     try:
-        runner = Runner(folder, header, netlist, neuron_source(netlist, os.path.join(ROOT, options.config)))
+        runner = Runner(folder, header, netlist, neuron_source(netlist))
         ctot, cfb = charge_run(runner)
         kick_volts = model.kick(vdd, cfb, ctot)
         currents = currents_over_swing(mirror_run(runner), kick_volts)

@@ -217,20 +217,14 @@ def test_build_blocks_keeps_the_net_currents_and_the_delays():
     assert neuron.fall_delay == pytest.approx(21.875e-3 / 90e3, rel=1e-9)
 
 
-def test_neuron_source_follows_the_netlist(tmp_path):
+def test_neuron_source_takes_the_neuron_from_the_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
-    config = tmp_path / "neuron.toml"
-    config.write_text('[[cell]]\nname = "comparator"\nlayout = "build/gds/comparator.gds"\n')
-    netlist.write_text(".subckt comparator vdd vss mem vthr icmp out\n.ends\n")
-    assert "cells/neuron.spice" in model_bench.neuron_source(str(netlist), str(config))
     netlist.write_text(".subckt neuron vdd vss vthr\n.ends\n")
-    assert ".include" not in model_bench.neuron_source(str(netlist), str(config))
+    assert ".include" not in model_bench.neuron_source(str(netlist))
 
 
-def test_neuron_source_refuses_a_drawn_neuron_left_out_of_the_netlist(tmp_path):
+def test_neuron_source_refuses_a_netlist_without_the_neuron(tmp_path):
     netlist = tmp_path / "cells.spice"
-    config = tmp_path / "neuron.toml"
-    config.write_text('[[cell]]\nname = "neuron"\nlayout = "build/gds/neuron.gds"\n')
     netlist.write_text(".subckt comparator vdd vss mem vthr icmp out\n.ends\n")
     with pytest.raises(model_bench.BenchError, match="must list neuron"):
-        model_bench.neuron_source(str(netlist), str(config))
+        model_bench.neuron_source(str(netlist))
