@@ -27,13 +27,13 @@ class DataError(Exception):
 # figures printed by a bench
 
 def printed_figures(path):
-    """The 'name = value' lines of a bench's post.log."""
+    """The 'name = value' lines of a bench's log; its notes are skipped."""
     if not os.path.exists(path):
         raise DataError(f"missing {path}")
     figures = {}
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
-            if not line.strip():
+            if not line.strip() or line.startswith("note:"):
                 continue
             name, equals, value = line.partition("=")
             try:
@@ -104,6 +104,12 @@ def collect():
                 f"signoff sim signoff/neuron.toml threshold --corner {corners} --samples 0 --at vdd={supplies}")
 
     simulate("neuron", os.path.join(BUILD, "neuron"), "--corner", "tt")
+
+    out = os.path.join(BUILD, "model")
+    simulate("model", out, "--corner", corners, "-j", "2")
+    tables = {corner: printed_figures(os.path.join(out, "spec", "model", corner, "command.log")) for corner in CORNERS}
+    rows = [[name] + [tables[corner][name] for corner in CORNERS] for name in tables["tt"]]
+    write_table("model.csv", ["figure", *CORNERS], rows, f"signoff sim signoff/neuron.toml model --corner {corners}")
 
 
 # plots

@@ -26,3 +26,9 @@ def test_printed_figures_refuses_a_missing_or_empty_log(tmp_path):
     (tmp_path / "post.log").write_text("\n")
     with pytest.raises(datasheet.DataError):
         datasheet.printed_figures(str(tmp_path / "post.log"))
+
+
+def test_printed_figures_skips_notes(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("jitter_ns = 10.6\nnote: jitter_ns is an estimate\n")
+    assert datasheet.printed_figures(str(path)) == {"jitter_ns": 10.6}
