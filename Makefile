@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 LAYOUT_SCRIPTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
 
-.PHONY: neuron bench check test signoff layout pngs crossings
+.PHONY: neuron bench check test signoff layout pngs crossings rate codes
 
 # neuron at the test setting, typical corner
 neuron:
@@ -58,3 +58,18 @@ crossings:
 	@# the headroom bench reads device currents, which only the schematic names
 	$(SIGNOFF) sim benches/crossings/crossings.toml cmp_headroom --schematic --corner $(CROSSINGS) -j 4 --out build/crossings_headroom
 	cat build/crossings_headroom/spec/table.md
+
+# operating-range sweeps, outside CI; tables in build/ and doc/operating_range.md
+RATE_CORNERS ?= tt,ss_cold,ff_hot
+CODES_CORNERS ?= tt
+rate:
+	$(SIGNOFF) sim signoff/neuron.toml rate --corner $(RATE_CORNERS) --at reset=60,120 -j 2 --out build/rate
+	python3 scripts/sweep_tables.py rate build/rate
+
+# Each set of corners keeps its own folder under build/codes, because the
+# three corners together take about 45 minutes; the table gathers them all.
+comma := ,
+codes:
+	$(SIGNOFF) sim signoff/neuron.toml codes --corner $(CODES_CORNERS) --at threshold=0.5,0.7,0.9 -j 2 \
+		--out build/codes/$(subst $(comma),_,$(CODES_CORNERS))
+	python3 scripts/sweep_tables.py codes build/codes

@@ -290,6 +290,136 @@ def release_time(trace):
     return fall[0]
 
 
+# operating-range sweeps
+
+RATE_INPUTS_NA = (5, 10, 15, 20, 30, 40, 50, 60, 70, 80, 100, 120, 130, 140, 150)
+CODE_PAIRS = tuple([(membrane, 10) for membrane in range(16)]
+                   + [(7, feedback) for feedback in range(1, 16) if feedback != 10])
+RATE_COLUMNS = ("corner", "reset_na", "input_na", "outcome", "interval_us", "spread_pct", "threshold_mv")
+CODE_COLUMNS = ("corner", "vthr_v", "membrane", "feedback", "outcome", "interval_us", "kick_share",
+                "mem_min_v", "mem_max_v", "threshold_mv", "valid")
+
+
+def steady_threshold_mv(trace, start, end):
+    """Mean of mem less vthr at each rising crossing of cmp_out through mid-supply in (start, end]."""
+    cross = [t for t in crossings(trace.time, trace["v(xn.cmp_out)"], supply_of(trace) / 2, "rise", start)
+             if start < t <= end]
+    if not cross:
+        raise MeasurementError("the comparator output never rises during steady firing")
+    errors = [sample(trace.time, trace["v(mem)"], t) - sample(trace.time, trace["v(vthr)"], t) for t in cross]
+    return 1000 * sum(errors) / len(errors)
+
+
+def steady_kick_share(trace, edges=(2, 3, 4)):
+    """Mean kick over the given falling edges of fire, each read as kick_share does.
+
+    The reset ramp is taken from the high phase of fire, so at small feedback codes, where fire is high
+    for about a microsecond, the ramp window shrinks to the later half of that phase.
+    """
+    fire = trace["v(xn.fire)"]
+    level = supply_of(trace) / 2
+    rises = crossings(trace.time, fire, level, "rise")
+    falls = crossings(trace.time, fire, level, "fall")
+    shares = []
+    for edge in edges:
+        if len(falls) < edge:
+            raise MeasurementError(f"the kick needs falling edge {edge} of fire and the run has {len(falls)}")
+        earlier = [t for t in rises if t < falls[edge - 1]]
+        if not earlier:
+            raise MeasurementError(f"falling edge {edge} of fire has no rising edge before it")
+        high = falls[edge - 1] - earlier[-1]
+        before = (min(1.5e-6, 0.5 * high), min(0.8e-6, 0.25 * high))
+        shares.append(kick_share(trace, edge, before))
+    return sum(shares) / len(shares)
+
+
+def still(trace, watch, direction):
+    """True if mem moved by less than 1 mV in direction (+1 up, -1 down) over the last watch of the run."""
+    end = trace.time[-1]
+    if end - watch < trace.time[0]:
+        return False
+    mem = trace["v(mem)"]
+    return direction * (mem[-1] - sample(trace.time, mem, end - watch)) < 1e-3
+
+
+def sweep_point(trace, wanted=5, watch=10e-6, regular_pct=5.0):
+    """Outcome of one sweep point and, when it fires, its steady interval and threshold error.
+
+    The first spike comes from the start condition and is left out, so wanted spikes give wanted - 2
+    steady intervals. A run that ends with spike high and mem not falling over its last watch is
+    latched, and one that ends with spike low and mem not rising is silent.
+    """
+    spikes = spike_times(trace)
+    point = {"outcome": "no steady interval", "interval_us": None, "spread_pct": None, "threshold_mv": None,
+             "spikes": spikes}
+    if len(spikes) >= wanted:
+        steady = spikes[1:wanted]
+        intervals = [later - earlier for earlier, later in zip(steady, steady[1:])]
+        spread = (max(intervals) - min(intervals)) / min(intervals) * 100
+        point.update(outcome="fires" if spread <= regular_pct else "irregular",
+                     interval_us=(steady[-1] - steady[0]) / len(intervals) * 1e6, spread_pct=spread)
+        try:
+            point["threshold_mv"] = steady_threshold_mv(trace, spikes[0], steady[-1])
+        except MeasurementError:
+            pass
+        return point
+    high = trace["v(spike)"][-1] > supply_of(trace) / 2
+    edges = crossings(trace.time, trace["v(spike)"], supply_of(trace) / 2, "rise" if high else "fall")
+    settled = trace.time[-1] - (edges[-1] if edges else trace.time[0]) >= watch
+    if settled and high and still(trace, watch, -1):
+        point["outcome"] = "latched"
+    elif settled and not high and still(trace, watch, +1):
+        point["outcome"] = "silent"
+    return point
+
+
+def shortest_input(intervals):
+    """Input of the shortest steady interval, from {input: interval or None}; None if nothing fires."""
+    measured = {current: interval for current, interval in intervals.items() if interval is not None}
+    if not measured:
+        return None
+    return min(measured, key=lambda current: (measured[current], current))
+
+
+def latch_input(outcomes):
+    """Smallest input at which fire latches, from {input: outcome}; None if none latches."""
+    latched = [current for current, outcome in outcomes.items() if outcome == "latched"]
+    return min(latched) if latched else None
+
+
+def code_verdict(outcome, kick, mem_min, threshold, supply):
+    """Whether a code pair and threshold may be used: regular firing, mem above 0.1 V, vthr + kick below vdd - 0.3 V."""
+    if outcome != "fires":
+        return f"no ({outcome})"
+    if kick is None or mem_min is None:
+        return "not measured"
+    faults = []
+    if mem_min <= 0.1:
+        faults.append("membrane minimum")
+    if threshold + kick * supply >= supply - 0.3:
+        faults.append("vthr + kick")
+    return "no (" + " and ".join(faults) + ")" if faults else "yes"
+
+
+def run_label(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasurementError(f"SIGNOFF_{name.upper()} is not set; run the bench through signoff sim --at {name}=...")
+    return value
+
+
+def write_rows(path, columns, rows):
+    def cell(value):
+        if value is None:
+            return ""
+        return f"{value:.6g}" if isinstance(value, float) else str(value)
+
+    with open(path, "w") as handle:
+        handle.write(",".join(columns) + "\n")
+        for row in rows:
+            handle.write(",".join(cell(row[name]) for name in columns) + "\n")
+
+
 # benches
 
 def bench_threshold(folder):
@@ -397,6 +527,57 @@ def bench_energy(folder):
         "pj_per_spike": (figures["charge"] - synaptic * span) * supply / intervals * 1e12,
         "pj_per_spike_without_references": (figures["charge"] - (synaptic + references) * span) * supply / intervals * 1e12,
     }
+
+
+def bench_rate(folder):
+    corner, reset = os.environ.get("SIGNOFF_CORNER", ""), float(run_label("reset"))
+    figures, rows, intervals, outcomes = {}, [], {}, {}
+    for current in RATE_INPUTS_NA:
+        point = sweep_point(load(os.path.join(folder, f"rate_{current}.txt")))
+        intervals[current], outcomes[current] = point["interval_us"], point["outcome"]
+        rows.append({"corner": corner, "reset_na": reset, "input_na": current, **point})
+        if point["interval_us"] is not None:
+            figures[f"interval_{current}_us"] = point["interval_us"]
+        if point["threshold_mv"] is not None:
+            figures[f"threshold_{current}_mv"] = point["threshold_mv"]
+    write_rows(os.path.join(folder, "rate.csv"), RATE_COLUMNS, rows)
+    shortest, latch = shortest_input(intervals), latch_input(outcomes)
+    if shortest is not None:
+        figures["shortest_input_na"] = shortest
+    if latch is not None:
+        figures["latch_input_na"] = latch
+    for outcome in ("latched", "silent", "irregular", "no steady interval"):
+        figures[outcome.replace(" ", "_") + "_points"] = list(outcomes.values()).count(outcome)
+    return figures
+
+
+def bench_codes(folder):
+    corner, threshold = os.environ.get("SIGNOFF_CORNER", ""), float(run_label("threshold"))
+    figures, rows = {}, []
+    for membrane, feedback in CODE_PAIRS:
+        trace = load(os.path.join(folder, f"codes_{membrane}_{feedback}.txt"))
+        point = sweep_point(trace)
+        row = {"corner": corner, "vthr_v": threshold, "membrane": f"{membrane:04b}", "feedback": f"{feedback:04b}",
+               "kick_share": None, "mem_min_v": None, "mem_max_v": None, **point}
+        if point["outcome"] in ("fires", "irregular"):
+            spikes = point["spikes"]
+            row["mem_min_v"] = lowest(trace.time, trace["v(mem)"], spikes[1], spikes[4])
+            row["mem_max_v"] = highest(trace.time, trace["v(mem)"], spikes[1], spikes[4])
+            try:
+                row["kick_share"] = steady_kick_share(trace)
+            except MeasurementError:
+                pass
+        row["valid"] = code_verdict(point["outcome"], row["kick_share"], row["mem_min_v"], threshold,
+                                    supply_of(trace))
+        rows.append(row)
+        name = f"{membrane:04b}_{feedback:04b}"
+        for key, figure in (("kick_share", f"kick_share_{name}"), ("mem_min_v", f"mem_min_{name}_v"),
+                            ("mem_max_v", f"mem_max_{name}_v"), ("threshold_mv", f"threshold_{name}_mv")):
+            if row[key] is not None:
+                figures[figure] = row[key]
+        figures[f"valid_{name}"] = 1 if row["valid"] == "yes" else 0
+    write_rows(os.path.join(folder, "codes.csv"), CODE_COLUMNS, rows)
+    return figures
 
 
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}

@@ -523,3 +523,197 @@ def test_truncated_row_fails(tmp_path):
     with open(os.path.join(tmp_path, "threshold.txt"), "w") as handle:
         handle.write("time v(vdd) v(mem) v(vthr) v(xn.cmp_out)\n0 1.8 0.2 0.7 0\n1e-6 1.8 0.3\n2e-6 1.8 0.4 0.7 0\n")
     assert measure.main(["threshold", "--folder", str(tmp_path)]) == 1
+
+
+# operating-range sweeps
+
+def firing_columns(time, period, first=3e-6, high=2e-6, offset_mv=20.0, kick=0.45, slope=62.5e3,
+                   supply=1.8, vthr=0.7):
+    """spike and fire high for high from each first + k * period; cmp_out rises 0.3 us before each
+    spike, where mem is vthr + offset; mem ramps at slope while fire is low and steps by kick at the
+    falling edge of fire"""
+    offset = offset_mv / 1000
+    fire, mem, out = [], [], []
+    for t in time:
+        k = math.floor((t - first) / period)
+        rise = first + k * period
+        firing = k >= 0 and t < rise + high
+        following = rise + period if k >= 0 else first
+        low = vthr + offset + slope * (t - following + 0.3e-6)
+        if firing:
+            fall = rise + high
+            mem.append(vthr + offset + slope * (fall - following + 0.3e-6) + kick + 30e3 * (fall - t))
+        else:
+            mem.append(low)
+        fire.append(supply if firing else 0.0)
+        out.append(supply if following - 0.3e-6 <= t or firing and t < rise + high - 0.2e-6 else 0.0)
+    return {"time": time, "v(vdd)": [supply] * len(time), "v(mem)": mem, "v(vthr)": [vthr] * len(time),
+            "v(spike)": fire, "v(xn.fire)": fire, "v(xn.cmp_out)": out}
+
+
+def sweep_trace(folder, name="point.txt", **options):
+    columns = firing_columns(grid(options.pop("end", 70e-6), options.pop("step", 1e-8)), **options)
+    write(folder, name, columns)
+    return measure.load(os.path.join(folder, name))
+
+
+def test_sweep_point_known_answer(tmp_path):
+    for period, offset in ((14e-6, 20.0), (7e-6, -20.0)):
+        point = measure.sweep_point(sweep_trace(tmp_path, period=period, offset_mv=offset))
+        assert point["outcome"] == "fires"
+        assert point["interval_us"] == pytest.approx(period * 1e6, rel=1e-3)
+        assert point["threshold_mv"] == pytest.approx(offset, abs=0.5)
+
+
+def test_sweep_point_leaves_out_the_first_spike(tmp_path):
+    columns = firing_columns(grid(70e-6), 14e-6, first=8e-6)
+    # an early first spike at 1 us, 7 us before the steady train
+    columns["v(spike)"] = [1.8 if 1e-6 <= t < 2e-6 else value for t, value in zip(columns["time"], columns["v(spike)"])]
+    write(tmp_path, "point.txt", columns)
+    point = measure.sweep_point(measure.load(os.path.join(tmp_path, "point.txt")))
+    assert point["interval_us"] == pytest.approx(14, rel=1e-3)
+
+
+def test_sweep_point_with_unequal_intervals_is_irregular(tmp_path):
+    columns = firing_columns(grid(70e-6), 14e-6)
+    # the fifth spike comes 4 us late
+    columns["v(spike)"] = [0.0 if 59e-6 <= t < 61e-6 else 1.8 if 63e-6 <= t < 65e-6 else value
+                           for t, value in zip(columns["time"], columns["v(spike)"])]
+    write(tmp_path, "point.txt", columns)
+    point = measure.sweep_point(measure.load(os.path.join(tmp_path, "point.txt")))
+    assert point["outcome"] == "irregular"
+    assert point["interval_us"] == pytest.approx(46 / 3, rel=1e-3)
+
+
+def still_columns(time, spike_from, mem_slope, supply=1.8):
+    """a single spike from spike_from to the end (None: no spike), mem moving at mem_slope"""
+    spike = [supply if spike_from is not None and t >= spike_from else 0.0 for t in time]
+    return {"time": time, "v(vdd)": [supply] * len(time), "v(mem)": [1.2 + mem_slope * t for t in time],
+            "v(vthr)": [0.7] * len(time), "v(spike)": spike, "v(xn.fire)": spike,
+            "v(xn.cmp_out)": spike}
+
+
+def test_latched_and_silent_need_a_still_membrane(tmp_path):
+    time = grid(20e-6)
+    cases = (
+        (1e-6, 0.0, "latched"),
+        (1e-6, -5e3, "no steady interval"),     # falling 50 mV in 10 us, so the reset still runs
+        (None, 0.0, "silent"),
+        (None, 5e3, "no steady interval"),      # rising 50 mV in 10 us, so it will fire
+        (15e-6, 0.0, "no steady interval"),     # spike rose too late to judge
+    )
+    for spike_from, slope, outcome in cases:
+        write(tmp_path, "point.txt", still_columns(time, spike_from, slope))
+        assert measure.sweep_point(measure.load(os.path.join(tmp_path, "point.txt")))["outcome"] == outcome
+
+
+def test_shortest_input_in_either_order():
+    assert measure.shortest_input({10: 38.0, 50: 9.0, 100: 11.0, 150: None}) == 50
+    assert measure.shortest_input({10: 38.0, 50: 11.0, 100: 9.0, 150: None}) == 100
+    assert measure.shortest_input({100: 9.0, 50: 11.0, 10: 38.0}) == 100
+    assert measure.shortest_input({5: None}) is None
+
+
+def test_latch_input_is_the_smallest_latching_input_in_either_order():
+    outcomes = {60: "fires", 70: "latched", 80: "latched", 5: "silent"}
+    assert measure.latch_input(outcomes) == 70
+    assert measure.latch_input(dict(reversed(list(outcomes.items())))) == 70
+    assert measure.latch_input({60: "fires", 5: "silent"}) is None
+
+
+def write_rate(folder, step=2e-8):
+    for current in measure.RATE_INPUTS_NA:
+        if current <= 5:
+            columns = still_columns(grid(13e-6, step), None, 0.0)
+        elif current >= 70:
+            columns = still_columns(grid(14e-6, step), 1e-6, 0.0)
+        else:
+            # shortest at 40 nA
+            columns = firing_columns(grid(70e-6, step), (10 + abs(current - 40) / 10) * 1e-6, high=1e-6)
+        write(folder, f"rate_{current}.txt", columns)
+
+
+def test_rate_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RESET", "60")
+    write_rate(tmp_path)
+    figures = measure.bench_rate(tmp_path)
+    assert figures["interval_40_us"] == pytest.approx(10, rel=1e-3)
+    assert figures["interval_10_us"] == pytest.approx(13, rel=1e-3)
+    # within a 20 ns grid step at 62.5 mV/us
+    assert figures["threshold_20_mv"] == pytest.approx(20, abs=1.5)
+    assert figures["shortest_input_na"] == 40
+    assert figures["latch_input_na"] == 70
+    assert figures["latched_points"] == 7
+    assert figures["silent_points"] == 1
+    assert "interval_5_us" not in figures and "interval_70_us" not in figures
+    with open(os.path.join(tmp_path, "rate.csv")) as handle:
+        rows = handle.read().splitlines()
+    assert rows[0].split(",") == list(measure.RATE_COLUMNS)
+    assert rows[1].split(",")[2:6] == ["5", "silent", "", ""]
+
+
+def test_rate_with_a_missing_or_garbled_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RESET", "60")
+    write_rate(tmp_path)
+    os.remove(os.path.join(tmp_path, "rate_30.txt"))
+    assert measure.main(["rate", "--folder", str(tmp_path)]) == 1
+    write_rate(tmp_path)
+    garble(tmp_path, "rate_100.txt")
+    assert measure.main(["rate", "--folder", str(tmp_path)]) == 1
+
+
+def test_rate_without_its_reset_setting_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RESET", raising=False)
+    write_rate(tmp_path)
+    assert measure.main(["rate", "--folder", str(tmp_path)]) == 1
+
+
+def test_steady_kick_on_a_short_high_phase(tmp_path):
+    for kick, share in ((0.045, 0.025), (0.09, 0.05)):
+        trace = sweep_trace(tmp_path, period=3e-6, high=1.2e-6, kick=kick, end=20e-6)
+        assert measure.steady_kick_share(trace) == pytest.approx(share, abs=1e-3)
+
+
+def test_steady_kick_reads_the_falling_edge(tmp_path):
+    trace = sweep_trace(tmp_path, period=14e-6, kick=0.45)
+    assert measure.steady_kick_share(trace) == pytest.approx(0.25, abs=1e-3)
+    trace = sweep_trace(tmp_path, period=14e-6, kick=-0.45)
+    assert measure.steady_kick_share(trace) < 0
+
+
+def test_code_verdict():
+    assert measure.code_verdict("fires", 0.25, 0.2, 0.7, 1.8) == "yes"
+    assert measure.code_verdict("fires", 0.25, 0.09, 0.7, 1.8) == "no (membrane minimum)"
+    # 0.9 V + 0.36 * 1.8 V = 1.548 V, over 1.5 V
+    assert measure.code_verdict("fires", 0.36, 0.2, 0.9, 1.8) == "no (vthr + kick)"
+    assert measure.code_verdict("fires", 0.36, 0.05, 0.9, 1.8) == "no (membrane minimum and vthr + kick)"
+    assert measure.code_verdict("latched", None, None, 0.7, 1.8) == "no (latched)"
+    assert measure.code_verdict("fires", None, 0.2, 0.7, 1.8) == "not measured"
+
+
+def write_codes(folder):
+    for membrane, feedback in measure.CODE_PAIRS:
+        kick = 1.8 * feedback / (10 + 2 * membrane + 10) / 2
+        columns = firing_columns(grid(70e-6, 2e-8), 14e-6, kick=kick)
+        write(folder, f"codes_{membrane}_{feedback}.txt", columns)
+
+
+def test_codes_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_THRESHOLD", "0.7")
+    write_codes(tmp_path)
+    figures = measure.bench_codes(tmp_path)
+    # membrane 0111 at feedback 1010: kick 0.9 * 10 / 34 V
+    assert figures["kick_share_0111_1010"] == pytest.approx(0.5 * 10 / 34, abs=1e-3)
+    assert figures["kick_share_0111_0101"] == pytest.approx(0.5 * 5 / 34, abs=1e-3)
+    assert figures["threshold_0111_1010_mv"] == pytest.approx(20, abs=1.5)
+    assert figures["mem_min_0111_1010_v"] < figures["mem_max_0111_1010_v"]
+    assert len([name for name in figures if name.startswith("valid_")]) == 30
+    with open(os.path.join(tmp_path, "codes.csv")) as handle:
+        assert len(handle.read().splitlines()) == 31
+
+
+def test_codes_with_a_missing_pair_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_THRESHOLD", "0.7")
+    write_codes(tmp_path)
+    os.remove(os.path.join(tmp_path, "codes_0_10.txt"))
+    assert measure.main(["codes", "--folder", str(tmp_path)]) == 1

@@ -105,4 +105,4 @@ make neuron     # simulates the neuron at the test setting at tt and prints its 
 make check      # tests of the measurements, the layout of every block, then signoff run on every configuration in signoff/
 ```
 
-`make bench BENCH=threshold CORNER=ss_cold` runs a single testbench at one corner. `make layout` writes every block's GDS into `build/gds`, `make pngs` plots them, and `make crossings` runs the corner crossings of `doc/corners.md`. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints after the run together with the parts that are not built yet.
+`make bench BENCH=threshold CORNER=ss_cold` runs a single testbench at one corner. `make layout` writes every block's GDS into `build/gds`, `make pngs` plots them, `make crossings` runs the corner crossings of `doc/corners.md`, and `make rate` and `make codes` run the operating-range sweeps of `doc/operating_range.md`. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints after the run together with the parts that are not built yet.
