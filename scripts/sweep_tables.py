@@ -44,36 +44,40 @@ def write_csv(path, columns, rows):
 
 def rate_tables(rows):
     rows.sort(key=lambda row: (corner_order(row), float(row["reset_na"]), float(row["input_na"])))
-    lines, summary = [], []
-    for corner in dict.fromkeys(row["corner"] for row in rows):
-        here = [row for row in rows if row["corner"] == corner]
-        resets = list(dict.fromkeys(row["reset_na"] for row in here))
-        lines += [f"### {corner}", ""]
-        header = "| input (nA) |" + "".join(f" interval at {float(r):g} nA (us) | threshold error at {float(r):g} nA (mV) |"
-                                         for r in resets)
-        lines += [header, "|---|" + "---|---|" * len(resets)]
-        for current in dict.fromkeys(row["input_na"] for row in here):
-            cells = []
-            for reset in resets:
-                point = next(row for row in here if row["reset_na"] == reset and row["input_na"] == current)
-                interval = shown(point["interval_us"]) if point["outcome"] == "fires" else point["outcome"]
-                if point["outcome"] == "irregular":
-                    interval = f"{shown(point['interval_us'])} (irregular)"
-                cells += [interval, shown(point["threshold_mv"], ".0f")]
-            lines.append(f"| {float(current):g} | " + " | ".join(cells) + " |")
-        lines.append("")
-        for reset in resets:
-            points = [row for row in here if row["reset_na"] == reset]
-            intervals = {float(row["input_na"]): number(row["interval_us"]) for row in points
-                         if row["outcome"] == "fires"}
-            outcomes = {float(row["input_na"]): row["outcome"] for row in points}
-            shortest = measure.shortest_input(intervals)
-            latch = measure.latch_input(outcomes)
-            summary.append({"corner": corner, "reset_na": f"{float(reset):g}",
-                            "shortest_input_na": "" if shortest is None else f"{shortest:g}",
-                            "shortest_interval_us": "" if shortest is None else f"{intervals[shortest]:.1f}",
-                            "latch_input_na": "" if latch is None else f"{latch:g}"})
-    lines += ["### shortest interval and latch", "",
+    runs = list(dict.fromkeys((row["corner"], row["reset_na"]) for row in rows))
+    points = {(row["corner"], row["reset_na"], row["input_na"]): row for row in rows}
+    inputs = sorted(dict.fromkeys(row["input_na"] for row in rows), key=float)
+    header = "| input (nA) | " + " | ".join(f"{corner}, {float(reset):g} nA" for corner, reset in runs) + " |"
+    rule = "|---|" + "---|" * len(runs)
+
+    def cell(point, key, form):
+        if point is None:
+            return "not run"
+        if point["outcome"] in ("fires", "irregular"):
+            text = shown(point[key], form)
+            return text if point["outcome"] == "fires" else f"{text} (irregular)"
+        return point["outcome"]
+
+    lines = ["### steady interval (us) at each corner and reset current", "", header, rule]
+    for current in inputs:
+        lines.append(f"| {float(current):g} | "
+                     + " | ".join(cell(points.get(run + (current,)), "interval_us", ".1f") for run in runs) + " |")
+    lines += ["", "### threshold error (mV) at each corner and reset current", "", header, rule]
+    for current in inputs:
+        lines.append(f"| {float(current):g} | "
+                     + " | ".join(cell(points.get(run + (current,)), "threshold_mv", ".0f") for run in runs) + " |")
+
+    summary = []
+    for corner, reset in runs:
+        here = [row for row in rows if (row["corner"], row["reset_na"]) == (corner, reset)]
+        intervals = {float(row["input_na"]): number(row["interval_us"]) for row in here if row["outcome"] == "fires"}
+        shortest = measure.shortest_input(intervals)
+        latch = measure.latch_input({float(row["input_na"]): row["outcome"] for row in here})
+        summary.append({"corner": corner, "reset_na": f"{float(reset):g}",
+                        "shortest_input_na": "" if shortest is None else f"{shortest:g}",
+                        "shortest_interval_us": "" if shortest is None else f"{intervals[shortest]:.1f}",
+                        "latch_input_na": "" if latch is None else f"{latch:g}"})
+    lines += ["", "### shortest interval and latch", "",
               "| corner | reset (nA) | input of the shortest interval (nA) | shortest interval (us) | smallest latching input (nA) |",
               "|---|---|---|---|---|"]
     for entry in summary:

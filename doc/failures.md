@@ -111,3 +111,6 @@ Probing the extracted comparator at ss_cold showed `startup` at only 0.34 of vdd
 A hold device of w = 1 um instead of 0.42 um was tried next, to pull `cmp_out` down earlier in the ramp. It left the ramp peak of `fire` at 0.161 V, against 0.162 V, and raised the ramp error at ff_hot from 4.8 to 6.2 mV, so it was dropped (powerup bench, ss_cold, extracted).
 
 The ramp peak does not come from the comparator. Below about 0.6 V of supply nothing in the driver has gain yet, and `fire` follows its own capacitive divider, about 0.33 of vdd extracted and 0.47 of vdd on the schematic, until inv2 and the feedback array's pass gates take it down. With `cmp_out` tied to `vss` inside the comparator, `fire` still peaks at 0.160 V at 0.34 us (extracted driver and arrays) and at 0.234 V at 0.32 us (schematic), which matches the runs with the comparator free (powerup bench, ss_cold). So the extracted neuron passes with only 1 to 2 mV of margin on this peak. The schematic still counts one false fire at ss_cold, and also one at tt, where `fire` peaks at 0.183 V against 0.180 V at 0.22 us both before and after the change (powerup bench, tt, schematic). Its fix belongs in the spike driver or the feedback array.
+
+## Kick read across the rising edge at small feedback codes
+At feedback code 0001 `fire` is high for only about 1.2 us, so the neuron bench's kick reading, which extrapolates the reset ramp from 1.5 to 0.8 us before the falling edge, reached back past the rising edge of `fire`. It gave 0.077 of vdd where the 10 fF unit should give about 0.025 (codes bench, tt, `vthr` 0.9 V, schematic top level with extracted leaves). The code sweep now takes the ramp from the second half of the high phase whenever that phase is shorter than 3 us, and reads 0.024 to 0.026 at that code at every corner and threshold. The neuron bench keeps its fixed window, because the high phase at the test setting lasts about 5 us.
