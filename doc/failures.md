@@ -123,3 +123,6 @@ The design review holds the neuron bench's kick, read at the falling edge of `fi
 
 ## Slow operating points in the model's noise run
 The model bench first found the comparator's decision level for `.noise` with a DC sweep of `mem` over ±0.1 V in 0.1 mV steps, with the spike driver as load. Every point needed dynamic gmin stepping, and the sweep took about two minutes of the bench's 2.6 minutes (model bench, tt, blocks extracted). The level is now found by 24 steps of bisection on single operating points, and the bench takes about 40 s per corner. The same first version integrated the input noise from 10 kHz to 10 MHz and printed 1.8 mV rms, most of it from 1 to 10 MHz, beyond the comparator's bandwidth of a few hundred kHz at its decision level, where the decision averages the noise out. The band is now 50 kHz to 1 MHz (499 uV rms at tt).
+
+## Kick read across the rising edge at small feedback codes
+At feedback code 0001 `fire` is high for only about 1.2 us, so the neuron bench's kick reading, which extrapolates the reset ramp from 1.5 to 0.8 us before the falling edge, reached back past the rising edge of `fire`. It gave 0.077 of vdd where the 10 fF unit should give about 0.025 (codes bench, tt, `vthr` 0.9 V, schematic top level with extracted leaves). The code sweep now takes the ramp from the second half of the high phase whenever that phase is shorter than 3 us, and reads 0.024 to 0.026 at that code at every corner and threshold. The neuron bench keeps its fixed window, because the high phase at the test setting lasts about 5 us.
