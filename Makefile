@@ -73,14 +73,17 @@ datasheet: $(VENV)/.doc
 # operating-range sweeps, outside CI; tables in build/ and doc/operating_range.md
 RATE_CORNERS ?= tt,ss_cold,ff_hot
 CODES_CORNERS ?= tt
+JOBS ?= 2
 rate:
-	$(SIGNOFF) sim signoff/neuron.toml rate --corner $(RATE_CORNERS) --at reset=60,120 -j 2 --out build/rate
+	$(SIGNOFF) sim signoff/neuron.toml rate --corner $(RATE_CORNERS) --at reset=60,120 -j $(JOBS) --out build/rate
 	python3 scripts/sweep_tables.py rate build/rate
+	cp build/rate.csv build/rate_summary.csv doc/data/
 
 # Each set of corners keeps its own folder under build/codes, because the
 # three corners together take about 45 minutes; the table gathers them all.
 comma := ,
 codes:
-	$(SIGNOFF) sim signoff/neuron.toml codes --corner $(CODES_CORNERS) --at threshold=0.5,0.7,0.9 -j 2 \
+	$(SIGNOFF) sim signoff/neuron.toml codes --corner $(CODES_CORNERS) --at threshold=0.5,0.7,0.9 --at reset=60,120 -j $(JOBS) \
 		--out build/codes/$(subst $(comma),_,$(CODES_CORNERS))
 	python3 scripts/sweep_tables.py codes build/codes
+	cp build/codes.csv doc/data/

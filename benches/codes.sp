@@ -1,12 +1,13 @@
-membrane and feedback codes at one threshold, test input and reset
+membrane and feedback codes at one threshold and reset, test input
 .include fixture.spice
 .param ref_start=1
 .param threshold=0.7
+.param reset=60
 
 Vdd vdd 0 {vdd}
 Isyn isyn 0 30n
 Rsyn isyn 0 1T
-Ireset vdd ireset 15n
+Ireset vdd ireset {reset*0.25e-9}
 Rreset vdd ireset 1T
 
 * carries the threshold into the control section, which cannot read parameters

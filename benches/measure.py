@@ -296,7 +296,7 @@ RATE_INPUTS_NA = (5, 10, 15, 20, 30, 40, 50, 60, 70, 80, 100, 120, 130, 140, 150
 CODE_PAIRS = tuple([(membrane, 10) for membrane in range(16)]
                    + [(7, feedback) for feedback in range(1, 16) if feedback != 10])
 RATE_COLUMNS = ("corner", "reset_na", "input_na", "outcome", "interval_us", "spread_pct", "threshold_mv")
-CODE_COLUMNS = ("corner", "vthr_v", "membrane", "feedback", "outcome", "interval_us", "kick_share",
+CODE_COLUMNS = ("corner", "reset_na", "vthr_v", "membrane", "feedback", "outcome", "interval_us", "kick_share",
                 "mem_min_v", "mem_max_v", "threshold_mv", "valid")
 
 
@@ -553,11 +553,12 @@ def bench_rate(folder):
 
 def bench_codes(folder):
     corner, threshold = os.environ.get("SIGNOFF_CORNER", ""), float(run_label("threshold"))
+    reset = float(run_label("reset"))
     figures, rows = {}, []
     for membrane, feedback in CODE_PAIRS:
         trace = load(os.path.join(folder, f"codes_{membrane}_{feedback}.txt"))
         point = sweep_point(trace)
-        row = {"corner": corner, "vthr_v": threshold, "membrane": f"{membrane:04b}", "feedback": f"{feedback:04b}",
+        row = {"corner": corner, "reset_na": reset, "vthr_v": threshold, "membrane": f"{membrane:04b}", "feedback": f"{feedback:04b}",
                "kick_share": None, "mem_min_v": None, "mem_max_v": None, **point}
         if point["outcome"] in ("fires", "irregular"):
             spikes = point["spikes"]

@@ -269,8 +269,8 @@ let high = v(vdd)[0] * 9 / 10
 def comparator_runs(runner, ctot, rising, falling):
     """Decision levels and delays of the comparator with the spike driver as its load.
 
-    Each ramp's error is mem less vthr when out crosses mid-supply. The slow ramps give the static
-    decision levels, and the ramps at the corner's slopes the delays beyond them.
+    Each ramp's error is mem less vthr when out crosses mid-supply. The slow ramps and the ramps at
+    the corner's slopes give, on each edge, the static decision level and the delay beyond it.
     """
     figures = {}
     ramps = [
@@ -475,18 +475,20 @@ def build_blocks(vdd, ctot, cfb, currents, ramps, driver, noise):
     """
     rising = model.slope(currents["net_charging"], ctot)
     falling = model.slope(currents["net_reset"], ctot)
+
+    # offset and constant delay through the slow ramp and the corner's own
+    rise_delay = (ramps["rise_error"] - ramps["rise_slow_error"]) / (rising - SLOW_SLOPE)
+    fall_delay = (ramps["fall_slow_error"] - ramps["fall_error"]) / (falling - SLOW_SLOPE)
     return model.Blocks(
         ctot=ctot, cfb=cfb, vdd=vdd, vthr=VTHR,
         isyn=currents["net_charging"] + currents["ileak"],
         ileak=currents["ileak"],
         ireset=currents["net_reset"] + currents["net_charging"],
         driver_ton=driver[0], driver_toff=driver[1],
-        rise_offset=ramps["rise_slow_error"],
-        rise_delay=(ramps["rise_error"] - ramps["rise_slow_error"]) / rising,
-        rise_slope=rising,
-        fall_offset=ramps["fall_slow_error"],
-        fall_delay=(ramps["fall_slow_error"] - ramps["fall_error"]) / falling,
-        fall_slope=falling,
+        rise_offset=ramps["rise_slow_error"] - rise_delay * SLOW_SLOPE,
+        rise_delay=rise_delay,
+        fall_offset=ramps["fall_slow_error"] + fall_delay * SLOW_SLOPE,
+        fall_delay=fall_delay,
         noise=noise,
     )
 

@@ -20,11 +20,9 @@ class Blocks:
     driver_ton: float          # comparator output at mid-supply to the reset sink on
     driver_toff: float         # and to the reset sink off
     rise_offset: float         # static rising decision level less vthr
-    rise_delay: float          # ramp delay beyond that level, at rise_slope
-    rise_slope: float
+    rise_delay: float          # ramp delay beyond that level
     fall_offset: float         # static falling decision level less vthr
-    fall_delay: float          # ramp delay beyond that level, at fall_slope
-    fall_slope: float
+    fall_delay: float          # ramp delay beyond that level
     noise: float               # comparator input noise, rms over the stated band
 
 
@@ -78,25 +76,20 @@ def membrane_minimum(vthr, kick_volts, net_reset, toff, ctot):
 
 # comparator
 
-def ramp_delay(ramp_slope, reference_delay, reference_slope):
-    """The first stage leaves saturation in sqrt(2 C1 dV1 / (gm1 S)), so the delay goes as 1/sqrt(S)."""
-    return reference_delay * math.sqrt(reference_slope / ramp_slope)
-
-
 def threshold_error(offset, delay, ramp_slope):
+    """The delay is taken as constant over the slopes of the neuron, because the output's slew
+    into inv1 takes most of it; ramps at two slopes fit offset and delay."""
     return offset + delay * ramp_slope
 
 
 def comparator_ton(blocks, ramp_slope):
     """mem rising through vthr to the comparator output at mid-supply."""
-    delay = ramp_delay(ramp_slope, blocks.rise_delay, blocks.rise_slope)
-    return threshold_error(blocks.rise_offset, delay, ramp_slope) / ramp_slope
+    return threshold_error(blocks.rise_offset, blocks.rise_delay, ramp_slope) / ramp_slope
 
 
 def comparator_toff(blocks, ramp_slope):
     """mem falling through vthr to the comparator output at mid-supply; the decision level is above vthr."""
-    delay = ramp_delay(ramp_slope, blocks.fall_delay, blocks.fall_slope)
-    return delay - blocks.fall_offset / ramp_slope
+    return blocks.fall_delay - blocks.fall_offset / ramp_slope
 
 
 def jitter(noise, rising_slope, falling_slope):
@@ -131,7 +124,7 @@ def figures(blocks, isyn=None, ireset=None):
         "interval": interval(blocks.cfb, blocks.vdd, net_charging, net_reset, ton, toff),
         "latency": latency(blocks.vthr, blocks.ctot, net_charging, ton),
         "membrane_minimum": membrane_minimum(blocks.vthr, kick_volts, net_reset, toff, blocks.ctot),
-        "threshold_error": threshold_error(blocks.rise_offset, ramp_delay(rising, blocks.rise_delay, blocks.rise_slope), rising),
+        "threshold_error": threshold_error(blocks.rise_offset, blocks.rise_delay, rising),
         "jitter": jitter(blocks.noise, rising, falling),
     }
 
@@ -156,5 +149,5 @@ def threshold_error_against_input(blocks, inputs):
         rising = slope(net_charging_current(isyn, blocks.ileak), blocks.ctot)
         if rising <= 0:
             raise ValueError(f"an input of {isyn:.3g} A does not exceed the leak")
-        errors.append((isyn, threshold_error(blocks.rise_offset, ramp_delay(rising, blocks.rise_delay, blocks.rise_slope), rising)))
+        errors.append((isyn, threshold_error(blocks.rise_offset, blocks.rise_delay, rising)))
     return errors

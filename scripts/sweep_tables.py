@@ -88,25 +88,26 @@ def rate_tables(rows):
 
 def codes_tables(rows):
     order = {f"{m:04b}_{f:04b}": index for index, (m, f) in enumerate(measure.CODE_PAIRS)}
-    rows.sort(key=lambda row: (corner_order(row), float(row["vthr_v"]), order[f"{row['membrane']}_{row['feedback']}"]))
+    rows.sort(key=lambda row: (corner_order(row), float(row["reset_na"]), float(row["vthr_v"]),
+                               order[f"{row['membrane']}_{row['feedback']}"]))
     lines = []
-    for corner, threshold in dict.fromkeys((row["corner"], row["vthr_v"]) for row in rows):
-        lines += [f"### {corner}, vthr {float(threshold):g} V", "",
+    for corner, reset, threshold in dict.fromkeys((row["corner"], row["reset_na"], row["vthr_v"]) for row in rows):
+        lines += [f"### {corner}, reset {float(reset):g} nA, vthr {float(threshold):g} V", "",
                   "| membrane | feedback | outcome | interval (us) | kick (share of vdd) | mem minimum (V) | mem maximum (V) | threshold error (mV) | valid |",
                   "|---|---|---|---|---|---|---|---|---|"]
         for row in rows:
-            if (row["corner"], row["vthr_v"]) != (corner, threshold):
+            if (row["corner"], row["reset_na"], row["vthr_v"]) != (corner, reset, threshold):
                 continue
             lines.append(f"| {row['membrane']} | {row['feedback']} | {row['outcome']} | {shown(row['interval_us'])} | "
                          f"{shown(row['kick_share'], '.3f')} | {shown(row['mem_min_v'], '.3f')} | {shown(row['mem_max_v'], '.3f')} | "
                          f"{shown(row['threshold_mv'], '.0f')} | {row['valid']} |")
         lines.append("")
-    for corner in dict.fromkeys(row["corner"] for row in rows):
-        here = [row for row in rows if row["corner"] == corner]
+    for corner, reset in dict.fromkeys((row["corner"], row["reset_na"]) for row in rows):
+        here = [row for row in rows if (row["corner"], row["reset_na"]) == (corner, reset)]
         thresholds = list(dict.fromkeys(row["vthr_v"] for row in here))
         middle = thresholds[len(thresholds) // 2]
         labels = " / ".join(f"{float(t):g}" for t in thresholds)
-        lines += [f"### {corner}, every threshold", "",
+        lines += [f"### {corner}, reset {float(reset):g} nA, every threshold", "",
                   f"| membrane | feedback | interval at {float(middle):g} V (us) | kick at {float(middle):g} V | "
                   f"mem minimum at {labels} V | mem maximum at {labels} V | threshold error at {labels} V (mV) | valid at (V) |",
                   "|---|---|---|---|---|---|---|---|"]

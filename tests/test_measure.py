@@ -700,6 +700,7 @@ def write_codes(folder):
 
 def test_codes_known_answer(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_THRESHOLD", "0.7")
+    monkeypatch.setenv("SIGNOFF_RESET", "60")
     write_codes(tmp_path)
     figures = measure.bench_codes(tmp_path)
     # membrane 0111 at feedback 1010: kick 0.9 * 10 / 34 V
@@ -714,6 +715,7 @@ def test_codes_known_answer(tmp_path, monkeypatch):
 
 def test_codes_with_a_missing_pair_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_THRESHOLD", "0.7")
+    monkeypatch.setenv("SIGNOFF_RESET", "60")
     write_codes(tmp_path)
     os.remove(os.path.join(tmp_path, "codes_0_10.txt"))
     assert measure.main(["codes", "--folder", str(tmp_path)]) == 1

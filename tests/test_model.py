@@ -18,8 +18,8 @@ def blocks(**changes):
         ctot=400e-15, cfb=100e-15, vdd=1.8, vthr=0.7,
         isyn=30e-9, ileak=5e-9, ireset=60e-9,
         driver_ton=0.4e-6, driver_toff=0.1e-6,
-        rise_offset=-27e-3, rise_delay=0.5e-6, rise_slope=62.5e3,
-        fall_offset=17e-3, fall_delay=0.25e-6, fall_slope=87.5e3,
+        rise_offset=-27e-3, rise_delay=0.5e-6,
+        fall_offset=17e-3, fall_delay=0.25e-6,
         noise=0.5e-3,
     )
     values.update(changes)
@@ -77,9 +77,10 @@ def test_threshold_error_is_offset_plus_delay_times_slope():
     assert model.threshold_error(-27e-3, 0.5e-6, 62.5e3) == pytest.approx(4.25e-3, rel=1e-9)
 
 
-def test_ramp_delay_halves_at_four_times_the_slope():
-    assert model.ramp_delay(250e3, 0.5e-6, 62.5e3) == pytest.approx(0.25e-6, rel=1e-9)
-    assert model.ramp_delay(15.625e3, 0.5e-6, 62.5e3) == pytest.approx(1e-6, rel=1e-9)
+def test_threshold_error_grows_with_the_slope():
+    # -27 mV + 0.5 us x 250 mV/us = 98 mV, and -27 mV + 0.5 us x 12.5 mV/us = -20.75 mV
+    assert model.threshold_error(-27e-3, 0.5e-6, 250e3) == pytest.approx(98e-3, rel=1e-9)
+    assert model.threshold_error(-27e-3, 0.5e-6, 12.5e3) == pytest.approx(-20.75e-3, rel=1e-9)
 
 
 def test_comparator_delays_from_the_vthr_crossings():
@@ -113,8 +114,8 @@ def test_rate_against_input_rises_then_latches():
 def test_threshold_error_against_input_grows_with_the_slope():
     errors = dict(model.threshold_error_against_input(blocks(), [30e-9, 105e-9]))
     assert errors[30e-9] == pytest.approx(4.25e-3, rel=1e-9)
-    # four times the slope: -27 mV + 0.25 us x 250 mV/us
-    assert errors[105e-9] == pytest.approx(35.5e-3, rel=1e-9)
+    # four times the slope: -27 mV + 0.5 us x 250 mV/us
+    assert errors[105e-9] == pytest.approx(98e-3, rel=1e-9)
     with pytest.raises(ValueError):
         model.threshold_error_against_input(blocks(), [5e-9])
 
@@ -212,9 +213,12 @@ def test_build_blocks_keeps_the_net_currents_and_the_delays():
     neuron = model_bench.build_blocks(1.8, 400e-15, 100e-15, currents, ramps, (0.4e-6, 0.1e-6), 0.5e-3)
     assert model.net_charging_current(neuron.isyn, neuron.ileak) == pytest.approx(25e-9)
     assert model.net_reset_current(neuron.ireset, neuron.isyn, neuron.ileak) == pytest.approx(36e-9)
-    # 31.25 mV beyond the slow level at 62.5 mV/us, and 21.875 mV at 90 mV/us
-    assert neuron.rise_delay == pytest.approx(0.5e-6, rel=1e-9)
-    assert neuron.fall_delay == pytest.approx(21.875e-3 / 90e3, rel=1e-9)
+    # rising: 31.25 mV more at 62.5 than at 12.5 mV/us, so 0.625 us and -27 - 7.8125 mV
+    assert neuron.rise_delay == pytest.approx(0.625e-6, rel=1e-9)
+    assert neuron.rise_offset == pytest.approx(-34.8125e-3, rel=1e-9)
+    # falling: 21.875 mV less at 90 than at 12.5 mV/us, so 0.28226 us and 17 + 3.528 mV
+    assert neuron.fall_delay == pytest.approx(21.875e-3 / 77.5e3, rel=1e-9)
+    assert neuron.fall_offset == pytest.approx(17e-3 + 21.875e-3 / 77.5e3 * 12.5e3, rel=1e-9)
 
 
 def test_neuron_source_takes_the_neuron_from_the_netlist(tmp_path):
