@@ -79,12 +79,20 @@ NFETS = [
 ]
 OUT_DEVICES = ("delay_n", "startup_hold", "gain")
 
-# Channels, each listed from the nfets outwards. The nfets reach the upper
-# channel for its nets and the lower one for all others. A strap of an nfet
-# must keep clear of a strap from the other row that reaches a track at or
-# nearer to the nfets, which NFET_CLEAR enforces by moving the nfet right.
+# Channels, each listed from the nfets outwards. Every track taken out of the
+# lower channel shortens the six straps on out by 0.5 um in all, so the lower
+# channel has no empty track. out runs between tail, which ends left of out's
+# span, and the quiet icmp; offset_on, which the delay inverter switches, lies
+# outermost. Of the orders tried (one or two swaps of neighbours) this one puts
+# the least wiring on cmp_out in the flat extraction of the neuron: 4.89 fF
+# against 5.05 fF with offset_on beside out. out's track is of minimum width
+# between its vias. delay_up joins its two neighbouring bias straps without a
+# track. The nfets reach the upper channel for its nets and the lower one for
+# all others. A strap of an nfet must keep clear of a strap from the other row
+# that reaches a track at or nearer to the nfets, which NFET_CLEAR enforces by
+# moving the nfet right.
 UPPER = ["stage1", "", "", "upper", "offset", "diode"]
-LOWER = ["vss", "delay_down", "startup", "tail", "", "out", "", "offset_on", "delay_up", "icmp"]
+LOWER = ["vss", "startup", "delay_down", "tail", "out", "icmp", "offset_on"]
 GATES = ["mem", "vthr"]
 NFET_CLEAR = 0.4
 
@@ -278,6 +286,9 @@ attach(top, pair_found, route, tail_rail, "tail")
 # bias row under the lower channel
 bias_found, bias_boxes = bias_row(top, 0.0, bias_top)
 bias_right = bias_boxes[-1].right
+jumper = sorted((x, y) for x, net, y in bias_found if net == "delay_up")
+p.rect(top, "met1", jumper[0][0] - p.STRAP / 2, bias_top - 0.34, jumper[-1][0] + p.STRAP / 2, bias_top - 0.12)
+bias_found = [t for t in bias_found if t[1] != "delay_up"]
 vdd = p.tap_row(top, 0.0, bias_right, bias_top + bias_bottom - 0.45 - 0.41, kind="ntap")
 p.rect(top, "nwell", -0.18, vdd.bottom - 0.18, bias_right + 0.18, bias_top + 0.18)
 attach(top, bias_found, route, vdd, "vdd")
@@ -310,7 +321,7 @@ p.rect(top, "met3", tail_x - 0.15, lower.y["tail"], tail_x + 0.15, tail_rail.cen
 
 spans = {}
 for tracks in (lower, upper, gate_tracks):
-    spans.update(tracks.draw())
+    spans.update(tracks.draw(narrow=("out",)))
 
 # Straps of one net that meet on one via leave zero-width joins in met1, and
 # neighbouring halves draw their shared straps twice; merging cleans both.

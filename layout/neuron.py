@@ -65,7 +65,10 @@ top = layout.create_cell("neuron")
 comparator_x = 4.0
 column_top = 87.93
 comparator_bottom = column_top + 0.4
-comparator = Block(top, "comparator", R0, False, comparator_x, comparator_bottom + 8.255)
+comparator_cell = db.Layout()
+comparator_cell.read(os.path.join(GDS, "comparator.gds"))
+comparator = Block(top, "comparator", R0, False, comparator_x,
+                   comparator_bottom - comparator_cell.top_cell().dbbox().bottom)
 out_x = comparator.at(57.805, 0).x
 driver = Block(top, "spike_driver", R270, False, out_x - 5.93, column_top - 0.18)
 
@@ -79,12 +82,13 @@ membrane = Block(top, "membrane_array", R0, False, 0.125, feedback.box.bottom - 
 
 # cmp_out: the comparator's out strap carried down under its icmp bar to a
 # via, then straight down on met2 onto the driver's input stub
-strap_bottom = comparator.at(0, -6.095).y
-via_y = comparator.at(0, -7.1).y
-vline(top, "met1", out_x, via_y - 0.16, strap_bottom + 0.1, p.STRAP)
+comparator_vdd_y = comparator.ports["vdd"].y
+strap_bottom = comparator_vdd_y + 1.74
+via_y = comparator_vdd_y + 0.735
+vline(top, "met1", out_x, via_y - 0.16, strap_bottom + 0.1, p.MET1_MIN)
 p.via1(top, out_x, via_y)
 stub_top = driver.at(-0.18, 5.93).y
-vline(top, "met2", out_x, stub_top - 0.3, via_y, 0.3)
+vline(top, "met2", out_x, stub_top - 0.3, via_y, p.MET2_MIN)
 
 # The driver's well meets the comparator's across the gap, which keeps the
 # driver's nfets 0.34 from it.
@@ -132,7 +136,6 @@ hline(top, "met4", mem_lane_x, feedback_entry.x, feedback_entry.y, MEM_WIDTH)
 # side, and one met3 strap takes it down to the synapse mirror and the
 # feedback array's inverters
 driver_vdd_x = driver.at(0, 15.665).x
-comparator_vdd_y = comparator.at(0, -7.835).y
 vline(top, "met1", driver_vdd_x, driver.box.top - 1.0, comparator_vdd_y, 0.4)
 vdd_x = comparator.at(38.5, 0).x
 feedback_vdd_y = feedback.at(0, -0.705).y
@@ -164,7 +167,7 @@ hline(top, "met2", ring.x + 0.65, driver_vss_x + 0.2, ring.y, 0.3)
 p.via1(top, driver_vss_x, ring.y)
 
 # ports, and the two internal nets that benches probe
-pin(top, "met1", "vdd", comparator.at(30.0, -7.835))
+pin(top, "met1", "vdd", db.DPoint(comparator.at(30.0, 0).x, comparator_vdd_y))
 pin(top, "met1", "vss", db.DPoint(driver_vss_x, driver.box.center().y))
 pin(top, "met2", "vthr", comparator.ports["vthr"])
 pin(top, "met2", "icmp", comparator.ports["icmp"])

@@ -25,6 +25,8 @@ STRAP = 0.23         # met1 strap over one mcon column
 # tracks and vias
 TRACK = 0.3
 TRACK_PITCH = 0.5
+MET1_MIN = 0.14     # minimum met1 width
+MET2_MIN = 0.14     # minimum met2 width
 VIA1_PAD = (0.26, 0.32)
 
 # via stack pads, each big enough for the cuts on both sides and for its area rule
@@ -250,11 +252,13 @@ class Tracks:
         low, high = self.spans.get(net, (x, x))
         self.spans[net] = (min(low, x), max(high, x))
 
-    def draw(self, margin=0.25):
+    def draw(self, margin=0.25, narrow=()):
+        """Lay the tracks; a net in narrow gets the minimum met2 width between its via pads."""
         boxes = {}
         for net, (low, high) in self.spans.items():
             y = self.y[net]
-            boxes[net] = rect(self.cell, "met2", low - margin, y - TRACK / 2, high + margin, y + TRACK / 2)
+            width, end = (MET2_MIN, VIA1_PAD[1] / 2) if net in narrow else (TRACK, margin)
+            boxes[net] = rect(self.cell, "met2", low - end, y - width / 2, high + end, y + width / 2)
         return boxes
 
 

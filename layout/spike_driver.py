@@ -185,9 +185,11 @@ for device, nets in p_row:
 link = min(device.diff.left for device, nets in p_row if nets[1] in ("vdd", "istarve_p")) - 0.25
 decouple_p.connect("istarve_p", link, bias_p.y["istarve_p"])
 bias_p.connect("istarve_p", link, decouple_p.y["istarve_p"])
+# in and out1 take minimum-width met2 between their vias: less wiring on
+# cmp_out and on out1, and less between them
 spans = {}
 for group in (tracks, bias_n, bias_p, below):
-    spans.update(group.draw())
+    spans.update(group.draw(narrow=("in", "out1")))
 decouple_p.draw()
 
 # one well over the pfet row, its tap and the lowered inverter pfets

@@ -115,6 +115,8 @@ The ramp peak does not come from the comparator. Below about 0.6 V of supply not
 ## cmp_out above its 5 fF on the drawn neuron
 The design review gives `cmp_out` 5 fF of wiring. On the flat extraction of the drawn neuron it carries 5.62 fF (Magic, nominal). Before any top-level wire, the comparator's own wiring on `out` is 4.35 fF and the spike driver's input stub 0.84 fF, 5.19 fF together (each block's own extraction). The driver stands on its end under the comparator, so that its input stub lies right under the comparator's lowest `out` strap, and the top-level piece is 0.43 fF: the strap carried 1.2 um down on met1 under the comparator's `icmp` bar, one via, and 1.6 um of met2 across the comparator's `vdd` rail. The `out` track lies 5 um inside the comparator, under its bias row, and the driver's input 7 um inside the driver's long side, so the first attempt, the driver lying under the comparator, needed about 12 um of wire and more area. The threshold row on the drawn neuron reads 2.4, −3.9 and 9.5 mV at tt, ss_cold and ff_hot (neuron_threshold bench of `signoff/neuron_layout.toml`, no mismatch, extracted). Below 5 fF the fix belongs in the comparator's `out` wiring.
 
+Fixed by a second drawing of the wiring, all of it geometry with no device or connection changed. The lower channel of the comparator lost its three empty tracks, which shortens the straps on `out`; `delay_up` joins its two bias straps directly. The tracks of `out` in the comparator and of `in` and `out1` in the spike driver take minimum-width met2 between their vias, and the top-level strap on `cmp_out` is minimum-width met1. Of the lower-channel orders tried, swapping neighbours once or twice (startup, delay_down, tail, out, icmp, offset_on from the nfets out, against tail, out, offset_on, icmp first), the chosen one keeps the switching `offset_on` away from `out`: 4.89 fF against 5.05 fF. A met3 drop from the comparator's `out` strap onto the driver's stub gave more wiring to the substrate than the met2 piece it replaced and was dropped. `cmp_out` now carries 4.89 fF on the flat extraction (comparator 3.67, driver 0.81, top level 0.41 fF; Magic, nominal), and the comparator is 1164 um² instead of 1280 um². The comparator's ramp row reads 4.0, 3.8 and 4.1 mV at tt, ss_cold and ff_hot (ramp bench of `signoff/comparator.toml`, extracted), the driver's ton 0.45, 0.37 and 0.57 us (driver bench of `signoff/spike_driver.toml`, extracted), the threshold on the drawn neuron 1.9, −4.2 and 8.7 mV (neuron_threshold bench of `signoff/neuron_layout.toml`, flat extraction), and the neuron bench at tt 7 spikes at 13.86 us with a kick of 0.2431 (flat extraction).
+
 ## Reset sink's fire joined to its tail track
 The first neuron layout failed LVS with `fire` split from the reset switch's gate and the sink's `tail`, `mid` and `tap` nets unmatched. The script took the reset sink's track at y = 5.43 um, which runs to the cell's right edge, for `fire`. That track is `tail`; `fire` is a 0.5 um pad on the switch gate at y = 5.93 um, where its label sits. The wire now lands on the label's pad, and every connection to a block is made at a point read from that block's labels.
 
