@@ -78,7 +78,7 @@ Every leaf block is drawn by its own short `klayout.db` script in `layout/`, fro
 | spike_driver | 1505.4 um2 | `ton`, input at mid-supply to `fire` at mid-supply, into the drawn arrays and reset sink | driver | 0.45 us | 0.37 us | 0.57 us | 0.6 us |
 | comparator | 1279.6 um2 | ramp error at 62.5 mV/us from the saturated first stage, spike driver as load | ramp | 4.4 mV | 3.9 mV | 4.8 mV | ±18 mV |
 
-The blocks add up to about 6210 um2 before the top level is placed. At `mem` = 0.7 V the mirrors give 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio). The extracted comparator carries 4.2 fF of wiring on `out` and 6.4 fF on its first-stage node at tt. `make layout` draws every block into `build/gds`, and `make pngs` plots them into `doc/` (`doc/layout_comparator.png`, for example).
+The blocks add up to about 6090 um2, and the drawn neuron is 8366 um2. At `mem` = 0.7 V the mirrors give 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio). The extracted comparator carries 3.7 fF of wiring on `out` and 6.4 fF on its first-stage node (Magic, nominal), and the whole `cmp_out` net of the drawn neuron 4.9 fF. `make layout` draws every block and the whole neuron into `build/gds`, and `make pngs` plots them into `doc/` (`doc/layout_comparator.png`, for example).
 
 The feedback array's planted faults are checked in each CI run: a PMOS of the transmission gates gated by its bit instead of the complement (caught by the array's row) and a membrane unit typed into the wrong bit in the placement map (caught by LVS). Both are patches in `tests/faults/`, applied by `signoff` to a copy of the project.
 
@@ -90,11 +90,12 @@ The feedback array's planted faults are checked in each CI run: a PMOS of the tr
 | `benches/` | the neuron's testbenches (plain ngspice decks), their shared fixture and `measure.py`, which turns the saved waveforms into figures |
 | `benches/blocks/` | block testbenches and their configurations, run while designing |
 | `benches/crossings/` | the configuration of the corner crossings (`make crossings`) |
-| `signoff/` | the sign-off configuration, the locked limits, one analog configuration for each drawn block and the pending list |
-| `layout/` | `primitives.py`, the device primitives drawn with `klayout.db`, and one script for each drawn block, which writes `build/gds/BLOCK.gds` |
-| `scripts/` | `layout_png.py`, which plots a block's layout into `doc/layout_BLOCK.png` |
-| `doc/` | design review table, the log of design failures, the corner crossings and the layout plots |
-| `tests/` | tests of `measure.py`, their input cases, and the planted faults (`tests/faults/`) |
+| `model/` | `neuron_model.py`, the neuron's equations, and `model_bench.py`, the `model` bench that simulates each block and prints the model's figures against the whole neuron |
+| `signoff/` | the sign-off configuration, the locked limits, one analog configuration for each drawn block and for the drawn neuron (`neuron_layout.toml`), and the pending list |
+| `layout/` | `primitives.py`, the device primitives drawn with `klayout.db`, one script for each block, which writes `build/gds/BLOCK.gds`, and `neuron.py`, which places the seven block cells and wires them into `build/gds/neuron.gds` |
+| `scripts/` | `layout_png.py`, which plots a layout into `doc/layout_NAME.png`; `sweep_tables.py`, which tabulates the rate and code sweeps; `datasheet.py`, which records the datasheet's runs into `doc/data/` and plots its curves |
+| `doc/` | the datasheet (`datasheet.md`), the operating range (`operating_range.md`), the model (`model.md`), the design review table, the log of design failures, the corner crossings, the recorded sweep and model data (`doc/data/`, each file naming its generator) and the plots |
+| `tests/` | tests of `measure.py`, the model and the datasheet script, their input cases, and the planted faults (`tests/faults/`) |
 
 ## Building and checking
 
@@ -105,4 +106,4 @@ make neuron     # simulates the neuron at the test setting at tt and prints its 
 make check      # tests of the measurements, the layout of every block, then signoff run on every configuration in signoff/
 ```
 
-`make bench BENCH=threshold CORNER=ss_cold` runs a single testbench at one corner. `make layout` writes every block's GDS into `build/gds`, `make pngs` plots them, `make crossings` runs the corner crossings of `doc/corners.md`, and `make rate` and `make codes` run the operating-range sweeps of `doc/operating_range.md`. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints after the run together with the parts that are not built yet.
+`make bench BENCH=threshold CORNER=ss_cold` runs a single testbench at one corner. `make layout` writes every block's GDS and the whole neuron's into `build/gds`, `make pngs` plots them, `make crossings` runs the corner crossings of `doc/corners.md`, `make rate` and `make codes` run the operating-range sweeps of `doc/operating_range.md` (`JOBS=N` sets the parallel runs), and `make datasheet` records the datasheet's runs and plots its curves (it installs matplotlib from `requirements-doc.txt` into the same environment). These four are outside CI. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints after the run together with the design budgets that are still missed.

@@ -10,11 +10,10 @@
 | interval | ISI = t1 + t2 + ton · (1 + In/Ir) + toff · (1 + Ir/In) |
 | latency from rest | vthr · Ctot / In + ton |
 | membrane minimum | vthr − dV − Ir · toff / Ctot |
-| threshold error | offset + ramp delay · S, with S = In / Ctot |
-| ramp delay at another slope | delay · sqrt(S0 / S) |
+| threshold error | offset + ramp delay · S, with S = In / Ctot, the same delay at every slope |
 | jitter | sqrt((vn / Sr)² + (vn / Sf)²), with Sr = In / Ctot and Sf = Ir / Ctot |
 
-`ton` is the comparator's part (mem rising through `vthr` to `cmp_out` at mid-supply) plus the spike driver's part (`cmp_out` at mid-supply to the reset sink at half its current), and `toff` likewise on the falling side. The comparator's part follows from its decision level and its ramp delay at the slope in question, so `rate_against_input` and `threshold_error_against_input` can be called for other inputs and reset currents without new runs. We take the ramp delay to scale as 1/sqrt(S), as the first stage leaves saturation in sqrt(2 · C1 · dV1 / (gm1 · S)).
+`ton` is the comparator's part (mem rising through `vthr` to `cmp_out` at mid-supply) plus the spike driver's part (`cmp_out` at mid-supply to the reset sink at half its current), and `toff` likewise on the falling side. The comparator's part follows from its decision level and its ramp delay at the slope in question, so `rate_against_input` and `threshold_error_against_input` can be called for other inputs and reset currents without new runs. The ramp delay is taken as the same at every slope. Most of it is the slew of the comparator's output into inv1, and the first stage's recovery, which would shrink with a faster ramp, is clamped. Each side's offset and delay are fitted from two ramps of the comparator, one at 12.5 mV/us and one at the corner's own slope.
 
 ## Block runs
 
@@ -24,10 +23,10 @@ The `model` bench (`model/model_bench.py`) writes and runs its own decks at the 
 |---|---|
 | charge | Ctot of the whole `mem` net at membrane code 0111, from the charge of a 0.7 to 0.25 V step, and Cfb of the feedback array at code 1010, from the charge of a falling `fire` |
 | mirrors | the synapse, leak and reset currents against `mem` from 0.05 V to vdd − 0.2 V |
-| comparator ramps | mem less vthr when `out` crosses mid-supply on ramps at Sr and Sf (the corner's own slopes) and at 12.5 mV/us (the static levels), spike driver as load, and the 10 to 90 % times of `out` |
+| comparator ramps | mem less vthr when `out` crosses mid-supply on rising and falling ramps at 12.5 mV/us and at the corner's own slopes Sr and Sf, spike driver as load, which fit each side's offset and delay, and the 10 to 90 % times of `out` |
 | driver | ton and toff of the spike driver into its `fire` load (reset sink, feedback array at 1010 on the membrane array at 0111), fed by linear edges with the comparator's own rise and fall times |
 | noise | comparator input noise at the level where `out` sits at mid-supply, from `.noise`, 50 kHz to 1 MHz |
-| neuron | the whole neuron at the test setting for 100 us from rest, steady interval from the second spike on |
+| neuron | the whole neuron, from the flat extraction of the drawn neuron, at the test setting for 100 us from rest, steady interval from the second spike on |
 
 The model takes each current as the membrane sees it. The input and the leak are averaged over the swing below `vthr` (one kick), the reset over the swing above it, and each average is harmonic, so that `C · ΔV / I` gives the time that the swept current would take.
 
@@ -35,27 +34,35 @@ The noise band starts near the firing rate, because slower noise moves both cros
 
 ## Results
 
-From `signoff sim signoff/neuron.toml model` at each corner, with every leaf block extracted and the top level still the schematic `cells/neuron.spice`. The bench takes about 40 s per corner on one thread.
+From `signoff sim signoff/neuron.toml model --corner tt,ss_cold,ff_hot`, run by `make datasheet` (`scripts/datasheet.py collect`, which writes `doc/data/model.csv`). The block runs use each leaf block's own extraction, and the neuron run the flat extraction of the drawn neuron. The bench takes about 40 s per corner on one thread.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| interval, model | 14.15 us | 14.74 us | 13.37 us |
-| interval, circuit | 13.91 us | 14.54 us | 13.11 us |
-| interval_error_pct (limit ±10 % at tt) | +1.73 | +1.43 | +2.00 |
-| Ctot, Cfb | 423.0, 107.5 fF | 489.3, 128.8 fF | 376.5, 88.9 fF |
-| kick share | 0.254 | 0.263 | 0.236 |
-| In, Ir | 25.07, 36.38 nA | 25.02, 37.46 nA | 25.11, 35.65 nA |
-| ton, toff (model) | 0.468, 0.132 us | 0.290, 0.139 us | 0.683, 0.105 us |
-| ton, toff (circuit, to `fire` at mid-supply) | 0.508, 0.100 us | 0.297, 0.108 us | 0.786, 0.071 us |
-| rising offset, ramp delay | −27.2 mV, 0.497 us | −26.9 mV, 0.451 us | −27.8 mV, 0.529 us |
-| falling offset, ramp delay | +17.3 mV, 0.258 us | +15.6 mV, 0.268 us | +21.5 mV, 0.253 us |
-| threshold error | +2.3 mV | −3.9 mV | +7.5 mV |
-| latency from rest | 12.3 us | 14.0 us | 11.2 us |
-| membrane minimum, model and circuit | 0.231, 0.235 V | 0.263, 0.269 V | 0.222, 0.216 V |
-| input noise, 50 kHz to 1 MHz | 499 uV | 465 uV | 557 uV |
-| jitter (estimate) | 10.2 ns | 10.9 ns | 10.2 ns |
+| interval, model | 14.06 us | 14.67 us | 13.26 us |
+| interval, circuit | 13.86 us | 14.50 us | 13.03 us |
+| interval_error_pct (limit ±10 % at tt) | +1.46 | +1.17 | +1.74 |
+| Ctot, Cfb | 436.6, 107.5 fF | 502.9, 128.8 fF | 390.2, 88.9 fF |
+| kick share | 0.246 | 0.256 | 0.228 |
+| In, Ir | 25.06, 36.36 nA | 25.01, 37.44 nA | 25.11, 35.63 nA |
+| ton, toff (model) | 0.424, 0.125 us | 0.255, 0.134 us | 0.627, 0.095 us |
+| ton, toff (circuit, to `fire` at mid-supply) | 0.497, 0.097 us | 0.294, 0.106 us | 0.762, 0.067 us |
+| rising offset, ramp delay | −34.8 mV, 0.616 us | −34.4 mV, 0.589 us | −35.3 mV, 0.630 us |
+| falling offset, ramp delay | +21.3 mV, 0.305 us | +19.7 mV, 0.325 us | +25.2 mV, 0.293 us |
+| driver ton, toff | 0.414, 0.075 us | 0.356, 0.074 us | 0.545, 0.078 us |
+| threshold error at the test setting | +0.6 mV | −5.1 mV | +5.3 mV |
+| latency from rest | 12.6 us | 14.3 us | 11.5 us |
+| membrane minimum, model and circuit | 0.246, 0.249 V | 0.275, 0.280 V | 0.240, 0.232 V |
+| input noise, 50 kHz to 1 MHz | 498 uV | 464 uV | 554 uV |
+| jitter (estimate from `.noise`) | 10.5 ns | 11.2 ns | 10.5 ns |
 
-The model's interval is 1.4 to 2.0 % long at every corner. Its ton is shorter than the circuit's at ff_hot by 0.1 us, because it ends at the reset sink's half current while the circuit's is read at `fire` at mid-supply.
+The model's interval is 1.2 to 1.7 % long at every corner. Its ton is shorter than the circuit's, by 0.04 to 0.14 us, because it ends at the reset sink's half current while the circuit's is read at `fire` at mid-supply.
+
+## Against the operating-range sweeps
+
+`scripts/datasheet.py plot` evaluates the model with each corner's block figures from `doc/data/model.csv` at every input of the rate sweep (`make rate`, flat extraction of the drawn neuron) and writes both side by side into `doc/data/model_vs_rate.csv` and `doc/data/model_vs_threshold.csv`. This comparison is recorded and not gated.
+
+- Interval: the model is 1.0 to 3.1 % long at 60 nA of reset, from 10 to 60 nA of input, at every corner. At 120 nA of reset it is within −2.6 to +8.0 % from 10 to 120 nA; the largest gap is +8.0 % at 10 nA and tt (45.7 against 42.3 us). The block figures all come from runs at 60 nA of reset.
+- Threshold error: within 2 mV of the sweep from 10 to 30 nA at tt and ss_cold, and within 3.2 mV at ff_hot. Beyond that the model reads low, because the delay grows with the slope once the first stage leaves its clamp: at 100 nA it predicts +99, +77 and +118 mV where the sweep reads +125, +93 and +159 mV (tt, ss_cold, ff_hot). At 120 nA and ss_cold the sweep's error falls back to +76 mV, against +100 mV from the model.
 
 ## Planted fault
 
