@@ -17,29 +17,27 @@ The synaptic current charges `mem` through a PMOS mirror and the leak drains it 
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/neuron.toml` on a clean clone of this version (ngspice, testbench named). All seven leaf blocks are drawn, and each is simulated from its own Magic extraction (capacitance only). The top level is still the schematic `cells/neuron.spice`, which joins the extracted blocks with no wires, because the whole neuron is not drawn yet. The rows that the specification gives as extracted are therefore met on the schematic until the neuron is drawn and extracted. Threshold figures span 20 fixed-seed mismatch samples.
+The datasheet (`doc/datasheet.md`) describes the neuron for its user, with the operating rules, the valid codes, the model's parameters and its curves. Every figure below comes from the CI run of `signoff run` on a clean clone of this version, simulated in ngspice from the flat Magic extraction (capacitance only) of the drawn neuron; no bench on the neuron runs a schematic. Threshold figures span 20 fixed-seed mismatch samples at each corner.
 
 | row | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
-| threshold error | threshold | −7.8 to +8.6 mV | −14.3 to +2.3 mV | −0.6 to +15.9 mV | ±40 mV | met on the schematic (blocks extracted) |
-| threshold shift, 1.62 to 1.98 V | supply | 2.6 to 3.5 mV | 2.2 to 3.1 mV | 3.2 to 4.1 mV | ±10 mV | met on the schematic (blocks extracted) |
-| peak supply current | power | 1.35 uA | 1.17 uA | 1.35 uA | 2 uA | met on the schematic (blocks extracted) |
+| threshold error | threshold | −11.7 to +10.8 mV | −17.3 to +5.2 mV | −5.2 to +17.7 mV | ±40 mV | met |
+| threshold shift, 1.62 to 1.98 V | supply | 2.5 to 3.5 mV | 2.2 to 3.1 mV | 3.1 to 4.1 mV | ±10 mV | met |
+| peak supply current | power | 1.50 uA | 1.46 uA | 1.52 uA | 2 uA | met |
 | average power, 30 nA in, 60 nA reset | power | 0.358 uW | | | 0.75 uW | met |
-| smallest interval fall, reset 40 to 120 nA | reset_sweep | 8.8 % | 8.5 % | 8.9 % | 1 % or more | met |
-| first-spike latency after a 2 to 30 nA step | step | 13.1 us | 14.6 us | 12.0 us | 20 us | met |
+| smallest interval fall, reset 40 to 120 nA | reset_sweep | 8.7 % | 8.5 % | 9.2 % | 1 % or more | met |
+| first-spike latency after a 2 to 30 nA step | step | 13.5 us | 14.9 us | 12.3 us | 20 us | met |
 | spikes at 2 nA | step | 0 | 0 | 0 | 0 | met |
-| power-up settling, both membrane starts | powerup | 0.0052 % | 0.0055 % | 0.0024 % | 2 % | met |
+| power-up settling, both membrane starts | powerup | 0.0044 % | 0.016 % | 0.0050 % | 2 % | met |
 | spikes in 100 us | neuron | 7 | | | 5 or more | met |
-| feedback kick, share of vdd | neuron | 0.250 | 0.257 | 0.238 | 0.2 to 0.3 | met |
+| feedback kick, share of vdd | neuron | 0.243 | 0.250 | 0.231 | 0.2 to 0.3 | met |
+| model interval against the circuit | model | +1.46 % | | | ±10 % | met |
 | false fires at power-up (project's own) | powerup | 0 | 0 | 0 | 0 | met |
-| model interval against the circuit | model | | | | ±10 % | model not built |
-| energy per spike at 120 nA reset (stretch) | energy | 3.32 pJ | | | 2 pJ | unmet |
+| energy per spike at 120 nA reset (stretch) | energy | 3.31 pJ | | | 2 pJ | missed, gates nothing |
 
-At tt the interval is 20.2, 13.9, 12.2 and 11.1 us at reset 40, 60, 80 and 120 nA (reset_sweep). In the same runs `ton` is 0.51, 0.30 and 0.79 us and `toff` at most 0.17, 0.18 and 0.16 us (tt, ss_cold, ff_hot), and the membrane minimum at 120 nA reset is 0.205, 0.241 and 0.184 V. The energy without the bias references is 2.02 pJ per spike. The stretch row gates nothing and is printed as unmet.
+The drawn neuron's own configuration (`signoff/neuron_layout.toml`) adds DRC in KLayout and Magic, LVS of the whole cell, and its threshold without mismatch: +1.9, −4.2 and +8.7 mV. The test setting is membrane code 0111 with feedback code 1010; on the flat extraction at tt the charge bench gives 107.5 fF of driven feedback capacitance and 436.6 fF on the whole `mem` net at code 0111, a ratio of 0.2462, the nearest to a quarter (0.2547 at 0110; `signoff sim signoff/neuron.toml charge --corner tt`). The model bench's interval is 1.46 % longer than the circuit's at tt (1.17 and 1.74 % at ss_cold and ff_hot, not gated). The CI run took 4 min 16 s of wall time on 8 cores.
 
-The test setting is membrane code 0111 with feedback code 1010. The charge bench on the extracted arrays at tt gives 107.0 fF of driven feedback capacitance and 418.4 fF on the whole `mem` net at code 0111, a ratio of 0.2557, the nearest to a quarter-supply kick (code 1000 gives 0.2429).
-
-Open items are listed in `signoff/pending`. Besides the parts not built yet (the model, the whole neuron's layout, the datasheet, the rate and code sweeps and the planted fault that moves a model figure), they hold the thin margin of `fire` during the supply ramp at ss_cold and the design budgets that the drawn blocks still miss: the comparator's mismatch (sigma 5.1 to 5.4 mV against 3.5 mV), its ramp delay (32 mV against 18 mV, centred by the designed offset) and its error at fast ramps, `ton` at ff_hot (0.79 us against 0.6 us), the peak supply current (1.17 to 1.35 uA against a 1.1 uA budget), the `istarve_p` excursion of the drawn spike driver, and the agreement of the two kick readings (0.006 of vdd against 0.005). The design review table (`doc/design_review.rst`), the failure log (`doc/failures.md`) and the corner crossings (`doc/corners.md`) give the details.
+Open items are listed in `signoff/pending`: the stretch row, and the design budgets that the drawn neuron still misses, none of them a row of the specification: the comparator's mismatch (sigma 6.7 to 7.0 mV against 3.5 mV) and ramp delay (31 mV from 12.5 to 62.5 mV/us against 18 mV, centred by the designed offset), `ton` at ff_hot (0.76 us against 0.6 us), the peak supply current (1.46 to 1.52 uA against a 1.1 uA budget), the `istarve_p` excursion of the drawn spike driver, and the agreement of the two kick readings (0.006 of vdd against 0.005). The design review table (`doc/design_review.rst`), the failure log (`doc/failures.md`), the corner crossings (`doc/corners.md`), the operating range (`doc/operating_range.md`) and the model (`doc/model.md`) give the details.
 
 ## Using it
 
@@ -59,9 +57,9 @@ Open items are listed in `signoff/pending`. Besides the parts not built yet (the
 
 The reset current must exceed the net input current, or the neuron latches with `fire` high. Feedback code 0000 gives no hysteresis and is not a valid setting. It also leaves the comparator's offset switch without the kick that carries `mem` clear of its two decision levels, and the comparator then oscillates. The codes are static and are changed only while the neuron is idle. The supply must ramp up within a few microseconds, because the comparator's power-up hold is lifted by the ramp and leaks away afterwards.
 
-## Drawn blocks
+## Layout
 
-Every leaf block is drawn by its own short `klayout.db` script in `layout/`, from the device primitives in `layout/primitives.py`, and has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone. Each passes with SIGNOFF PASS in the CI run above, and the figures below are from those extracted blocks. Matched devices are separate instances, and every row of matched devices has dummies at its ends, tied so that LVS drops them.
+Every leaf block is drawn by its own short `klayout.db` script in `layout/`, from the device primitives in `layout/primitives.py`, and has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone. `layout/neuron.py` places the seven block cells and draws the wires between them as straight segments: the spike driver stands on its end under the comparator's output, `mem` runs on met4 down the column of blocks that hang on it, away from `fire` and `spike`, and the supplies run on straps between the blocks' rails (`doc/layout_neuron.png`). The drawn neuron has its own configuration, `signoff/neuron_layout.toml`, with the same checks. Each passes with SIGNOFF PASS in the CI run above, and the figures below are from those extracted cells. Matched devices are separate instances, and every row of matched devices has dummies at its ends, tied so that LVS drops them.
 
 - In each mirror the diode sits among its outputs in one row.
 - Both capacitor arrays place every bit's units point-symmetric about the centre, inside a ring of dummy units whose plates are tied to `vss` (the maps are at the top of each script). `mem` is the top plate on met4, and each bottom plate leaves its unit on lower metal to its switch, left of the membrane array, or to its driver, under the feedback array.
@@ -76,7 +74,8 @@ Every leaf block is drawn by its own short `klayout.db` script in `layout/`, fro
 | membrane_array | 1558.5 um2 | capacitance on `mem` at code 1000, charge over a 0.7 to 0.25 V step | membrane | 265.4 fF | 298.9 fF | 243.4 fF | 184 to 320 fF |
 | feedback_array | 1214.8 um2 | lower driven plate at code 1010, 100 ns after a 5 ns `fire` edge, over vdd | feedback | 1.00 | 1.00 | 1.00 | 0.99 or more |
 | spike_driver | 1505.4 um2 | `ton`, input at mid-supply to `fire` at mid-supply, into the drawn arrays and reset sink | driver | 0.45 us | 0.37 us | 0.57 us | 0.6 us |
-| comparator | 1279.6 um2 | ramp error at 62.5 mV/us from the saturated first stage, spike driver as load | ramp | 4.4 mV | 3.9 mV | 4.8 mV | ±18 mV |
+| comparator | 1164.0 um2 | ramp error at 62.5 mV/us from the saturated first stage, spike driver as load | ramp | 4.0 mV | 3.8 mV | 4.1 mV | ±18 mV |
+| neuron | 8365.8 um2 | threshold without mismatch, on the flat extraction (`signoff/neuron_layout.toml`) | neuron_threshold | +1.9 mV | −4.2 mV | +8.7 mV | ±40 mV |
 
 The blocks add up to about 6090 um2, and the drawn neuron is 8366 um2. At `mem` = 0.7 V the mirrors give 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio). The extracted comparator carries 3.7 fF of wiring on `out` and 6.4 fF on its first-stage node (Magic, nominal), and the whole `cmp_out` net of the drawn neuron 4.9 fF. `make layout` draws every block and the whole neuron into `build/gds`, and `make pngs` plots them into `doc/` (`doc/layout_comparator.png`, for example).
 

@@ -1,0 +1,164 @@
+# Integrate-and-fire neuron, sky130
+
+The neuron is a leaky integrate-and-fire cell for always-on, event-driven sensor chips. It integrates a synaptic current on a membrane capacitor, fires when the membrane crosses the voltage on its `vthr` pin, and resets itself. It draws about 0.36 uW at 30 nA of input, and at the test setting it fires within 18 mV of `vthr` across corner and 20 mismatch samples, moving by at most 4.1 mV between 1.62 and 1.98 V. The whole cell is 80.9 × 103.4 um (8366 um²) of sky130 transistors and MIM capacitors, for 1.62 to 1.98 V and 0 to 70 C.
+
+## How it works
+
+```
+        isyn            ileak           ireset          icmp
+         |                |               |               |
+  [synapse_mirror]   [leak_sink]    [reset_sink] <-- fire |
+         |                |               |               |
+  mem ---+----------------+---------------+------> [comparator] -- cmp_out --> [spike_driver] --> spike
+   |                                   vthr -----> (+ mem, - vthr)               | inv1, inv2 = fire, inv3
+   +-- [membrane_array] <-- cm[3:0]                                              |
+   +-- [feedback_array] <-- cf[3:0], fire <--------------------------------------+
+```
+
+A PMOS mirror copies the synaptic current onto the membrane node `mem`, and an NMOS mirror sinks the leak. A two-stage comparator watches `mem` against `vthr`. When `mem` passes `vthr`, the comparator's output `cmp_out` rises, two current-starved inverters raise `fire`, and `fire` drives the selected units of the feedback array, so the membrane jumps up by about a quarter of the supply. The same `fire` turns on the reset sink, which pulls `mem` down until it crosses `vthr` again. Then `fire` falls, the kick reverses, and the membrane restarts about one kick below the threshold. A third starved inverter buffers `fire` onto the `spike` output.
+
+The kick gives the loop its hysteresis, so the comparator decides exactly once per crossing, and it makes every edge after the first inverter fast, so no inverter burns crossing current on the slow membrane ramp. The decision is made against `vthr`, so the threshold follows the pin and not an inverter's trip point.
+
+![Membrane, fire and spike](datasheet_waveform.png)
+
+*Membrane, `fire` and `spike` at the test setting, from `make datasheet` (neuron bench, tt, flat extraction of the drawn neuron).*
+
+The interspike interval follows from charge balance over one cycle. With `In = Isyn − Ileak` charging the membrane and `Ir = Irst − In` discharging it while `fire` is high, and with `ton` and `toff` the delays from each crossing of `vthr` to the reset switch turning on and off,
+
+```
+ISI = Cfb·vdd/Ir + Cfb·vdd/In + ton·(1 + In/Ir) + toff·(1 + Ir/In)
+```
+
+where `Cfb` is the driven feedback capacitance. The total membrane capacitance cancels, so the membrane code changes only the size of the kick (`vdd · Cfb / Ctot`) and the first-spike latency. The model in `model/neuron_model.py` evaluates these equations from block simulations (see the model section below).
+
+## Ports
+
+| port | direction | use |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vthr | analog in | threshold, 0.7 V nominal |
+| isyn | current | synaptic input, drawn out of the PMOS diode, copied 1:1 onto `mem` |
+| ileak | current | leak, fed into the NMOS diode, copied 1:1 |
+| ireset | current | reset, fed into the NMOS diode, copied 1:4 up (15 nA at the pin for a 60 nA sink) |
+| icmp | current | comparator bias, 10 nA drawn out of a PMOS diode |
+| istarve_p, istarve_n | current | inverter bias, 10 nA each |
+| cm[3:0] | digital in | membrane code, 60 fF fixed plus 20 fF per unit |
+| cf[3:0] | digital in | feedback code, 10 fF per unit |
+| spike | digital out | high while the neuron fires; drives a `sky130_fd_sc_hd__inv_1` |
+| mem | analog | membrane monitor, left open in use |
+
+Every port is labelled on metal in the top cell of `build/gds/neuron.gds`, and so are the internal nets `cmp_out` and `fire`.
+
+## Operating conditions
+
+| item | range | test setting |
+|---|---|---|
+| supply | 1.62 to 1.98 V | 1.8 V |
+| temperature | 0 to 70 C | 27 C |
+| `vthr` | 0.7 to 0.9 V at any reset up to 120 nA; 0.5 V only up to 60 nA of reset | 0.7 V |
+| synaptic input `Isyn` | above the leak, and at most half the reset plus the leak for a rising rate | 30 nA |
+| leak | 5 nA | 5 nA |
+| reset | 40 to 120 nA at the sink (10 to 30 nA at the pin) | 60 nA |
+| `icmp`, `istarve_p`, `istarve_n` | 10 nA each | 10 nA |
+| membrane, feedback code | see the code table | 0111, 1010 |
+
+### Reset against input
+
+The reset phase lasts `Cfb · vdd / (Irst − In)`, so the interval is shortest at `In = Irst / 2` and grows beyond it, and at `In ≥ Irst` the neuron latches with `fire` high. The rate therefore rises with the input only while `Irst ≥ 2 · In`, which is the operating rule. At 60 nA of reset the shortest interval (13.8 us at tt) comes at 30 to 40 nA of input and `fire` latches from 70 nA; at 120 nA it is 8.1 us at 60 nA of input, and the latch comes at 130 nA (rate sweep, `doc/operating_range.md`).
+
+![Rate against input](datasheet_rate_vs_input.png)
+
+*Spike rate against input at reset 60 nA (circles) and 120 nA (squares), with the model's curves, from `make rate` and `make datasheet` (rate bench, three corners, flat extraction; lines from the model with each corner's block figures). The dotted lines mark the smallest latching input at tt.*
+
+The threshold error grows with the slope of the membrane ramp, because the comparator decides a roughly constant 0.6 us after the crossing (the model's ramp delay). It stays within ±40 mV of `vthr` from 10 to 50 nA of input at tt, 10 to 60 nA at ss_cold and 10 to 40 nA at ff_hot, and reaches +134 mV at 120 nA and tt (+179 mV at ff_hot). Where an accurate threshold matters, keep the input within those ranges.
+
+![Threshold error against input](datasheet_threshold_vs_input.png)
+
+*Threshold error (`mem` less `vthr` when `cmp_out` crosses mid-supply) against input at reset 120 nA, from `make rate` (rate bench, three corners, flat extraction), with the model's prediction as lines.*
+
+### Codes
+
+Feedback code 0000 gives no hysteresis and is not a valid setting. A pair is valid when the neuron fires regularly, the membrane minimum stays above 0.1 V and `vthr` plus the kick stays below vdd − 0.3 V, so that the sinks and the synaptic mirror stay saturated over the swing. The table gives the pairs that the code sweep found valid at every corner and at both 60 and 120 nA of reset (code sweep, `make codes`, flat extraction).
+
+| `vthr` | membrane codes at feedback 1010 | feedback codes at membrane 0111 |
+|---|---|---|
+| 0.5 V | 1000 to 1111 | 0010 to 1001 |
+| 0.7 V | 0010 to 1111 | 0001 to 1100 |
+| 0.9 V | 0111 to 1111 | 0001 to 1010 |
+
+The kick runs from 0.18 to 0.37 of vdd over the membrane codes at feedback 1010, and from 0.024 to 0.37 over the feedback codes at membrane 0111. The interval hardly depends on the membrane code and grows with the feedback code, from 3.5 us at 0001 to 20.2 us at 1111 (tt, 60 nA reset, `vthr` 0.7 V). Codes are static and are changed only while the neuron is idle.
+
+### Power-up
+
+The supply must ramp up within a few microseconds. The comparator holds `cmp_out` low until its first stage has bias, and the hold is lifted by the ramp. From a membrane at either rail the neuron settles into regular firing by the second spike. While the supply ramps, `fire` follows its own capacitive divider before the spike driver has gain; its peak before the membrane first reaches `vthr` is 0.115, 0.145 and 0.080 V at tt, ss_cold and ff_hot (powerup bench's waveform in the CI run, start at 0 V), under the 10 % of vdd at which the false-fire row counts.
+
+## Results
+
+Every row below is from the CI run of `signoff run` on this version, with `signoff/neuron.toml` and, for the last row, `signoff/neuron_layout.toml`, simulated from the flat Magic extraction (capacitance only) of the drawn neuron. The run's notes name no schematic: every bench on `neuron` runs its extraction. Threshold figures span 20 fixed-seed mismatch samples at each corner.
+
+| row | bench | tt | ss_cold | ff_hot | limit | status |
+|---|---|---|---|---|---|---|
+| threshold error, 20 mismatch samples | threshold | −11.7 to +10.8 mV | −17.3 to +5.2 mV | −5.2 to +17.7 mV | ±40 mV | met |
+| threshold shift, 1.62 to 1.98 V, 20 samples | supply | 2.5 to 3.5 mV | 2.2 to 3.1 mV | 3.1 to 4.1 mV | ±10 mV | met |
+| peak supply current | power | 1.50 uA | 1.46 uA | 1.52 uA | 2 uA | met |
+| average power, 30 nA in, 60 nA reset | power | 0.358 uW | | | 0.75 uW | met |
+| smallest interval fall, reset 40 to 120 nA | reset_sweep | 8.7 % | 8.5 % | 9.2 % | 1 % or more | met |
+| first-spike latency after a 2 to 30 nA step | step | 13.5 us | 14.9 us | 12.3 us | 20 us | met |
+| spikes at 2 nA | step | 0 | 0 | 0 | 0 | met |
+| power-up settling, both membrane starts | powerup | 0.0044 % | 0.016 % | 0.0050 % | 2 % | met |
+| spikes in 100 us | neuron | 7 | | | 5 or more | met |
+| feedback kick, share of vdd | neuron | 0.243 | 0.250 | 0.231 | 0.2 to 0.3 | met |
+| model interval against the circuit | model | +1.46 % | | | ±10 % | met |
+| false fires at power-up (the project's own row) | powerup | 0 | 0 | 0 | 0 | met |
+| energy per spike at 120 nA reset (stretch) | energy | 3.31 pJ | | | 2 pJ | missed, gates nothing |
+| threshold without mismatch (`signoff/neuron_layout.toml`) | neuron_threshold | +1.9 mV | −4.2 mV | +8.7 mV | ±40 mV | met |
+
+The CI run took 4 min 16 s of wall time on 8 cores, for the tests, the layout of the seven blocks and the neuron, and `signoff run` on the nine configurations with their DRC, LVS, rows and three planted faults. In the same runs the membrane minimum at 120 nA of reset is 0.221, 0.254 and 0.205 V, `ton` is 0.50, 0.30 and 0.76 us and `toff` at most 0.16, 0.18 and 0.14 us (reset_sweep, tt, ss_cold, ff_hot), and the energy without the bias references is 2.01 pJ per spike. The design budgets that the drawn neuron still misses (the comparator's mismatch and ramp delay, `ton` at ff_hot, the 1.1 uA peak current budget, the `istarve_p` excursion and the agreement of the two kick readings) are listed in `signoff/pending` with their figures; none is a row of the specification.
+
+## Threshold against supply and interval against reset
+
+![Threshold error against supply](datasheet_threshold_vs_supply.png)
+
+*Threshold error without mismatch against supply, with each corner's process and temperature, from `make datasheet` (threshold bench, flat extraction).*
+
+![Interval against reset](datasheet_interval_vs_reset.png)
+
+*Interspike interval against reset at 30 nA of input, from `make datasheet` (reset_sweep bench, three corners, flat extraction).*
+
+## Model
+
+The model (`model/neuron_model.py`, described in `doc/model.md`) takes these figures from the `model` bench, which simulates each block at the corner: the charge on `mem`, the three mirrors over the membrane swing, the comparator on slow and on the corner's own ramps, the spike driver into its real load, and the comparator's `.noise`. They are from `make datasheet` (`signoff sim signoff/neuron.toml model` at the three corners, leaf blocks from their own extraction, the circuit's interval from the flat extraction of the drawn neuron; `doc/data/model.csv`).
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Ctot at membrane 0111, Cfb at feedback 1010 | 436.6, 107.5 fF | 502.9, 128.8 fF | 390.2, 88.9 fF |
+| Isyn, Ileak, Ireset over the swing | 30.07, 5.00, 61.32 nA | 30.01, 5.00, 62.34 nA | 30.11, 5.00, 60.65 nA |
+| rising decision: offset, ramp delay | −34.8 mV, 0.616 us | −34.4 mV, 0.589 us | −35.3 mV, 0.630 us |
+| falling decision: offset, ramp delay | +21.3 mV, 0.305 us | +19.7 mV, 0.325 us | +25.2 mV, 0.293 us |
+| spike driver ton, toff | 0.414, 0.075 us | 0.356, 0.074 us | 0.545, 0.078 us |
+| comparator input noise, 50 kHz to 1 MHz | 498 uV rms | 464 uV rms | 554 uV rms |
+| interval, model against circuit | 14.06 against 13.86 us (+1.46 %) | 14.67 against 14.50 us (+1.17 %) | 13.26 against 13.03 us (+1.74 %) |
+| first-spike latency from rest | 12.6 us | 14.3 us | 11.5 us |
+| membrane minimum, model and circuit | 0.246, 0.249 V | 0.275, 0.280 V | 0.240, 0.232 V |
+| interval jitter (estimate from `.noise`) | 10.5 ns rms | 11.2 ns rms | 10.5 ns rms |
+
+The jitter is an estimate: ngspice's devices are silent in transient, so it is the input noise from `.noise` divided by the ramp slope at both crossings. Against the rate sweep, the model's interval is within −2.6 to +8.0 % from 10 to 120 nA of input at both resets and every corner, and its threshold error within 3.2 mV up to 30 nA of input; above that it reads low, by 26 mV at 100 nA and tt (`doc/model.md`).
+
+## Layout
+
+![Layout](layout_neuron.png)
+
+*`build/gds/neuron.gds`, drawn by `layout/neuron.py` from the seven block cells (`make layout`, `make pngs`), 80.9 × 103.4 um.*
+
+| block | area |
+|---|---|
+| synapse_mirror | 105.8 um² |
+| leak_sink | 175.7 um² |
+| reset_sink | 366.2 um² |
+| comparator | 1164.0 um² |
+| feedback_array | 1214.8 um² |
+| spike_driver | 1505.4 um² |
+| membrane_array | 1558.5 um² |
+| neuron, with the wiring between the blocks | 8365.8 um² (80.9 × 103.4 um) |
+
+Each area is as `signoff run` prints it for the block's cell (CI run). The blocks add up to 6090 um²; the rest is the wiring between them and the space that the column of blocks on `mem` leaves beside the comparator and the spike driver.
