@@ -19,11 +19,14 @@ FIRE_WIDTH = 0.3
 class Block:
     """One placed block cell, with its port labels moved into the top cell's frame."""
 
-    def __init__(self, top, name, rotation, mirror, x, y):
+    def __init__(self, top, name, rotation, mirror, x, y, bottom=None):
+        """Origin at (x, y); with bottom given, y is chosen so that the placed cell's lower edge lies there."""
         source = db.Layout()
         source.read(os.path.join(GDS, name + ".gds"))
         cell = top.layout().create_cell(name)
         cell.copy_tree(source.top_cell())
+        if bottom is not None:
+            y = bottom - cell.dbbox().transformed(db.DTrans(rotation, mirror, 0, 0)).bottom
         self.trans = db.DTrans(rotation, mirror, x, y)
         top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
         self.box = cell.dbbox().transformed(self.trans)
@@ -65,10 +68,7 @@ top = layout.create_cell("neuron")
 comparator_x = 4.0
 column_top = 87.93
 comparator_bottom = column_top + 0.4
-comparator_cell = db.Layout()
-comparator_cell.read(os.path.join(GDS, "comparator.gds"))
-comparator = Block(top, "comparator", R0, False, comparator_x,
-                   comparator_bottom - comparator_cell.top_cell().dbbox().bottom)
+comparator = Block(top, "comparator", R0, False, comparator_x, None, bottom=comparator_bottom)
 out_x = comparator.at(57.805, 0).x
 driver = Block(top, "spike_driver", R270, False, out_x - 5.93, column_top - 0.18)
 

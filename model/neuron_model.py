@@ -77,8 +77,8 @@ def membrane_minimum(vthr, kick_volts, net_reset, toff, ctot):
 # comparator
 
 def threshold_error(offset, delay, ramp_slope):
-    """The delay is taken as constant over the slopes of the neuron, because the output's slew
-    into inv1 takes most of it; ramps at two slopes fit offset and delay."""
+    """The delay is taken as constant over the slopes of the neuron; ramps at two slopes fit
+    offset and delay. The rate sweep bears this out up to about 30 nA of input."""
     return offset + delay * ramp_slope
 
 

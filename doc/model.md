@@ -13,7 +13,7 @@
 | threshold error | offset + ramp delay · S, with S = In / Ctot, the same delay at every slope |
 | jitter | sqrt((vn / Sr)² + (vn / Sf)²), with Sr = In / Ctot and Sf = Ir / Ctot |
 
-`ton` is the comparator's part (mem rising through `vthr` to `cmp_out` at mid-supply) plus the spike driver's part (`cmp_out` at mid-supply to the reset sink at half its current), and `toff` likewise on the falling side. The comparator's part follows from its decision level and its ramp delay at the slope in question, so `rate_against_input` and `threshold_error_against_input` can be called for other inputs and reset currents without new runs. The ramp delay is taken as the same at every slope. Most of it is the slew of the comparator's output into inv1, and the first stage's recovery, which would shrink with a faster ramp, is clamped. Each side's offset and delay are fitted from two ramps of the comparator, one at 12.5 mV/us and one at the corner's own slope.
+`ton` is the comparator's part (mem rising through `vthr` to `cmp_out` at mid-supply) plus the spike driver's part (`cmp_out` at mid-supply to the reset sink at half its current), and `toff` likewise on the falling side. The comparator's part follows from its decision level and its ramp delay at the slope in question, so `rate_against_input` and `threshold_error_against_input` can be called for other inputs and reset currents without new runs. The ramp delay is taken as the same at every slope, which the rate sweep bears out up to about 30 nA of input and not beyond (below). Each side's offset and delay are fitted from two ramps of the comparator, one at 12.5 mV/us and one at the corner's own slope.
 
 ## Block runs
 
@@ -62,7 +62,7 @@ The model's interval is 1.2 to 1.7 % long at every corner. Its ton is shorter th
 `scripts/datasheet.py plot` evaluates the model with each corner's block figures from `doc/data/model.csv` at every input of the rate sweep (`make rate`, flat extraction of the drawn neuron) and writes both side by side into `doc/data/model_vs_rate.csv` and `doc/data/model_vs_threshold.csv`. This comparison is recorded and not gated.
 
 - Interval: the model is 1.0 to 3.1 % long at 60 nA of reset, from 10 to 60 nA of input, at every corner. At 120 nA of reset it is within −2.6 to +8.0 % from 10 to 120 nA; the largest gap is +8.0 % at 10 nA and tt (45.7 against 42.3 us). The block figures all come from runs at 60 nA of reset.
-- Threshold error: within 2 mV of the sweep from 10 to 30 nA at tt and ss_cold, and within 3.2 mV at ff_hot. Beyond that the model reads low, because the delay grows with the slope once the first stage leaves its clamp: at 100 nA it predicts +99, +77 and +118 mV where the sweep reads +125, +93 and +159 mV (tt, ss_cold, ff_hot). At 120 nA and ss_cold the sweep's error falls back to +76 mV, against +100 mV from the model.
+- Threshold error: within 2 mV of the sweep from 10 to 30 nA at tt and ss_cold, and within 3.2 mV at ff_hot. Beyond that the model reads low, so the comparator's delay is longer on steeper ramps than the fit at the corner's own slope gives: at 100 nA it predicts +99, +77 and +118 mV where the sweep reads +125, +93 and +159 mV (tt, ss_cold, ff_hot). At 120 nA and ss_cold the sweep's error falls back to +76 mV, against +100 mV from the model.
 
 ## Planted fault
 
