@@ -47,6 +47,8 @@ def load(path):
             values = [float(field) for field in fields]
         except ValueError:
             raise MeasurementError(f"{path} line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path} line {number} is not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
     time = columns["time"]

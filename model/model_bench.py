@@ -259,11 +259,26 @@ xdriver vdd 0 out fire spike istarve_p istarve_n spike_driver
 set num_threads=1
 save v(vdd) v(mem) v(vthr) v(out)
 tran 10n {stop:.6e}
-let half = v(vdd)[0] / 2
-let low = v(vdd)[0] / 10
-let high = v(vdd)[0] * 9 / 10
 {offset_settle}
 .endc"""
+
+
+def ramp_measures(edge):
+    """Control lines that print error_mv, mem less vthr where out crosses mid-supply on edge, and
+    edge_ns, the 10 to 90 % time of out."""
+    return "\n".join([
+        "let half = v(vdd)[0] / 2",
+        "let low = v(vdd)[0] / 10",
+        "let high = v(vdd)[0] * 9 / 10",
+        f"meas tran mem_cross find v(mem) when v(out)=$&half {edge}=1",
+        f"meas tran vthr_cross find v(vthr) when v(out)=$&half {edge}=1",
+        f"meas tran out_low when v(out)=$&low {edge}=1",
+        f"meas tran out_high when v(out)=$&high {edge}=1",
+        "let error_mv = (mem_cross - vthr_cross) * 1000",
+        "let edge_ns = abs(out_high - out_low) * 1e9",
+        'echo "error_mv = $&error_mv"',
+        'echo "edge_ns = $&edge_ns"',
+    ])
 
 
 def comparator_runs(runner, ctot, rising, falling):
@@ -281,22 +296,29 @@ def comparator_runs(runner, ctot, rising, falling):
     ]
     for name, start, current, edge in ramps:
         stop = 5.1e-6 + 1.4 * abs(VTHR - start) * ctot / abs(current) + 2e-6
-        lines = [
-            f"meas tran mem_cross find v(mem) when v(out)=$&half {edge}=1",
-            f"meas tran vthr_cross find v(vthr) when v(out)=$&half {edge}=1",
-            f"meas tran out_low when v(out)=$&low {edge}=1",
-            f"meas tran out_high when v(out)=$&high {edge}=1",
-            "let error_mv = (mem_cross - vthr_cross) * 1000",
-            "let edge_ns = abs(out_high - out_low) * 1e9",
-            'echo "error_mv = $&error_mv"',
-            'echo "edge_ns = $&edge_ns"',
-        ]
-        text = runner.run(f"comparator_{name}", comparator_body(ctot, start, current, stop, "\n".join(lines)),
+        text = runner.run(f"comparator_{name}", comparator_body(ctot, start, current, stop, ramp_measures(edge)),
                           f"comparator ramp, {name}, spike driver as load")
         measured = read_figures(text, ["error_mv", "edge_ns"], f"comparator_{name}")
         figures[f"{name}_error"] = measured["error_mv"] * 1e-3
         figures[f"{name}_edge"] = measured["edge_ns"] * 1e-9
     return figures
+
+
+def delay_measures(current):
+    """Control lines that print ton_ns and toff_ns, from in crossing mid-supply to the current drawn
+    out of reset_mem through Vreset_mem passing current."""
+    return "\n".join([
+        "let half = v(vdd)[0] / 2",
+        "let ireset = -i(vreset_mem)",
+        "meas tran in_rise when v(in)=$&half rise=1",
+        "meas tran in_fall when v(in)=$&half fall=1",
+        f"meas tran reset_on when ireset={current:.6e} rise=1",
+        f"meas tran reset_off when ireset={current:.6e} fall=1",
+        "let ton_ns = (reset_on - in_rise) * 1e9",
+        "let toff_ns = (reset_off - in_fall) * 1e9",
+        'echo "ton_ns = $&ton_ns"',
+        'echo "toff_ns = $&toff_ns"',
+    ])
 
 
 def driver_run(runner, rise_edge, fall_edge, reset_on_current):
@@ -345,20 +367,43 @@ xload spike 0 0 vspike vspike spike_load sky130_fd_sc_hd__inv_1
 set num_threads=1
 save vdd in fire vreset_mem#branch
 tran 1n 12u
-let half = v(vdd)[0] / 2
-let ireset = -i(vreset_mem)
-meas tran in_rise when v(in)=$&half rise=1
-meas tran in_fall when v(in)=$&half fall=1
-meas tran reset_on when ireset={reset_on_current:.6e} rise=1
-meas tran reset_off when ireset={reset_on_current:.6e} fall=1
-let ton_ns = (reset_on - in_rise) * 1e9
-let toff_ns = (reset_off - in_fall) * 1e9
-echo "ton_ns = $&ton_ns"
-echo "toff_ns = $&toff_ns"
+{delay_measures(reset_on_current)}
 .endc"""
     text = runner.run("driver", body, "spike driver into its fire load, edges of the comparator output")
     measured = read_figures(text, ["ton_ns", "toff_ns"], "driver")
     return measured["ton_ns"] * 1e-9, measured["toff_ns"] * 1e-9
+
+
+def trip_bisection():
+    """Control lines that bisect Vmem to where out crosses mid-supply, leave it in trip and print
+    trip_mv, trip less VTHR.
+
+    A search that ends at either end of its 150 mV span never saw out cross, so it prints an error,
+    which the runner turns into a failure.
+    """
+    return "\n".join([
+        f"set below = {VTHR - 0.15}",
+        f"set above = {VTHR + 0.15}",
+        "let step = 0",
+        "while step < 24",
+        "  let middle = ($below + $above) / 2",
+        '  set middle = "$&middle"',
+        "  alter Vmem dc = $middle",
+        "  op",
+        "  if v(out) > v(vdd) / 2",
+        "    set above = $middle",
+        "  else",
+        "    set below = $middle",
+        "  end",
+        "  let step = $&step + 1",
+        "end",
+        "let trip = ($below + $above) / 2",
+        f"let trip_mv = (trip - {VTHR}) * 1000",
+        "if abs(trip_mv) > 149.9",
+        '  echo "error: out stays on one side of mid-supply over the whole search"',
+        "end",
+        'echo "trip_mv = $&trip_mv"',
+    ])
 
 
 def noise_run(runner):
@@ -387,24 +432,7 @@ set num_threads=1
 
 * Every operating point here needs gmin stepping, so the decision level is
 * found by bisection rather than by a fine DC sweep, which took two minutes.
-set below = {VTHR - 0.15}
-set above = {VTHR + 0.15}
-let step = 0
-while step < 24
-  let middle = ($below + $above) / 2
-  set middle = "$&middle"
-  alter Vmem dc = $middle
-  op
-  if v(out) > v(vdd) / 2
-    set above = $middle
-  else
-    set below = $middle
-  end
-  let step = $&step + 1
-end
-let trip = ($below + $above) / 2
-let trip_mv = (trip - {VTHR}) * 1000
-echo "trip_mv = $&trip_mv"
+{trip_bisection()}
 alter Vmem dc = $&trip
 op
 let out_v = v(out)
@@ -493,6 +521,13 @@ def build_blocks(vdd, ctot, cfb, currents, ramps, driver, noise):
     )
 
 
+def interval_error_pct(model_interval, circuit_interval):
+    """The model's interval over the circuit's, less one, in %."""
+    if not circuit_interval > 0 or not math.isfinite(model_interval):
+        raise BenchError(f"no interval error from a model interval of {model_interval} s against {circuit_interval} s")
+    return (model_interval - circuit_interval) / circuit_interval * 100
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(arguments)
@@ -523,7 +558,7 @@ def main(arguments=None):
         return 1
 
     printed = {
-        "interval_error_pct": (figures["interval"] - circuit["interval"]) / circuit["interval"] * 100,
+        "interval_error_pct": interval_error_pct(figures["interval"], circuit["interval"]),
         "interval_us": figures["interval"] * 1e6,
         "circuit_interval_us": circuit["interval"] * 1e6,
         "kick": figures["kick"],

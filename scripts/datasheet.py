@@ -278,7 +278,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         collect() if options.step == "collect" else plot()
-    except (DataError, KeyError, subprocess.CalledProcessError) as error:
+    except (DataError, KeyError, ValueError, subprocess.CalledProcessError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

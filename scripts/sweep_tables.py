@@ -112,8 +112,11 @@ def codes_tables(rows):
                   f"mem minimum at {labels} V | mem maximum at {labels} V | threshold error at {labels} V (mV) | valid at (V) |",
                   "|---|---|---|---|---|---|---|---|"]
         for membrane, feedback in measure.CODE_PAIRS:
-            points = [next(row for row in here if row["vthr_v"] == t and row["membrane"] == f"{membrane:04b}"
-                           and row["feedback"] == f"{feedback:04b}") for t in thresholds]
+            points = [next((row for row in here if row["vthr_v"] == t and row["membrane"] == f"{membrane:04b}"
+                            and row["feedback"] == f"{feedback:04b}"), None) for t in thresholds]
+            if None in points:
+                raise SystemExit(f"{corner} at {float(reset):g} nA has no run of {membrane:04b} {feedback:04b} "
+                                 f"at every threshold")
             centre = points[len(points) // 2]
             valid = ", ".join(f"{float(t):g}" for t, point in zip(thresholds, points) if point["valid"] == "yes")
             lines.append(f"| {membrane:04b} | {feedback:04b} | {shown(centre['interval_us'])} | "

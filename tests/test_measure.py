@@ -166,9 +166,10 @@ def test_interval_that_rises_with_reset_is_negative():
     assert measure.smallest_fall_pct({40: 20.0, 60: 14.0, 80: 12.0, 120: 12.6}) == pytest.approx(-5)
 
 
-def cycle_columns(time, period, first, ton=0.5e-6, toff=0.3e-6, high=5e-6, dips=(), supply=1.8):
+def cycle_columns(time, period, first, ton=0.5e-6, toff=0.3e-6, high=5e-6, dips=(), raised=(), supply=1.8):
     """Firing neuron: fire and spike rise at first + k * period and stay high for high; mem is above
-    vthr from ton before each rise to toff before each fall, and dips to each (time, level) given"""
+    vthr from ton before each rise to toff before each fall, and over each (start, end) raised, and
+    dips to each (time, level) given"""
     fire, mem = [], []
     for t in time:
         k = math.floor((t - first + ton) / period) if t >= first - ton else -1
@@ -176,7 +177,7 @@ def cycle_columns(time, period, first, ton=0.5e-6, toff=0.3e-6, high=5e-6, dips=
         firing = k >= 0 and rise <= t < rise + high
         above = k >= 0 and rise - ton <= t < rise + high - toff
         fire.append(supply if firing else 0.0)
-        mem.append(0.8 if above else 0.6)
+        mem.append(0.8 if above or any(start <= t < end for start, end in raised) else 0.6)
     for moment, level in dips:
         index = min(range(len(time)), key=lambda i: abs(time[i] - moment))
         mem[index] = level
@@ -184,11 +185,11 @@ def cycle_columns(time, period, first, ton=0.5e-6, toff=0.3e-6, high=5e-6, dips=
             "v(spike)": fire, "v(xn.fire)": fire}
 
 
-def write_sweep(folder, dips_at_60=()):
+def write_sweep(folder, dips_at_60=(), raised_at_60=(), toffs=(0.9e-6, 0.3e-6, 0.3e-6, 0.2e-6)):
     time = grid(80e-6, 1e-8)
-    for sink, period, toff in ((40, 20e-6, 0.9e-6), (60, 14e-6, 0.3e-6), (80, 12e-6, 0.3e-6), (120, 11e-6, 0.2e-6)):
-        dips = dips_at_60 if sink == 60 else ()
-        write(folder, f"reset_{sink}.txt", cycle_columns(time, period, 2e-6, toff=toff, dips=dips))
+    for sink, period, toff in zip((40, 60, 80, 120), (20e-6, 14e-6, 12e-6, 11e-6), toffs):
+        dips, raised = (dips_at_60, raised_at_60) if sink == 60 else ((), ())
+        write(folder, f"reset_{sink}.txt", cycle_columns(time, period, 2e-6, toff=toff, dips=dips, raised=raised))
 
 
 def test_reset_sweep_known_answer(tmp_path):
@@ -220,6 +221,37 @@ def test_decision_delays_tell_the_edges_apart(tmp_path):
     delays = measure.decision_delays(trace, 0, 40e-6)
     assert delays["ton"] == pytest.approx([0.6e-6] * 3, abs=2e-8)
     assert delays["toff"] == pytest.approx([0.2e-6] * 3, abs=2e-8)
+
+
+def test_decision_delays_take_the_slowest_spike_in_either_order(tmp_path):
+    # at 60 nA fire rises at 2, 16, 30 and 44 us; mem passes vthr 0.8 us before the second or the
+    # fourth rise and 0.5 us before the others
+    for window in ((15.2e-6, 15.5e-6), (43.2e-6, 43.5e-6)):
+        write_sweep(tmp_path, raised_at_60=(window,))
+        figures = measure.bench_reset_sweep(tmp_path)
+        assert figures["ton_60_us"] == pytest.approx(0.8, abs=0.02)
+        assert figures["ton_40_us"] == pytest.approx(0.5, abs=0.02)
+        assert figures["ton_us"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_decision_delays_take_the_slowest_reset_in_either_order(tmp_path):
+    write_sweep(tmp_path, toffs=(0.2e-6, 0.3e-6, 0.3e-6, 0.9e-6))
+    figures = measure.bench_reset_sweep(tmp_path)
+    assert figures["toff_40_us"] == pytest.approx(0.2, abs=0.02)
+    assert figures["toff_us"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_decision_delays_fail_without_a_following_edge_or_a_spike(tmp_path):
+    time = grid(40e-6, 1e-8)
+    columns = cycle_columns(time, 14e-6, 2e-6)
+    # fire falls at 20 us, before mem falls through vthr at 20.7 us, and never rises again
+    columns["v(xn.fire)"] = [value if t < 20e-6 else 0.0 for t, value in zip(time, columns["v(xn.fire)"])]
+    write(tmp_path, "cycle.txt", columns)
+    trace = measure.load(os.path.join(tmp_path, "cycle.txt"))
+    with pytest.raises(measure.MeasurementError, match="never follows"):
+        measure.decision_delays(trace, 0, 40e-6)
+    with pytest.raises(measure.MeasurementError, match="no spike"):
+        measure.decision_delays(trace, 8e-6, 14e-6)
 
 
 def test_reset_sweep_with_a_missing_reset_fails(tmp_path):
@@ -336,7 +368,9 @@ def test_rising_kick_known_answer(tmp_path):
     assert measure.rising_kick_share(trace) == pytest.approx(0.5, abs=1e-4)
 
 
-def test_neuron_known_answer(tmp_path):
+def neuron_trace(folder, step=0.45):
+    """spikes every 14 us from 6 us with fire high for 5 us; mem falls from 1.15 V to 0.7 V while fire
+    is high, steps down by step with the falling edge and ramps back to 0.7 V"""
     time = grid(100e-6, 1e-8)
     spike = spike_train(time, 14e-6, 6e-6)
     fire = []
@@ -350,15 +384,50 @@ def test_neuron_known_answer(tmp_path):
         elif high:
             mem.append(1.15 - 0.09e6 * phase)
         else:
-            mem.append(0.25 + 0.05e6 * (phase - 5e-6))
-    write(tmp_path, "neuron.txt", {"time": time, "v(vdd)": [1.8] * len(time), "v(mem)": mem,
-                                   "v(spike)": spike, "v(xn.fire)": fire})
+            mem.append(0.7 - step + step / 9e-6 * (phase - 5e-6))
+    write(folder, "neuron.txt", {"time": time, "v(vdd)": [1.8] * len(time), "v(mem)": mem,
+                                 "v(spike)": spike, "v(xn.fire)": fire})
+
+
+def test_neuron_known_answer(tmp_path):
+    neuron_trace(tmp_path)
     rising_trace(tmp_path, 0.45)
     figures = measure.bench_neuron(tmp_path)
     # spikes at 6, 20, 34, 48, 62, 76 and 90 us
     assert figures["spikes"] == 7
     assert figures["interval_us"] == pytest.approx(14, rel=1e-3)
     assert figures["kick_share_without_reset"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_kick_disagreement_is_the_falling_kick_less_the_rising_one(tmp_path):
+    for falling, rising, disagreement in ((0.45, 0.36, 0.05), (0.36, 0.45, -0.05)):
+        neuron_trace(tmp_path, falling)
+        rising_trace(tmp_path, rising)
+        figures = measure.bench_neuron(tmp_path)
+        assert figures["kick_share"] == pytest.approx(falling / 1.8, abs=1e-3)
+        assert figures["kick_disagreement"] == pytest.approx(disagreement, abs=1e-3)
+
+
+def test_rising_kick_of_a_negative_step_is_negative(tmp_path):
+    rising_trace(tmp_path, -0.45)
+    trace = measure.load(os.path.join(tmp_path, "neuron_no_reset.txt"))
+    assert measure.rising_kick_share(trace) == pytest.approx(-0.25, abs=1e-4)
+
+
+def test_rising_kick_without_a_rising_edge_fails(tmp_path):
+    time = grid(40e-6)
+    write(tmp_path, "neuron_no_reset.txt", {"time": time, "v(vdd)": [1.8] * len(time),
+                                            "v(mem)": [0.2 + 25e3 * t for t in time],
+                                            "v(spike)": [0.0] * len(time), "v(xn.fire)": [0.0] * len(time)})
+    trace = measure.load(os.path.join(tmp_path, "neuron_no_reset.txt"))
+    with pytest.raises(measure.MeasurementError, match="never rises"):
+        measure.rising_kick_share(trace)
+
+
+def test_neuron_with_a_garbled_run_without_reset_fails(tmp_path):
+    neuron_trace(tmp_path)
+    garble(tmp_path, "neuron_no_reset.txt")
+    assert measure.main(["neuron", "--folder", str(tmp_path)]) == 1
 
 
 def test_neuron_without_its_run_without_reset_fails(tmp_path):
@@ -419,6 +488,57 @@ def test_false_fires_count_runts_before_mem_reaches_vthr(tmp_path):
     write(tmp_path, "powerup_0.txt", powerup_columns(time, STEADY, mem_at_release=0.0, runts=(1e-6, 3e-6, 12e-6)))
     write(tmp_path, "powerup_1.txt", powerup_columns(time, STEADY, mem_at_release=1.75))
     assert measure.bench_powerup(tmp_path)["false_fires"] == 2
+
+
+def test_release_time_known_answer(tmp_path):
+    time = grid(100e-6, 2e-8)
+    write(tmp_path, "powerup_0.txt", powerup_columns(time, STEADY, release_at=3e-6))
+    trace = measure.load(os.path.join(tmp_path, "powerup_0.txt"))
+    # the hold falls between the points at 2.98 and 3 us
+    assert measure.release_time(trace) == pytest.approx(2.99e-6, abs=1e-9)
+
+
+def test_release_time_without_a_release_fails(tmp_path):
+    time = grid(100e-6, 2e-8)
+    columns = powerup_columns(time, STEADY)
+    columns["v(release)"] = [1.0] * len(time)
+    write(tmp_path, "powerup_0.txt", columns)
+    with pytest.raises(measure.MeasurementError, match="never released"):
+        measure.release_time(measure.load(os.path.join(tmp_path, "powerup_0.txt")))
+    del columns["v(release)"]
+    write(tmp_path, "powerup_0.txt", columns)
+    with pytest.raises(measure.MeasurementError, match="no vector"):
+        measure.release_time(measure.load(os.path.join(tmp_path, "powerup_0.txt")))
+
+
+def test_false_fires_without_a_threshold_crossing_fails(tmp_path):
+    time = grid(100e-6, 2e-8)
+    columns = powerup_columns(time, STEADY)
+    # mem never rises above 0.8 V
+    columns["v(vthr)"] = [1.5] * len(time)
+    write(tmp_path, "powerup_0.txt", columns)
+    with pytest.raises(measure.MeasurementError, match="never reaches"):
+        measure.false_fires(measure.load(os.path.join(tmp_path, "powerup_0.txt")))
+    del columns["v(xn.fire)"]
+    columns["v(vthr)"] = [0.7] * len(time)
+    write(tmp_path, "powerup_0.txt", columns)
+    with pytest.raises(measure.MeasurementError, match="no vector"):
+        measure.false_fires(measure.load(os.path.join(tmp_path, "powerup_0.txt")))
+
+
+def test_a_fire_excursion_read_as_nan_fails(tmp_path):
+    time = grid(100e-6, 2e-8)
+    write(tmp_path, "powerup_0.txt", powerup_columns(time, STEADY, runts=(1e-6,)))
+    path = os.path.join(tmp_path, "powerup_0.txt")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    fields = lines[60].split()
+    fields[-2] = "nan"
+    lines[60] = " ".join(fields)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError, match="not finite"):
+        measure.load(path)
 
 
 def test_powerup_with_a_missing_start_fails(tmp_path):
@@ -679,6 +799,18 @@ def test_steady_kick_reads_the_falling_edge(tmp_path):
     assert measure.steady_kick_share(trace) == pytest.approx(0.25, abs=1e-3)
     trace = sweep_trace(tmp_path, period=14e-6, kick=-0.45)
     assert measure.steady_kick_share(trace) < 0
+
+
+def test_steady_kick_with_too_few_edges_or_no_fire_fails(tmp_path):
+    # falling edges of fire at 5, 19 and 33 us only
+    trace = sweep_trace(tmp_path, period=14e-6, end=40e-6)
+    with pytest.raises(measure.MeasurementError, match="falling edge 4"):
+        measure.steady_kick_share(trace)
+    columns = firing_columns(grid(70e-6), 14e-6)
+    del columns["v(xn.fire)"]
+    write(tmp_path, "point.txt", columns)
+    with pytest.raises(measure.MeasurementError, match="no vector"):
+        measure.steady_kick_share(measure.load(os.path.join(tmp_path, "point.txt")))
 
 
 def test_code_verdict():

@@ -232,3 +232,109 @@ def test_neuron_source_refuses_a_netlist_without_the_neuron(tmp_path):
     netlist.write_text(".subckt comparator vdd vss mem vthr icmp out\n.ends\n")
     with pytest.raises(model_bench.BenchError, match="must list neuron"):
         model_bench.neuron_source(str(netlist))
+
+
+# model against the circuit
+
+def test_interval_error_known_answer_and_sign():
+    # 14.2 us against 14.0 us is 1.4286 % long, and the reverse 1.4085 % short
+    assert model_bench.interval_error_pct(14.2e-6, 14.0e-6) == pytest.approx(1.428571, rel=1e-6)
+    assert model_bench.interval_error_pct(14.0e-6, 14.2e-6) == pytest.approx(-1.408451, rel=1e-6)
+
+
+def test_interval_error_refuses_a_missing_interval():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.interval_error_pct(14.2e-6, 0.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.interval_error_pct(float("nan"), 14.0e-6)
+
+
+# measurements inside the block decks, on sources with a known answer
+
+def deck_runner(folder):
+    header = folder / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("* no cells\n")
+    return model_bench.Runner(str(folder), str(header), str(netlist), None)
+
+
+def run_control(folder, sources, control, names, stop="20u"):
+    body = f"""
+Vdd vdd 0 {{vdd}}
+{sources}
+
+.control
+set num_threads=1
+tran 1n {stop}
+{control}
+.endc"""
+    text = deck_runner(folder).run("known", body, "known answer")
+    return model_bench.read_figures(text, names, "known")
+
+
+# mem ramps up at 100 mV/us to 1.15 V at 9 us and back down. out rises over 4.52 to 4.72 us, where
+# mem passes 0.712 V at mid-supply, and falls over 13.43 to 13.73 us, where mem passes 0.692 V.
+RAMPS = """Vthr vthr 0 0.7
+Vmem mem 0 pwl(0 0.25 9u 1.15 18u 0.25)
+Vout out 0 pwl(0 0 4.52u 0 4.72u {vdd} 13.43u {vdd} 13.73u 0)"""
+
+
+def test_ramp_measures_read_each_edge(tmp_path):
+    rise = run_control(tmp_path, RAMPS, model_bench.ramp_measures("rise"), ["error_mv", "edge_ns"])
+    assert rise["error_mv"] == pytest.approx(12, abs=0.01)
+    assert rise["edge_ns"] == pytest.approx(160, abs=0.1)
+    fall = run_control(tmp_path, RAMPS, model_bench.ramp_measures("fall"), ["error_mv", "edge_ns"])
+    assert fall["error_mv"] == pytest.approx(-8, abs=0.01)
+    assert fall["edge_ns"] == pytest.approx(240, abs=0.1)
+
+
+def test_ramp_measures_fail_when_out_never_crosses(tmp_path):
+    sources = "Vthr vthr 0 0.7\nVmem mem 0 pwl(0 0.25 9u 1.15)\nVout out 0 0.1"
+    with pytest.raises(model_bench.BenchError):
+        run_control(tmp_path, sources, model_bench.ramp_measures("rise"), ["error_mv", "edge_ns"])
+
+
+# in crosses mid-supply at 2.05 us and 8.05 us; the reset current ramps to 90 nA over 2.2 to 2.8 us,
+# so it passes 30 nA at 2.4 us, and back over 8.2 to 8.5 us, passing 30 nA at 8.4 us
+DELAYS = """Vin in 0 pwl(0 0 2u 0 2.1u {vdd} 8u {vdd} 8.1u 0)
+Vreset_mem reset_mem 0 0
+Ireset reset_mem 0 pwl(0 0 2.2u 0 2.8u 90n 8.2u 90n 8.5u 0)"""
+
+
+def test_delay_measures_known_answer(tmp_path):
+    delays = run_control(tmp_path, DELAYS, model_bench.delay_measures(30e-9), ["ton_ns", "toff_ns"], "12u")
+    assert delays["ton_ns"] == pytest.approx(350, abs=0.5)
+    assert delays["toff_ns"] == pytest.approx(350, abs=0.5)
+    # at 60 nA the reset current is on at 2.6 us and off at 8.3 us
+    delays = run_control(tmp_path, DELAYS, model_bench.delay_measures(60e-9), ["ton_ns", "toff_ns"], "12u")
+    assert delays["ton_ns"] == pytest.approx(550, abs=0.5)
+    assert delays["toff_ns"] == pytest.approx(250, abs=0.5)
+
+
+def test_delay_measures_fail_when_the_reset_never_turns_on(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        run_control(tmp_path, DELAYS, model_bench.delay_measures(100e-9), ["ton_ns", "toff_ns"], "12u")
+
+
+def run_bisection(folder, sources):
+    body = f"\n{sources}\n\n.control\nset num_threads=1\n{model_bench.trip_bisection()}\n.endc"
+    text = deck_runner(folder).run("trip", body, "known trip")
+    return model_bench.read_figures(text, ["trip_mv"], "trip")["trip_mv"]
+
+
+def test_trip_bisection_finds_a_known_trip(tmp_path):
+    # out rises through mid-supply exactly where mem passes trip
+    for trip, expected_mv in ((0.7123, 12.3), (0.6518, -48.2)):
+        sources = f"""Vdd vdd 0 {{vdd}}
+Vmem mem 0 dc 0.7
+Bout out 0 v = {{vdd}} / (1 + exp(-(v(mem) - {trip}) * 1000))"""
+        assert run_bisection(tmp_path, sources) == pytest.approx(expected_mv, abs=1e-3)
+
+
+def test_trip_bisection_fails_without_a_crossing(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="one side"):
+        run_bisection(tmp_path, "Vdd vdd 0 {vdd}\nVmem mem 0 dc 0.7\nBout out 0 v = 0.2 * v(mem)")
+    # without v(vdd) the comparison is never true, and the search runs to its upper end
+    with pytest.raises(model_bench.BenchError):
+        run_bisection(tmp_path, "Vmem mem 0 dc 0.7\nBout out 0 v = 1.8 / (1 + exp(-(v(mem) - 0.7123) * 1000))")
