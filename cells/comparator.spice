@@ -13,22 +13,11 @@ Xload1 out icmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1
 Xload2 out icmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit copy
 
 * input pair in matched lvt half units
-* While out is low the vthr side has six units against three on mem, a
-* designed offset that centres the rising ramp delay. About half a
-* microsecond after out rises, Xoffset takes the four offset units out, so
-* the falling decision is made by two units against three, above vthr and
-* ahead of its own delay. On the slow ramps of cmp_ramp the rising decision
-* sits 27 to 28 mV below vthr and the falling one 16 to 21 mV above it, and
-* at 62.5 mV/us the rising decision comes 4.0 to 5.0 mV late (extracted, tt,
-* ss_cold and ff_hot). The sixth unit lowers the rising decision by about
-* 10 mV, which leaves room for the wiring that the drawn neuron adds on out.
-* Each unit is two halves of its own, so that twelve halves against six
-* share one centroid in a single row.
-* A half is 0.7/2, the area of half a 0.7/4 unit. It raises the nominal ramp
-* error by 3 to 4 mV and leaves the tail 80 mV more headroom at ss_cold
-* (cmp_ramp and cmp_headroom, schematic with the former wire estimates). A
-* 0.42/3.35 half moved the ramp error by 1 mV but made the row half as long
-* again.
+* Six vthr units against three on mem set a designed offset that centres
+* the rising ramp delay, and Xoffset takes four of them out about half a
+* microsecond after out rises, which puts the falling decision above vthr,
+* ahead of its own delay. Each unit is two 0.7/2 halves, so that twelve
+* halves against six share one centroid in a single row.
 Xin_thr0a upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
 Xin_thr0b upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99
 Xin_thr1a upper vthr tail tail sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.1015 as=0.1015 pd=0.99 ps=0.99

@@ -79,7 +79,7 @@ Every leaf block is drawn by its own short `klayout.db` script in `layout/`, fro
 
 The blocks add up to about 6090 um2, and the drawn neuron is 8366 um2. At `mem` = 0.7 V the mirrors give 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio). The extracted comparator carries 3.7 fF of wiring on `out` and 6.4 fF on its first-stage node (Magic, nominal), and the whole `cmp_out` net of the drawn neuron 4.9 fF. `make layout` draws every block and the whole neuron into `build/gds`, and `make pngs` plots them into `doc/` (`doc/layout_comparator.png`, for example).
 
-The feedback array's planted faults are checked in each CI run: a PMOS of the transmission gates gated by its bit instead of the complement (caught by the array's row) and a membrane unit typed into the wrong bit in the placement map (caught by LVS). Both are patches in `tests/faults/`, applied by `signoff` to a copy of the project.
+Four planted faults are checked in each CI run, each a patch in `tests/faults/` that `signoff` applies to a copy of the project. Two are circuit slips made in the schematic and the drawing alike, so LVS still matches. The PMOS of each feedback transmission gate gated by its bit instead of the complement is caught by the feedback array's row, and a lower unit of the reset mirror left out (drawn as a dummy) is caught by `model_reset_current`, a row on the reset current that the model bench takes from the reset sink. Two are layout slips. A membrane unit typed into the wrong bit of the placement map is caught by LVS of the membrane array, and the feedback code bus wired in reverse order in the array's drawing is caught by the neuron's kick row.
 
 ## Layout of the project
 

@@ -130,3 +130,6 @@ The model bench first found the comparator's decision level for `.noise` with a 
 
 ## Kick read across the rising edge at small feedback codes
 At feedback code 0001 `fire` is high for only about 1.2 us, so the neuron bench's kick reading, which extrapolates the reset ramp from 1.5 to 0.8 us before the falling edge, reached back past the rising edge of `fire`. It gave 0.077 of vdd where the 10 fF unit should give about 0.025 (codes bench, tt, `vthr` 0.9 V, schematic top level with extracted leaves). The code sweep now takes the ramp from the second half of the high phase whenever that phase is shorter than 3 us, and reads 0.024 to 0.026 at that code at every corner and threshold. The neuron bench keeps its fixed window, because the high phase at the test setting lasts about 5 us.
+
+## Pair units with an odd count in one row
+The first drawing of the comparator was to put the input pair on one centroid in a single row, but the pair had five whole 0.7/4 units on `vthr` against three on `mem`. A row of eight units has no middle place, so a side with an odd number of units cannot be centred in it. Every unit is now drawn as two 0.7/2 halves of the same total area, ten against six at first. On the schematic with the wire estimates of that time, the halves raised the nominal ramp error by 3 to 4 mV and gave the tail 80 mV more headroom at ss_cold (cmp_ramp and cmp_headroom benches of `benches/blocks/comparator.toml`, corner of the ramp figure not recorded). Halves of 0.42/3.35 moved the ramp error by only 1 mV but made the row half as long again, and were dropped. The sixth offset unit (the entry on the kick ahead of mid-supply) made it twelve halves against six, still on one centroid. Rerun on the present drawing, the slow ramps of the cmp_ramp bench put the rising decision 27.1, 27.0 and 27.4 mV below `vthr` and the falling one 17.5, 15.8 and 21.5 mV above it, and at 62.5 mV/us the rising decision comes 4.0, 3.8 and 4.1 mV late (tt, ss_cold, ff_hot, comparator and spike driver extracted).

@@ -64,6 +64,8 @@ The model's interval is 1.2 to 1.7 % long at every corner. Its ton is shorter th
 - Interval: the model is 1.0 to 3.1 % long at 60 nA of reset, from 10 to 60 nA of input, at every corner. At 120 nA of reset it is within −2.6 to +8.0 % from 10 to 120 nA; the largest gap is +8.0 % at 10 nA and tt (45.7 against 42.3 us). The block figures all come from runs at 60 nA of reset.
 - Threshold error: within 2 mV of the sweep from 10 to 30 nA at tt and ss_cold, and within 3.2 mV at ff_hot. Beyond that the model reads low, so the comparator's delay is longer on steeper ramps than the fit at the corner's own slope gives: at 100 nA it predicts +99, +77 and +118 mV where the sweep reads +125, +93 and +159 mV (tt, ss_cold, ff_hot). At 120 nA and ss_cold the sweep's error falls back to +76 mV, against +100 mV from the model.
 
-## Planted fault
+## Planted faults
 
 `tests/faults/feedback_bits_reversed.patch` wires the feedback code bus in reverse order in `layout/feedback_array.py`. At code 1010 the array then drives 50 fF. The fault run of `signoff/neuron.toml` reads a kick share of 0.120 to 0.128 over the three corners (neuron bench, against 0.2 to 0.3), and the model bench on a patched copy gives Cfb = 53.6 fF and a kick share of 0.127 at tt, while the model still follows the circuit (+3.3 %).
+
+`tests/faults/reset_unit_missing.patch` leaves the fourth lower output unit of the reset mirror out of `cells/reset_sink.spice` and draws it as a dummy on `vss` in `layout/reset_sink.py`, so LVS still matches (8 devices in `signoff run signoff/reset_sink.toml` on a patched copy) and the cell keeps its row, tracks and labels. The `model_reset_current` row holds the model bench's `ireset_na`, the reset current over the reset swing, to 54 to 66 nA, the 4:1 copy of 15 nA within 10 %. The model bench reads 61.3, 62.3 and 60.6 nA unpatched and 49.1, 50.3 and 48.1 nA on a patched copy (tt, ss_cold, ff_hot, `signoff sim signoff/neuron.toml model`, blocks from their own extraction). On the patched copy the model still follows the circuit, with an interval of 16.65 against 16.49 us at tt (+0.96 %). Three units give more than three quarters of the current because the upper devices then run at a lower current density than the reference's upper device. The lower units' drains then sit at 45.8 mV against 37.4 mV at the reference's, where the lower devices are not yet saturated in weak inversion, while unpatched they sit at 38.7 mV (operating point of the model bench's mirror deck at `mem` = 0.8 V, tt, extracted reset sink).
