@@ -17,7 +17,7 @@ The synaptic current charges `mem` through a PMOS mirror and the leak drains it 
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) describes the neuron for its user, with the operating rules, the valid codes, the model's parameters and its curves. Every figure below comes from the CI run of `signoff run` on a clean clone of this version, simulated in ngspice from the flat Magic extraction (capacitance only) of the drawn neuron; no bench on the neuron runs a schematic. Threshold figures span 20 fixed-seed mismatch samples at each corner.
+The datasheet (`doc/datasheet.md`) describes the neuron for its user, with the operating rules, the valid codes, the model's parameters and its curves. Every figure below comes from the CI run of `signoff run` on a clean clone of commit 489d0d7, simulated in ngspice from the flat Magic extraction (capacitance only) of the drawn neuron; no bench on the neuron runs a schematic. Threshold figures span 20 fixed-seed mismatch samples at each corner.
 
 | row | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
@@ -35,9 +35,9 @@ The datasheet (`doc/datasheet.md`) describes the neuron for its user, with the o
 | false fires at power-up (project's own) | powerup | 0 | 0 | 0 | 0 | met |
 | energy per spike at 120 nA reset (stretch) | energy | 3.31 pJ | | | 2 pJ | missed, gates nothing |
 
-The drawn neuron's own configuration (`signoff/neuron_layout.toml`) adds DRC in KLayout and Magic, LVS of the whole cell, and its threshold without mismatch: +1.9, −4.2 and +8.7 mV. The test setting is membrane code 0111 with feedback code 1010; on the flat extraction at tt the charge bench gives 107.5 fF of driven feedback capacitance and 436.6 fF on the whole `mem` net at code 0111, a ratio of 0.2462, the nearest to a quarter (0.2547 at 0110; `signoff sim signoff/neuron.toml charge --corner tt`). The model bench's interval is 1.46 % longer than the circuit's at tt (1.17 and 1.74 % at ss_cold and ff_hot, not gated). The CI run took 4 min 16 s of wall time on 8 cores.
+The drawn neuron's own configuration (`signoff/neuron_layout.toml`) adds DRC in KLayout and Magic, LVS of the whole cell, and its threshold without mismatch: +1.9, −4.2 and +8.7 mV. The test setting is membrane code 0111 with feedback code 1010; on the flat extraction at tt the charge bench gives 107.5 fF of driven feedback capacitance and 436.6 fF on the whole `mem` net at code 0111, a ratio of 0.2462, the nearest to a quarter (0.2547 at 0110; `signoff sim signoff/neuron.toml charge --corner tt`). The model bench's interval is 1.46 % longer than the circuit's at tt. At ss_cold and ff_hot, which CI does not run for this row, `make datasheet` gives 1.17 and 1.74 % (model against the flat extraction). The CI run took 4 min 10 s of wall time on 8 cores.
 
-Open items are listed in `signoff/pending`: the stretch row, and the design budgets that the drawn neuron still misses, none of them a row of the specification: the comparator's mismatch (sigma 6.7 to 7.0 mV against 3.5 mV) and ramp delay (31 mV from 12.5 to 62.5 mV/us against 18 mV, centred by the designed offset), `ton` at ff_hot (0.76 us against 0.6 us), the peak supply current (1.46 to 1.52 uA against a 1.1 uA budget), the `istarve_p` excursion of the drawn spike driver, and the agreement of the two kick readings (0.006 of vdd against 0.005). The design review table (`doc/design_review.rst`), the failure log (`doc/failures.md`), the corner crossings (`doc/corners.md`), the operating range (`doc/operating_range.md`) and the model (`doc/model.md`) give the details.
+Open items are listed in `signoff/pending`: the stretch row, and the design budgets that the drawn neuron still misses, none of them a row of the specification: the comparator's mismatch (sigma 6.7 to 7.0 mV against 3.5 mV) and ramp delay (31 mV from 12.5 to 62.5 mV/us against 18 mV, centred by the designed offset), `ton` at ff_hot (0.76 us against 0.6 us), the peak supply current (1.46 to 1.52 uA against a 1.1 uA budget), the `istarve_p` excursion of the drawn spike driver, and the agreement of the two kick readings (0.006 of vdd against 0.005). The same list holds the parts of the architecture beyond the specification that are not built yet, each with its failing case: the rework of `ton` and the peak current, quieter shared lines for a column, a power-up hold for slow supply ramps, the code table under mismatch, the energy levers, the column's cross-talk rows and a faster decision. The design review table (`doc/design_review.rst`), the failure log (`doc/failures.md`), the corner crossings (`doc/corners.md`), the operating range (`doc/operating_range.md`) and the model (`doc/model.md`) give the details.
 
 ## Using it
 
@@ -59,7 +59,7 @@ The reset current must exceed the net input current, or the neuron latches with 
 
 ## Layout
 
-Every leaf block is drawn by its own short `klayout.db` script in `layout/`, from the device primitives in `layout/primitives.py`, and has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone. `layout/neuron.py` places the seven block cells and draws the wires between them as straight segments: the spike driver stands on its end under the comparator's output, `mem` runs on met4 down the column of blocks that hang on it, away from `fire` and `spike`, and the supplies run on straps between the blocks' rails (`doc/layout_neuron.png`). The drawn neuron has its own configuration, `signoff/neuron_layout.toml`, with the same checks. Each passes with SIGNOFF PASS in the CI run above, and the figures below are from those extracted cells. Matched devices are separate instances, and every row of matched devices has dummies at its ends, tied so that LVS drops them.
+Every leaf block is drawn by its own short `klayout.db` script in `layout/`, from the device primitives in `layout/primitives.py`, and has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone. `layout/neuron.py` places the seven block cells and draws the wires between them as straight segments: the spike driver stands on its end under the comparator's output, `mem` runs on met4 down the column of blocks that hang on it, away from `fire` and `spike`, and the supplies run on straps between the blocks' rails (`doc/layout_neuron.png`). The drawn neuron has its own configuration, `signoff/neuron_layout.toml`, with the same checks. Each passes with SIGNOFF PASS in the CI run above. The figures below are from the extracted cells. The comparator, spike driver and neuron rows and the comparator's and neuron's areas come from that run. The mirror and array rows were copied from their configurations' runs when the blocks were drawn (commits f429293 and de89aff), with the reset sink's ff_hot leakage and the areas of the reset sink, feedback array and spike driver taken again from the CI run of commit 276828f. Those cells have not changed since, except that the reset sink's switch went to l = 0.5 um at commit 5d146fd, after its tt and ss_cold leakage were read, and the spike driver's inner tracks were narrowed at commit 69003d5. Matched devices are separate instances, and every row of matched devices has dummies at its ends, tied so that LVS drops them.
 
 - In each mirror the diode sits among its outputs in one row.
 - Both capacitor arrays place every bit's units point-symmetric about the centre, inside a ring of dummy units whose plates are tied to `vss` (the maps are at the top of each script). `mem` is the top plate on met4, and each bottom plate leaves its unit on lower metal to its switch, left of the membrane array, or to its driver, under the feedback array.
@@ -77,9 +77,9 @@ Every leaf block is drawn by its own short `klayout.db` script in `layout/`, fro
 | comparator | 1164.0 um2 | ramp error at 62.5 mV/us from the saturated first stage, spike driver as load | ramp | 4.0 mV | 3.8 mV | 4.1 mV | ±18 mV |
 | neuron | 8365.8 um2 | threshold without mismatch, on the flat extraction (`signoff/neuron_layout.toml`) | neuron_threshold | +1.9 mV | −4.2 mV | +8.7 mV | ±40 mV |
 
-The blocks add up to about 6090 um2, and the drawn neuron is 8366 um2. At `mem` = 0.7 V the mirrors give 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio). The extracted comparator carries 3.7 fF of wiring on `out` and 6.4 fF on its first-stage node (Magic, nominal), and the whole `cmp_out` net of the drawn neuron 4.9 fF. `make layout` draws every block and the whole neuron into `build/gds`, and `make pngs` plots them into `doc/` (`doc/layout_comparator.png`, for example).
+The blocks add up to about 6090 um2, and the drawn neuron is 8366 um2. At `mem` = 0.7 V the block benches of the first drawn mirrors gave 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio; commit f429293, extracted). The reset sink's current at 0.7 V was not read again after its switch changed, and the model bench gives 61.32 nA for it averaged over the reset swing (`make datasheet`, tt). In the flat extraction of the drawn neuron (Magic, nominal) the whole `cmp_out` net carries 4.89 fF of wiring, 3.67 fF of it inside the comparator, and the comparator's first-stage node `stage1` carries 6.5 fF (the design review's third-round runs, R23). `make layout` draws every block and the whole neuron into `build/gds`, and `make pngs` plots them into `doc/` (`doc/layout_comparator.png`, for example).
 
-The feedback array's planted faults are checked in each CI run: a PMOS of the transmission gates gated by its bit instead of the complement (caught by the array's row) and a membrane unit typed into the wrong bit in the placement map (caught by LVS). Both are patches in `tests/faults/`, applied by `signoff` to a copy of the project.
+Three planted faults are checked in each CI run, each a patch in `tests/faults/` that `signoff` applies to a copy of the project. The circuit fault gates a PMOS of the feedback array's transmission gates by its bit instead of the complement, in the schematic and the layout alike, and the array's plate-share row catches it. The two layout faults type a membrane unit into the wrong bit of the membrane array's placement map, which the membrane array's LVS catches, and reverse the feedback code bus in the feedback array's layout script, which the neuron's kick row (`feedback_kick`) catches.
 
 ## Layout of the project
 

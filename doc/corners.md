@@ -2,7 +2,7 @@
 
 The sign-off corners pair slow transistors with low supply, cold and high R and C (ss_cold), and fast ones with high supply, hot and low R and C (ff_hot). The runs below try the other combinations that the operating range allows: slow and fast transistors at 1.62 and 1.98 V and at 0 and 70 C, with typical R and C, and the two crossings of passives against transistors (slow transistors with low R and C at 1.62 V and 0 C, fast ones with high R and C at 1.98 V and 70 C). Each block's shortest bench runs once at each crossing, and so do the neuron's threshold bench without mismatch and its neuron bench at the test setting.
 
-The table was made by `make crossings`, which runs `signoff sim benches/crossings/crossings.toml` on this version. Every block is simulated from its own extraction, with the top level as the schematic `cells/neuron.spice`. The comparator's headroom bench reads device currents, which only the schematic names, so it runs on the comparator's schematic.
+The table was made by `make crossings`, which runs `signoff sim benches/crossings/crossings.toml`, at commit f9500b1, and its synapse, leak and reset rows at commit c465576, when those mirrors got benches of their own. Every block is simulated from its own extraction, with the top level as the schematic `cells/neuron.spice`. Both runs predate the drawn neuron and the second drawing of the comparator's lower channel at commit 69003d5, which also narrowed the spike driver's `in` and `out1` tracks, so every row that runs the comparator or the spike driver belongs to their earlier drawings. The table has not been rerun since. The comparator's headroom bench reads device currents, which only the schematic names, so it runs on the comparator's schematic.
 
 | figure | unit | limit | ss_1v62_0c | ss_1v62_70c | ss_1v98_0c | ss_1v98_70c | ff_1v62_0c | ff_1v62_70c | ff_1v98_0c | ff_1v98_70c | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

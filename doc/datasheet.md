@@ -70,7 +70,7 @@ The reset phase lasts `Cfb · vdd / (Irst − In)`, so the interval is shortest 
 
 *Spike rate against input at reset 60 nA (circles) and 120 nA (squares), with the model's curves, from `make rate` and `make datasheet` (rate bench, three corners, flat extraction; lines from the model with each corner's block figures). The dotted lines mark the smallest latching input at tt.*
 
-The threshold error grows with the slope of the membrane ramp, because the comparator decides a roughly constant 0.6 us after the crossing (the model's ramp delay). It stays within ±40 mV of `vthr` from 10 to 50 nA of input at tt, 10 to 60 nA at ss_cold and 10 to 40 nA at ff_hot, and reaches +134 mV at 120 nA and tt (+179 mV at ff_hot). Where an accurate threshold matters, keep the input within those ranges.
+The threshold error grows with the slope of the membrane ramp, because the comparator decides about 0.6 us after the crossing (the model's ramp delay, fitted at the test slope) and later still on steeper ramps. It stays within ±40 mV of `vthr` from 10 to 50 nA of input at tt, 10 to 60 nA at ss_cold and 10 to 40 nA at ff_hot, and reaches +134 mV at 120 nA and tt (+179 mV at ff_hot). Where an accurate threshold matters, keep the input within those ranges.
 
 ![Threshold error against input](datasheet_threshold_vs_input.png)
 
@@ -86,7 +86,7 @@ Feedback code 0000 gives no hysteresis and is not a valid setting. A pair is val
 | 0.7 V | 0010 to 1111 | 0001 to 1100 |
 | 0.9 V | 0111 to 1111 | 0001 to 1010 |
 
-The kick runs from 0.18 to 0.37 of vdd over the membrane codes at feedback 1010, and from 0.024 to 0.37 over the feedback codes at membrane 0111. The interval hardly depends on the membrane code and grows with the feedback code, from 3.5 us at 0001 to 20.2 us at 1111 (tt, 60 nA reset, `vthr` 0.7 V). Codes are static and are changed only while the neuron is idle.
+Over every corner, reset and threshold of the sweep, the kick runs from 0.175 to 0.37 of vdd over the membrane codes at feedback 1010, and from 0.024 to 0.37 over the feedback codes at membrane 0111. The interval hardly depends on the membrane code and grows with the feedback code, from 3.5 us at 0001 to 20.2 us at 1111 (tt, 60 nA reset, `vthr` 0.7 V). Codes are static and are changed only while the neuron is idle.
 
 ### Power-up
 
@@ -94,7 +94,7 @@ The supply must ramp up within a few microseconds. The comparator holds `cmp_out
 
 ## Results
 
-Every row below is from the CI run of `signoff run` on this version, with `signoff/neuron.toml` and, for the last row, `signoff/neuron_layout.toml`, simulated from the flat Magic extraction (capacitance only) of the drawn neuron. The run's notes name no schematic: every bench on `neuron` runs its extraction. Threshold figures span 20 fixed-seed mismatch samples at each corner.
+Every row below is from the CI run of `signoff run` at commit 489d0d7, with `signoff/neuron.toml` and, for the last row, `signoff/neuron_layout.toml`, simulated from the flat Magic extraction (capacitance only) of the drawn neuron. The run's notes name no schematic: every bench on `neuron` runs its extraction. Threshold figures span 20 fixed-seed mismatch samples at each corner.
 
 | row | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ Every row below is from the CI run of `signoff run` on this version, with `signo
 | energy per spike at 120 nA reset (stretch) | energy | 3.31 pJ | | | 2 pJ | missed, gates nothing |
 | threshold without mismatch (`signoff/neuron_layout.toml`) | neuron_threshold | +1.9 mV | −4.2 mV | +8.7 mV | ±40 mV | met |
 
-The CI run took 4 min 16 s of wall time on 8 cores, for the tests, the layout of the seven blocks and the neuron, and `signoff run` on the nine configurations with their DRC, LVS, rows and three planted faults. In the same runs the membrane minimum at 120 nA of reset is 0.221, 0.254 and 0.205 V, `ton` is 0.50, 0.30 and 0.76 us and `toff` at most 0.16, 0.18 and 0.14 us (reset_sweep, tt, ss_cold, ff_hot), and the energy without the bias references is 2.01 pJ per spike. The design budgets that the drawn neuron still misses (the comparator's mismatch and ramp delay, `ton` at ff_hot, the 1.1 uA peak current budget, the `istarve_p` excursion and the agreement of the two kick readings) are listed in `signoff/pending` with their figures; none is a row of the specification.
+The CI run took 4 min 10 s of wall time on 8 cores, for the tests, the layout of the seven blocks and the neuron, and `signoff run` on the nine configurations with their DRC, LVS, rows and three planted faults. In the same runs the membrane minimum at 120 nA of reset is 0.221, 0.254 and 0.205 V, `ton` is 0.50, 0.30 and 0.76 us and `toff` at most 0.16, 0.18 and 0.14 us (reset_sweep, tt, ss_cold, ff_hot), and the energy without the bias references is 2.01 pJ per spike. The design budgets that the drawn neuron still misses (the comparator's mismatch and ramp delay, `ton` at ff_hot, the 1.1 uA peak current budget, the `istarve_p` excursion and the agreement of the two kick readings) are listed in `signoff/pending` with their figures; none is a row of the specification.
 
 ## Threshold against supply and interval against reset
 
@@ -161,4 +161,4 @@ The jitter is an estimate: ngspice's devices are silent in transient, so it is t
 | membrane_array | 1558.5 um² |
 | neuron, with the wiring between the blocks | 8365.8 um² (80.9 × 103.4 um) |
 
-Each area is as `signoff run` prints it for the block's cell (CI run). The blocks add up to 6090 um²; the rest is the wiring between them and the space that the column of blocks on `mem` leaves beside the comparator and the spike driver.
+Each area is as `signoff run` prints it for the block's cell. The comparator's and the neuron's are from the CI run of commit 489d0d7. The others were copied from earlier runs of the blocks' own configurations, last at commit 276828f, and those cells are unchanged since, except that the spike driver's inner tracks were narrowed at commit 69003d5 and its area was not read again. The blocks add up to 6090 um²; the rest is the wiring between them and the space that the column of blocks on `mem` leaves beside the comparator and the spike driver.

@@ -38,7 +38,19 @@ A diode under the gain device, meant to lift the low level of `out`, moved the t
 ## Comparator mismatch over its budget
 The threshold bench's sigma is 5.9 mV at tt and 6.2 mV at ff_hot over 20 samples, so 4 sigma is about 24 mV against the 14 mV mismatch budget. The lvt pair units mismatch about twice as much as the Kit and tool notes (section sky130) give for the standard pfet. The threshold row is met, but the budget is not, and it stays on the pending list. A larger pair (about 30 um2 a side) or a standard-Vt mirror are the options, and each costs either membrane capacitance or a new clamp level.
 
-Twenty samples give only a rough sigma. On the flat extraction of the drawn neuron the CI run reads 6.8, 6.7 and 7.0 mV at tt, ss_cold and ff_hot over 20 samples, where the run before the neuron was drawn (leaf blocks extracted, top level a schematic without wires) had read 5.2 to 5.4 mV. At tt, 60 samples give 6.9 mV on the flat extraction and 6.3 mV on that hierarchical netlist, built from the same leaf layouts (threshold bench, `signoff sim --samples 60`). The smaller earlier figure was therefore mostly the draw of its 20 samples; the budget is missed by the same margin as before, and the item stays listed. The same pair of runs without mismatch puts the nominal threshold at +1.9 mV on the flat extraction and −11.9 mV on the hierarchical netlist. Which top-level wire moves it by 14 mV has not been probed.
+Twenty samples give only a rough sigma. On the flat extraction of the drawn neuron the CI run of commit 489d0d7 reads 6.8, 6.7 and 7.0 mV at tt, ss_cold and ff_hot over 20 samples, where the CI run before the neuron was drawn (leaf blocks extracted, top level a schematic without wires) had read 5.2 to 5.4 mV. At tt, 60 samples give 6.9 mV on the flat extraction and 6.3 mV on a second netlist, recorded as that hierarchical one (threshold bench, `signoff sim --samples 60`). The smaller earlier figure was therefore mostly the draw of its 20 samples. The budget is missed by the same margin as before, and the item stays listed.
+
+## Threshold shift put on the top level
+The same pair of 60-sample runs, repeated without mismatch, put the nominal threshold at +1.9 mV on the flat extraction and −11.9 mV on the second netlist, and this log first put the 14 mV between them down to the top-level wiring. The third round of the design review (R23) reran the nominal threshold at tt on copies of the netlist, and these figures come from those runs, not from a bench of the project.
+
+| netlist, tt, no mismatch | threshold |
+|---|---|
+| flat extraction of the drawn neuron | +1.93 mV |
+| every leaf extracted, top level a schematic | +2.38 mV |
+| every block a schematic | −11.92 mV |
+| flat extraction without the comparator's own wiring | −15.5 mV |
+
+The top level moves the threshold by only −0.45 mV. Its 13.5 fF more on `mem` slows the ramp and gives +3.2 mV, and its 0.41 fF more on `cmp_out` gives −1.2 mV. The 14 mV is the comparator's own wiring, which the all-schematic netlist does not carry, because a drawn block loses its wire estimates. Of it, the 4.89 fF on `cmp_out` carries 6.7 mV (1.8 mV/fF) and the 6.5 fF on `stage1` 3.9 mV. No kick reaches the comparator before the decision. Note that the −11.9 mV of the second netlist matches the all-schematic figure and not the hierarchical one, so its 6.3 mV sigma was most likely taken on every block's schematic as well. That run was not repeated.
 
 ## Folded reset outputs leaked more
 The first drawing of the reset sink folded each 3 um upper output device into two 1.5 um fingers. Its extraction leaked 11.0 pA into `mem` with `fire` low at ff_hot (block bench `reset`, `mem` at vdd − 0.3 V) against 10 pA, where the schematic gave 7.3 pA, and 7.8 pA against 4.2 pA at tt. The 1.5 um fingers fall into another width bin of the kit. The upper devices are now drawn unfolded as in the schematic, and the extraction gives 7.3 pA at ff_hot. The leak sink's 4 um upper devices stay folded into two 2 um fingers, because its extracted currents agree with the schematic within 0.1 %.

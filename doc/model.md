@@ -66,4 +66,4 @@ The model's interval is 1.2 to 1.7 % long at every corner. Its ton is shorter th
 
 ## Planted fault
 
-`tests/faults/feedback_bits_reversed.patch` wires the feedback code bus in reverse order in `layout/feedback_array.py`. At code 1010 the array then drives 50 fF. The fault run of `signoff/neuron.toml` reads a kick share of 0.120 to 0.128 over the three corners (neuron bench, against 0.2 to 0.3), and the model bench on a patched copy gives Cfb = 53.6 fF and a kick share of 0.127 at tt, while the model still follows the circuit (+3.3 %).
+`tests/faults/feedback_bits_reversed.patch` wires the feedback code bus in reverse order in `layout/feedback_array.py`, so at code 1010 the array drives 50 fF. It is a layout fault, and CI checks it on the neuron bench's kick row (`feedback_kick`, a transistor row), not on a figure of the model. In the CI run of commit 489d0d7 its fault run reads a kick share of 0.116 to 0.125 over the three corners (neuron bench, flat extraction, against 0.2 to 0.3), as the third round of the design review (R21) quotes it. When the fault was added at commit 09fb641, before the neuron was drawn, the model bench on a patched copy gave Cfb = 53.6 fF and a kick share of 0.127 at tt, with the model still within +3.3 % of the circuit. That run was not recorded and has not been repeated on the drawn neuron.

@@ -2,7 +2,7 @@
 
 The neuron's interval is set by the driven feedback capacitance, the supply and the net currents in its two phases, so it depends on the input in a way that a single test point does not show. The reset phase lasts `Cfb · vdd / (Irst − In)`, which makes the interval shortest near `In = Irst / 2` and lets `fire` latch high once `In` reaches `Irst`. The codes set the size of the kick, and with it how far the membrane swings around `vthr`. The two sweeps below map both limits, and the datasheet's operating rule and code table are taken from them.
 
-Every figure here comes from `signoff sim` on the flat Magic extraction (capacitance only) of the drawn neuron. The tables are also kept as CSV files in `doc/data/` (`rate.csv`, `rate_summary.csv`, `codes.csv`), which `make rate` and `make codes` copy there.
+Every figure here comes from `signoff sim` on the flat Magic extraction (capacitance only) of the drawn neuron, run on the layout of commit 69003d5. The only later layout change, at commit 489d0d7, leaves the neuron's GDS identical, so the sweeps were not rerun. The tables are also kept as CSV files in `doc/data/` (`rate.csv`, `rate_summary.csv`, `codes.csv`), which `make rate` and `make codes` copy there, each with a first line that names its generator and the runs it read.
 
 ## How a point is measured
 
@@ -26,7 +26,7 @@ signoff sim signoff/neuron.toml rate --corner tt,ss_cold,ff_hot --at reset=60,12
 python3 scripts/sweep_tables.py rate build/rate
 ```
 
-and took 5.3 minutes on 3 cores (six runs of 15 points each), on the layout of commit 69003d5 and later.
+and took 5.3 minutes on 3 cores (six runs of 15 points each).
 
 ### Steady interval (us)
 
@@ -96,7 +96,7 @@ signoff sim signoff/neuron.toml codes --corner tt,ss_cold,ff_hot --at threshold=
 python3 scripts/sweep_tables.py codes build/codes
 ```
 
-and took 22.5 minutes on 4 cores (18 runs of 30 points), on the layout of commit 69003d5 and later. `make codes` runs tt alone by default. `build/codes.md` also holds one table for each corner, reset and threshold with the outcome of every point.
+and took 22.5 minutes on 4 cores (18 runs of 30 points). `make codes` runs tt alone by default. `build/codes.md` also holds one table for each corner, reset and threshold with the outcome of every point.
 
 ### Valid codes
 
@@ -126,9 +126,9 @@ and took 22.5 minutes on 4 cores (18 runs of 30 points), on the layout of commit
 
 Every point fired, and all but two fired regularly. The intervals of feedback code 0001 at ss_cold, 60 nA reset and `vthr` = 0.5 V, and of membrane code 0000 at ff_hot, 120 nA and 0.9 V, differ by more than 5 %, so both are listed as irregular and not valid.
 
-The membrane limit bounds the codes at low `vthr` and at the larger reset, and the `vthr` + kick limit bounds them at 0.9 V, most at ss_cold, where vdd − 0.3 V is only 1.32 V. At the test setting (0111, 1010) the membrane minimum at `vthr` = 0.5 V is 0.112, 0.106 and 0.143 V at 60 nA of reset (tt, ss_cold, ff_hot), but 0.085, 0.082 and 0.092 V at 120 nA, so the test setting is valid at 0.7 and 0.9 V over the whole reset range, and at 0.5 V only up to 60 nA of reset. Note that the minimum does not move one for one with `vthr` between 0.5 and 0.7 V (0.112 against 0.249 V at tt), so the valid range of `vthr` below 0.7 V cannot be interpolated from these three thresholds.
+The membrane limit bounds the codes at low `vthr` and at the larger reset, and the `vthr` + kick limit bounds them at 0.9 V, most at ss_cold, where vdd − 0.3 V is only 1.32 V. At the test setting (0111, 1010) the membrane minimum at `vthr` = 0.5 V is 0.112, 0.107 and 0.143 V at 60 nA of reset (tt, ss_cold, ff_hot), but 0.086, 0.083 and 0.093 V at 120 nA, so the test setting is valid at 0.7 and 0.9 V over the whole reset range, and at 0.5 V only up to 60 nA of reset. Note that the minimum does not move one for one with `vthr` between 0.5 and 0.7 V (0.112 against 0.249 V at tt), so the valid range of `vthr` below 0.7 V cannot be interpolated from these three thresholds.
 
-The kick runs from 0.024 of vdd at feedback code 0001 to 0.37 at 1111, and from 0.18 to 0.37 over the membrane codes. The interval barely follows the membrane code, because `Ctot` cancels from it, and grows with the feedback code from about 3 to 21 us. The threshold error at the test input stays within −13 to +36 mV over every code, threshold, reset and corner. It is largest for the smallest membrane codes, whose smaller `Ctot` makes the ramp steeper, and at ff_hot, and it is larger at `vthr` = 0.5 V than at 0.7 or 0.9 V.
+Over every corner, reset and threshold the kick runs from 0.024 of vdd at feedback code 0001 to 0.372 at 1111, and from 0.175 to 0.367 over the membrane codes. The interval barely follows the membrane code, because `Ctot` cancels from it, and grows with the feedback code from 2.6 to 21.4 us. The threshold error at the test input stays within −13 to +36 mV over every code, threshold, reset and corner. It is largest for the smallest membrane codes, whose smaller `Ctot` makes the ramp steeper, and at ff_hot, and it is larger at `vthr` = 0.5 V than at 0.7 or 0.9 V.
 
 ### tt, reset 60 nA
 
