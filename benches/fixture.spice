@@ -5,11 +5,14 @@
 .param cm0=1 cm1=1 cm2=1 cm3=0
 .param cf0=0 cf1=1 cf2=0 cf3=1
 
+* input steering off, as the specification's rows run it
+.param steer=0
+
 * threshold through 10 kOhm
 Vthr_source vthr_source 0 0.7
 Rthr vthr_source vthr 10k
 
-* code pins through 1 kOhm, each bit following the supply
+* code and mode pins through 1 kOhm, each following the supply
 Ecm0 cm0_source 0 vdd 0 {cm0}
 Ecm1 cm1_source 0 vdd 0 {cm1}
 Ecm2 cm2_source 0 vdd 0 {cm2}
@@ -26,6 +29,8 @@ Rcf0 cf0_source cf0 1k
 Rcf1 cf1_source cf1 1k
 Rcf2 cf2_source cf2 1k
 Rcf3 cf3_source cf3 1k
+Esteer steer_source 0 vdd 0 {steer}
+Rsteer steer_source steer 1k
 
 * bias references, 1 TOhm across each source
 * The NMOS references are fed from the neuron's own vdd source, so supply
@@ -45,4 +50,4 @@ Vload vload 0 {vdd}
 xload spike 0 0 vload vload spike_load sky130_fd_sc_hd__inv_1
 
 xn vdd 0 vthr isyn ileak ireset icmp istarve_p istarve_n
-+ cm0 cm1 cm2 cm3 cf0 cf1 cf2 cf3 spike mem neuron
++ cm0 cm1 cm2 cm3 cf0 cf1 cf2 cf3 steer spike mem neuron

@@ -292,6 +292,43 @@ def release_time(trace):
     return fall[0]
 
 
+# steering mode
+
+STEER_INPUTS_NA = (10, 20, 30, 50, 80, 120, 150)
+STEER_LATCH_INPUTS_NA = (300, 1000)
+
+
+def last_intervals(trace, count=2):
+    """The last count intervals between spikes, oldest first, in s."""
+    spikes = need(spike_times(trace), count + 1, "the steady interval")
+    tail = spikes[-(count + 1):]
+    return [later - earlier for earlier, later in zip(tail, tail[1:])]
+
+
+def rate_rises_pct(intervals):
+    """Rise of the spike rate at each step of input, in %, from {input: interval}, inputs in rising order."""
+    inputs = sorted(intervals)
+    if len(inputs) < 2:
+        raise MeasurementError("the rate needs two inputs")
+    if any(intervals[current] <= 0 for current in inputs):
+        raise MeasurementError("an interval is not positive")
+    return {(low, high): (intervals[low] / intervals[high] - 1) * 100 for low, high in zip(inputs, inputs[1:])}
+
+
+def fire_cycles(trace):
+    """Completed high phases of fire, as (rise, fall) pairs; a phase still high at the end is left out."""
+    fire = trace["v(xn.fire)"]
+    level = supply_of(trace) / 2
+    rises = crossings(trace.time, fire, level, "rise")
+    falls = crossings(trace.time, fire, level, "fall")
+    cycles = []
+    for rise in rises:
+        after = [fall for fall in falls if fall > rise]
+        if after:
+            cycles.append((rise, after[0]))
+    return cycles
+
+
 # operating-range sweeps
 
 RATE_INPUTS_NA = (5, 10, 15, 20, 30, 40, 50, 60, 70, 80, 100, 120, 130, 140, 150)
@@ -529,6 +566,32 @@ def bench_energy(folder):
         "pj_per_spike": (figures["charge"] - synaptic * span) * supply / intervals * 1e12,
         "pj_per_spike_without_references": (figures["charge"] - (synaptic + references) * span) * supply / intervals * 1e12,
     }
+
+
+def bench_steer_rate(folder):
+    figures, intervals = {}, {}
+    for current in STEER_INPUTS_NA:
+        earlier, last = last_intervals(load(os.path.join(folder, f"steer_rate_{current}.txt")))
+        intervals[current] = last
+        figures[f"interval_{current}_us"] = last * 1e6
+        figures[f"spread_{current}_pct"] = abs(last - earlier) / last * 100
+    rises = rate_rises_pct(intervals)
+    for (low, high), rise in rises.items():
+        figures[f"rise_{low}_{high}_pct"] = rise
+    figures["min_rise_pct"] = min(rises.values())
+    figures["max_spread_pct"] = max(figures[f"spread_{current}_pct"] for current in STEER_INPUTS_NA)
+    return figures
+
+
+def bench_steer_latch(folder):
+    figures = {}
+    for current in STEER_LATCH_INPUTS_NA:
+        cycles = fire_cycles(load(os.path.join(folder, f"steer_latch_{current}.txt")))
+        figures[f"cycles_{current}"] = len(cycles)
+        if cycles:
+            figures[f"longest_high_{current}_us"] = max(fall - rise for rise, fall in cycles) * 1e6
+    figures["min_cycles"] = min(figures[f"cycles_{current}"] for current in STEER_LATCH_INPUTS_NA)
+    return figures
 
 
 def bench_rate(folder):

@@ -10,7 +10,7 @@ import primitives as p
 ROW = [
     ("dummy", 2.0, 1.0, ("vdd", "vdd", "vdd")),
     ("diode", 2.0, 8.0, ("vdd", "isyn", "isyn")),
-    ("out", 2.0, 8.0, ("vdd", "isyn", "mem")),
+    ("out", 2.0, 8.0, ("vdd", "isyn", "out")),
     ("dummy", 2.0, 1.0, ("vdd", "vdd", "vdd")),
 ]
 
@@ -21,7 +21,7 @@ devices = p.mos_row(top, [(w, l) for _, w, l, _ in ROW], kind="pfet")
 right = devices[-1].diff.right
 
 # gate and drain tracks above the row, n-tap rail above them
-tracks = p.Tracks(top, ["isyn", "mem"], max(d.gate_top for d in devices) + 0.3)
+tracks = p.Tracks(top, ["isyn", "out"], max(d.gate_top for d in devices) + 0.3)
 rail = p.tap_row(top, 0.0, right, tracks.top + 0.45, kind="ntap")
 for device, (_, _, _, nets) in zip(devices, ROW):
     p.hook_up(top, device, nets, tracks, rail, "vdd")

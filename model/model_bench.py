@@ -253,7 +253,7 @@ Istarve_p istarve_p 0 10n
 Rstarve_p istarve_p 0 1T
 Istarve_n vdd istarve_n 10n
 Rstarve_n vdd istarve_n 1T
-xdriver vdd 0 out fire spike istarve_p istarve_n spike_driver
+xdriver vdd 0 out fire spike istarve_p istarve_n out1 spike_driver
 
 .control
 set num_threads=1
@@ -339,7 +339,7 @@ Rstarve_n vdd istarve_n 1T
 
 * comparator output stand-in
 Vin in 0 pwl(0 0 2u 0 {2e-6 + rise:.6e} {{vdd}} 8u {{vdd}} {8e-6 + fall:.6e} 0)
-xdriver vdd 0 in fire spike istarve_p istarve_n spike_driver
+xdriver vdd 0 in fire spike istarve_p istarve_n out1 spike_driver
 
 * reset sink at 60 nA with mem held at 0.7 V
 Ireset vload ireset 15n
@@ -425,7 +425,7 @@ Istarve_p istarve_p 0 10n
 Rstarve_p istarve_p 0 1T
 Istarve_n vdd istarve_n 10n
 Rstarve_n vdd istarve_n 1T
-xdriver vdd 0 out fire spike istarve_p istarve_n spike_driver
+xdriver vdd 0 out fire spike istarve_p istarve_n out1 spike_driver
 
 .control
 set num_threads=1

@@ -29,7 +29,7 @@ Istarve_p istarve_p 0 10n
 Rstarve_p istarve_p 0 1T
 Istarve_n vdd istarve_n 10n
 Rstarve_n vdd istarve_n 1T
-xdriver vdd 0 out fire spike istarve_p istarve_n spike_driver
+xdriver vdd 0 out fire spike istarve_p istarve_n out1 spike_driver
 
 .save v(vdd) v(mem) v(vthr) v(out) v(xcmp.stage1) i(vcmp_meter)
 

@@ -13,7 +13,7 @@ Rstarve_n vdd istarve_n 1T
 .param ramp=0.46u
 Vin in 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
 
-xdriver vdd 0 in fire spike istarve_p istarve_n spike_driver
+xdriver vdd 0 in fire spike istarve_p istarve_n out1 spike_driver
 
 * fire load, about the feedback array at code 1010 with the reset switch
 Cfire fire 0 130f

@@ -19,7 +19,7 @@ Rstarve_n vdd istarve_n 1T
 * the slow rise, because inv1 trips well above vdd/2.
 Vin in 0 dc 0 pwl(0 0 2u 0 2.45u {vdd*start} 8u {vdd*start} 8.15u 0)
 
-xdriver vdd 0 in fire spike istarve_p istarve_n spike_driver
+xdriver vdd 0 in fire spike istarve_p istarve_n out1 spike_driver
 
 * reset sink at 60 nA, mem held at 0.7 V
 Ireset vload ireset pwl(0 {15n*start} 1u 15n)

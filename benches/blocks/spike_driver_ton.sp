@@ -13,7 +13,7 @@ Rstarve_n vdd istarve_n 1T
 * comparator output stand-in, rising in about 0.37 us from 10 to 90 % as in the neuron
 Vin in 0 pwl(0 0 1u 0 1.45u {vdd})
 
-xdriver vdd 0 in fire spike istarve_p istarve_n spike_driver
+xdriver vdd 0 in fire spike istarve_p istarve_n out1 spike_driver
 
 * reset sink at 60 nA, mem held at 0.7 V
 Ireset vload ireset 15n
