@@ -207,7 +207,7 @@ for net in ("in", "fire", "spike"):
 # merging drops them.
 p.merge(top, "met1")
 
-for net in ("in", "fire", "spike", "istarve_p", "istarve_n"):
+for net in ("in", "fire", "spike", "istarve_p", "istarve_n", "out1"):
     p.label(top, "met2", net, spans[net].center().x, spans[net].center().y)
 p.label(top, "met1", "vdd", vdd.center().x, vdd.center().y)
 p.label(top, "met1", "vss", vss.center().x, vss.center().y)
