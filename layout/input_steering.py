@@ -15,6 +15,8 @@ NFETS = [
     ("inv_n", 0.42, 0.15, ("vss", "gate_mem", "gate_ground")),
 ]
 PFETS = [
+    ("mem_switch", 0.42, 0.15, ("source", "gate_mem", "mem")),
+    ("ground_switch", 0.42, 0.5, ("source", "gate_ground", "vss")),
     ("steer_p", 0.42, 0.5, ("vdd", "steer", "steer_bar")),
     ("nor_starve0", 0.42, 0.5, ("vdd", "istarve_p", "nor_up")),
     ("nor_starve1", 0.42, 0.5, ("vdd", "istarve_p", "nor_up")),
@@ -22,8 +24,6 @@ PFETS = [
     ("nor_decided", 0.42, 0.15, ("nor_mid", "decided_bar", "gate_mem")),
     ("inv_starve", 0.42, 1.0, ("vdd", "istarve_p", "inv_up")),
     ("inv_p", 0.42, 0.15, ("inv_up", "gate_mem", "gate_ground")),
-    ("mem_switch", 0.42, 0.15, ("source", "gate_mem", "mem")),
-    ("ground_switch", 0.42, 0.5, ("source", "gate_ground", "vss")),
 ]
 NETS = ["foot", "steer", "steer_bar", "decided_bar", "gate_mem", "gate_ground", "nor_up", "nor_mid",
         "inv_up", "istarve_p", "vss", "source", "mem"]

@@ -1,4 +1,4 @@
-"""Whole neuron: the seven block cells from build/gds, placed and joined by straight wires."""
+"""Whole neuron: the eight block cells from build/gds, placed and joined by straight wires."""
 
 import os
 import sys
@@ -11,7 +11,7 @@ import primitives as p
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds")
 
-R0, R270 = 0, 3
+R0, R90, R270 = 0, 1, 3
 MEM_WIDTH = 0.4
 FIRE_WIDTH = 0.3
 
@@ -76,8 +76,13 @@ trunk_x = comparator_x + 41.5
 reset_top = comparator_bottom - 0.6
 reset = Block(top, "reset_sink", R0, False, trunk_x - 39.5, reset_top - 7.565)
 leak = Block(top, "leak_sink", R0, False, trunk_x - 27.395, reset.box.bottom - 1.0 - 5.565)
-synapse = Block(top, "synapse_mirror", R0, False, trunk_x - 19.395, leak.box.bottom - 1.4 - 4.655)
-feedback = Block(top, "feedback_array", R0, True, 53.0 - 36.38, synapse.box.bottom - 1.4 - 1.09)
+column_gap = leak.box.bottom - 6.235
+feedback = Block(top, "feedback_array", R0, True, 53.0 - 36.38, column_gap - 1.4 - 1.09)
+
+# input path in the strip right of the driver's vdd rail, the steering block
+# on end beside inv1 and the synapse mirror on end below it
+steering = Block(top, "input_steering", R90, False, 81.975, 63.5)
+synapse = Block(top, "synapse_mirror", R90, False, 78.0, 40.0)
 membrane = Block(top, "membrane_array", R0, False, 0.125, feedback.box.bottom - 1.2 - 29.29)
 
 # cmp_out: the comparator's out strap carried down under its icmp bar to a
@@ -119,10 +124,9 @@ hline(top, "met4", trunk_x - MEM_WIDTH / 2, mem_track.x, mem_track.y, MEM_WIDTH)
 reset_mem = reset.at(41.5, 6.43)
 p.via_stack(top, reset_mem.x, reset_mem.y, "met2", "met4")
 hline(top, "met4", trunk_x, reset_mem.x, reset_mem.y, MEM_WIDTH)
-for block in (leak, synapse):
-    point = block.ports["mem"]
-    p.via_stack(top, point.x, point.y, "met2", "met4")
-turn_y = (synapse.box.bottom + feedback.box.top) / 2
+point = leak.ports["mem"]
+p.via_stack(top, point.x, point.y, "met2", "met4")
+turn_y = (column_gap + feedback.box.top) / 2
 vline(top, "met4", trunk_x, turn_y - MEM_WIDTH / 2, mem_track.y, MEM_WIDTH)
 mem_lane_x = membrane.at(8.5, 0).x
 hline(top, "met4", mem_lane_x - MEM_WIDTH / 2, trunk_x + MEM_WIDTH / 2, turn_y, MEM_WIDTH)
@@ -139,9 +143,8 @@ driver_vdd_x = driver.at(0, 15.665).x
 vline(top, "met1", driver_vdd_x, driver.box.top - 1.0, comparator_vdd_y, 0.4)
 vdd_x = comparator.at(38.5, 0).x
 feedback_vdd_y = feedback.at(0, -0.705).y
-synapse_vdd_y = synapse.at(0, 4.235).y
 vline(top, "met3", vdd_x, feedback_vdd_y, comparator_vdd_y, 0.4)
-for y in (comparator_vdd_y, synapse_vdd_y, feedback_vdd_y):
+for y in (comparator_vdd_y, feedback_vdd_y):
     p.via_stack(top, vdd_x, y, "met1", "met3")
 
 # vss: the driver's rail runs the column's left side; the comparator's vss
@@ -166,12 +169,43 @@ p.via_stack(top, ring.x + 0.65, ring.y, "met2", "met3")
 hline(top, "met2", ring.x + 0.65, driver_vss_x + 0.2, ring.y, 0.3)
 p.via1(top, driver_vss_x, ring.y)
 
+# input path: steering and mirror rails to the driver's, vss across the driver on met3
+for block, y in ((steering, 80.0), (synapse, 50.0)):
+    hline(top, "met1", driver_vdd_x, block.ports["vdd"].x, y, 0.4)
+steering_vss_x = steering.at(0, -1.095).x
+p.via_stack(top, driver_vss_x, 64.0, "met1", "met3")
+p.via_stack(top, steering_vss_x, 64.0, "met1", "met3")
+hline(top, "met3", driver_vss_x, steering_vss_x, 64.0, 0.4)
+
+# mirror output up to the steering source on met2
+synapse_out = synapse.at(19.395, 3.43)
+steering_source = steering.at(9.4, 6.85)
+vline(top, "met2", synapse_out.x, synapse_out.y, steering_source.y, 0.3)
+hline(top, "met2", synapse_out.x - 0.15, steering_source.x, steering_source.y, 0.3)
+
+# mem, out1 and istarve_p across the driver on met4
+steering_mem = steering.at(10.26, 7.35)
+hline(top, "met4", trunk_x, steering_mem.x, steering_mem.y, MEM_WIDTH)
+p.via_stack(top, steering_mem.x, steering_mem.y, "met2", "met4")
+out1 = driver.at(6.0, 6.43)
+decided_bar = steering.at(out1.y - steering.at(0, 0).y, 2.85)
+p.via_stack(top, out1.x, out1.y, "met2", "met4")
+p.via_stack(top, decided_bar.x, out1.y, "met2", "met4")
+hline(top, "met4", out1.x, decided_bar.x, out1.y, 0.3)
+bias = driver.at(10.45, 10.88)
+steering_bias = steering.at(15.0, 5.85)
+p.via_stack(top, bias.x, bias.y, "met2", "met4")
+p.via_stack(top, steering_bias.x, steering_bias.y, "met2", "met4")
+hline(top, "met4", bias.x, steering_bias.x, bias.y, 0.3)
+vline(top, "met4", steering_bias.x, bias.y - 0.15, steering_bias.y, 0.3)
+
 # ports, and the two internal nets that benches probe
 pin(top, "met1", "vdd", db.DPoint(comparator.at(30.0, 0).x, comparator_vdd_y))
 pin(top, "met1", "vss", db.DPoint(driver_vss_x, driver.box.center().y))
 pin(top, "met2", "vthr", comparator.ports["vthr"])
 pin(top, "met2", "icmp", comparator.ports["icmp"])
 pin(top, "met2", "isyn", synapse.ports["isyn"])
+pin(top, "met2", "steer", steering.ports["steer"])
 pin(top, "met2", "ileak", leak.ports["ileak"])
 pin(top, "met2", "ireset", reset.ports["ireset"])
 pin(top, "met2", "istarve_p", driver.ports["istarve_p"])
