@@ -1,8 +1,8 @@
 * neuron at the test setting with its bench references
 .include ../cells/neuron.spice
 
-* test setting: membrane code 0111, feedback code 1010, whose Cfb/Ctot is nearest 0.25 in the charge bench on the extracted arrays
-.param cm0=1 cm1=1 cm2=1 cm3=0
+* test setting: membrane code 0110, feedback code 1010, whose Cfb/Ctot is nearest 0.25 in the charge bench on the extracted arrays
+.param cm0=0 cm1=1 cm2=1 cm3=0
 .param cf0=0 cf1=1 cf2=0 cf3=1
 
 * input steering off, as the specification's rows run it

@@ -158,7 +158,7 @@ def neuron_source(netlist):
 # block runs
 
 def charge_run(runner):
-    """Ctot of the whole mem net at membrane code 0111 and Cfb at feedback code 1010."""
+    """Ctot of the whole mem net at membrane code 0110 and Cfb at feedback code 1010."""
     body = f"""{fixture(runner.neuron_source)}
 .param ref_start=1
 Vdd vdd 0 {{vdd}}
@@ -347,12 +347,12 @@ Rreset vload ireset 1T
 Vreset_mem reset_mem 0 0.7
 xreset 0 ireset fire reset_mem reset_sink
 
-* feedback array at code 1010 onto a membrane at code 0111
+* feedback array at code 1010 onto a membrane at code 0110
 Rcf0 cf0 0 1k
 Rcf1 cf1 vload 1k
 Rcf2 cf2 0 1k
 Rcf3 cf3 vload 1k
-Rcm0 cm0 vload 1k
+Rcm0 cm0 0 1k
 Rcm1 cm1 vload 1k
 Rcm2 cm2 vload 1k
 Rcm3 cm3 0 1k

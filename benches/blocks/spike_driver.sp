@@ -27,13 +27,13 @@ Rreset vload ireset 1T
 Vreset_mem reset_mem 0 0.7
 xreset 0 ireset fire reset_mem reset_sink
 
-* feedback array at code 1010 onto a membrane at code 0111
+* feedback array at code 1010 onto a membrane at code 0110
 Vhigh high 0 pwl(0 {vdd*start} 1u {vdd})
 Rcf0 cf0 0 1k
 Rcf1 cf1 high 1k
 Rcf2 cf2 0 1k
 Rcf3 cf3 high 1k
-Rcm0 cm0 high 1k
+Rcm0 cm0 0 1k
 Rcm1 cm1 high 1k
 Rcm2 cm2 high 1k
 Rcm3 cm3 0 1k

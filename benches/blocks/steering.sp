@@ -34,7 +34,7 @@ Rcf0 cf0 0 1k
 Rcf1 cf1 vload 1k
 Rcf2 cf2 0 1k
 Rcf3 cf3 vload 1k
-Rcm0 cm0 vload 1k
+Rcm0 cm0 0 1k
 Rcm1 cm1 vload 1k
 Rcm2 cm2 vload 1k
 Rcm3 cm3 0 1k
