@@ -8,12 +8,12 @@ LAYOUT_SCRIPTS := $(filter-out layout/primitives.py layout/neuron.py,$(wildcard 
 
 .PHONY: neuron bench check test signoff layout pngs crossings rate codes datasheet
 
-# neuron at the test setting, typical corner
-neuron:
+# neuron at the test setting, typical corner; the benches run the drawn neuron's extraction
+neuron: layout
 	$(SIGNOFF) sim signoff/neuron.toml neuron --corner tt
 
 # one bench at one corner, for example make bench BENCH=threshold CORNER=ss_cold
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/neuron.toml $(BENCH) --corner $(CORNER)
 
 check: test layout signoff
