@@ -59,12 +59,9 @@ def pin(cell, name, text, point):
 layout = p.new_layout()
 top = layout.create_cell("neuron")
 
-# Floorplan. The spike driver stands on its end under the comparator, so
-# that its input stub meets the comparator's out strap from below; every
-# block on mem hangs in one column to its left, in the order the wires
-# leave the comparator: reset sink (fire and mem at its right end), leak
-# sink, synapse mirror, then the two arrays, feedback array flipped so that
-# its switches face fire and its plates face the membrane array.
+# floorplan
+# The driver stands on end so that its input stub meets the comparator's out
+# strap from below. The feedback array is flipped so that its switches face fire.
 comparator_x = 4.0
 column_top = 87.93
 comparator_bottom = column_top + 0.4
@@ -79,14 +76,12 @@ leak = Block(top, "leak_sink", R0, False, trunk_x - 27.395, reset.box.bottom - 1
 column_gap = leak.box.bottom - 6.235
 feedback = Block(top, "feedback_array", R0, True, 53.0 - 36.38, column_gap - 1.4 - 1.09)
 
-# input path in the strip right of the driver's vdd rail, the steering block
-# on end beside inv1 and the synapse mirror on end below it
+# input path, right of the driver
 steering = Block(top, "input_steering", R90, False, 81.975, 63.5)
 synapse = Block(top, "synapse_mirror", R90, False, 78.0, 40.0)
 membrane = Block(top, "membrane_array", R0, False, 0.125, feedback.box.bottom - 1.2 - 29.29)
 
-# cmp_out: the comparator's out strap carried down under its icmp bar to a
-# via, then straight down on met2 onto the driver's input stub
+# cmp_out
 comparator_vdd_y = comparator.ports["vdd"].y
 strap_bottom = comparator_vdd_y + 1.74
 via_y = comparator_vdd_y + 0.735
@@ -100,8 +95,7 @@ vline(top, "met2", out_x, stub_top - 0.3, via_y, p.MET2_MIN)
 well_left = driver.at(0, 7.22).x
 p.rect(top, "nwell", well_left, stub_top, driver.box.right, comparator_bottom + 0.1)
 
-# fire: from the driver's fire track across the column top to the reset
-# sink's fire track, then down beside the sinks to the feedback switches
+# fire
 fire_y = reset.at(0, 5.93).y
 driver_fire_x = driver.at(0, 3.98).x
 reset_fire_x = reset.at(46.8, 0).x
@@ -114,10 +108,8 @@ vline(top, "met3", lane_x, feedback_fire.y, fire_y, FIRE_WIDTH)
 hline(top, "met3", feedback_fire.x, lane_x + FIRE_WIDTH / 2, feedback_fire.y, FIRE_WIDTH)
 p.via_stack(top, feedback_fire.x, feedback_fire.y, "met2", "met3")
 
-# mem on met4: from the comparator's input track along its top, down the
-# trunk through the three current blocks, then left under the synapse
-# mirror and down a lane beside the feedback array, entering each array
-# between two dummies of its left column
+# mem on met4
+# Each array is entered between two dummies of its left column.
 mem_track = comparator.at(47.45, 6.66)
 p.via_stack(top, mem_track.x, mem_track.y, "met2", "met4")
 hline(top, "met4", trunk_x - MEM_WIDTH / 2, mem_track.x, mem_track.y, MEM_WIDTH)
@@ -136,9 +128,7 @@ hline(top, "met4", mem_lane_x, membrane_entry.x, membrane_entry.y, MEM_WIDTH)
 feedback_entry = feedback.at(12.6, 19.33)
 hline(top, "met4", mem_lane_x, feedback_entry.x, feedback_entry.y, MEM_WIDTH)
 
-# vdd: the comparator's rail joins the driver's down the column's right
-# side, and one met3 strap takes it down to the synapse mirror and the
-# feedback array's inverters
+# vdd
 driver_vdd_x = driver.at(0, 15.665).x
 vline(top, "met1", driver_vdd_x, driver.box.top - 1.0, comparator_vdd_y, 0.4)
 vdd_x = comparator.at(38.5, 0).x
@@ -147,9 +137,7 @@ vline(top, "met3", vdd_x, feedback_vdd_y, comparator_vdd_y, 0.4)
 for y in (comparator_vdd_y, feedback_vdd_y):
     p.via_stack(top, vdd_x, y, "met1", "met3")
 
-# vss: the driver's rail runs the column's left side; the comparator's vss
-# track comes down to the reset sink's rail, and every other block reaches
-# the driver's rail on its own
+# vss
 driver_vss_x = driver.at(0, -0.705).x
 vss_x = comparator.at(20.0, 0).x
 comparator_vss_y = comparator.at(0, -0.6).y
@@ -169,7 +157,7 @@ p.via_stack(top, ring.x + 0.65, ring.y, "met2", "met3")
 hline(top, "met2", ring.x + 0.65, driver_vss_x + 0.2, ring.y, 0.3)
 p.via1(top, driver_vss_x, ring.y)
 
-# input path: steering and mirror rails to the driver's, vss across the driver on met3
+# input path supplies
 for block, y in ((steering, 80.0), (synapse, 50.0)):
     hline(top, "met1", driver_vdd_x, block.ports["vdd"].x, y, 0.4)
 steering_vss_x = steering.at(0, -1.095).x
@@ -177,13 +165,13 @@ p.via_stack(top, driver_vss_x, 64.0, "met1", "met3")
 p.via_stack(top, steering_vss_x, 64.0, "met1", "met3")
 hline(top, "met3", driver_vss_x, steering_vss_x, 64.0, 0.4)
 
-# mirror output up to the steering source on met2
+# synapse_out
 synapse_out = synapse.at(19.395, 3.43)
 steering_source = steering.at(9.4, 6.85)
 vline(top, "met2", synapse_out.x, synapse_out.y, steering_source.y, 0.3)
 hline(top, "met2", synapse_out.x - 0.15, steering_source.x, steering_source.y, 0.3)
 
-# mem, out1 and istarve_p across the driver on met4
+# mem, decided_bar and istarve_p to the steering block
 steering_mem = steering.at(10.26, 7.35)
 hline(top, "met4", trunk_x, steering_mem.x, steering_mem.y, MEM_WIDTH)
 p.via_stack(top, steering_mem.x, steering_mem.y, "met2", "met4")

@@ -145,3 +145,14 @@ At feedback code 0001 `fire` is high for only about 1.2 us, so the neuron bench'
 
 ## Pair units with an odd count in one row
 The first drawing of the comparator was to put the input pair on one centroid in a single row, but the pair had five whole 0.7/4 units on `vthr` against three on `mem`. A row of eight units has no middle place, so a side with an odd number of units cannot be centred in it. Every unit is now drawn as two 0.7/2 halves of the same total area, ten against six at first. On the schematic with the wire estimates of that time, the halves raised the nominal ramp error by 3 to 4 mV and gave the tail 80 mV more headroom at ss_cold (cmp_ramp and cmp_headroom benches of `benches/blocks/comparator.toml`, corner of the ramp figure not recorded). Halves of 0.42/3.35 moved the ramp error by only 1 mV but made the row half as long again, and were dropped. The sixth offset unit (the entry on the kick ahead of mid-supply) made it twelve halves against six, still on one centroid. Rerun on the present drawing, the slow ramps of the cmp_ramp bench put the rising decision 27.1, 27.0 and 27.4 mV below `vthr` and the falling one 17.5, 15.8 and 21.5 mV above it, and at 62.5 mV/us the rising decision comes 4.0, 3.8 and 4.1 mV late (tt, ss_cold, ff_hot, comparator and spike driver extracted).
+
+## Steering comes too late at high input
+With `steer` = 1 the input is steered to ground only some time `ts` after `mem` crosses `vthr`, and the charge `In · ts` that still reaches `mem` must be reset too. The rate then stops rising once `ts / (Irst + Ileak)` outweighs `Cfb · vdd / In²`, and the row asks for a 2 % rise from 120 to 150 nA. Three versions of the steering gate were tried:
+
+| version | steering delay after the comparator output's mid-supply crossing (steering bench, schematic, tt / ss_cold / ff_hot) | rate rise from 120 to 150 nA at 60 nA reset (steer_rate bench) |
+|---|---|---|
+| nor gate, plain nfet pull-down on `decided_bar` | 223 / 140 / 348 ns | +2.0 % at tt, schematic |
+| the same pull-down standing on a diode | 161 / 115 / 210 ns | +2.8 % at tt and +1.9 % at ff_hot, schematic; −1.3 % at tt and +1.4 % at ff_hot on the flat extraction |
+| two diodes under the pull-down | the input no longer reached `mem` (0.37 nA of 30 nA before the decision, tt) | not run |
+
+The plain pull-down holds `gate_mem` low until `decided_bar` has fallen to an nfet threshold, and the diode lets go near mid-supply, which gained 50 to 140 ns. Two diodes kept `gate_mem` near 0.7 V while the neuron integrates, so the mem switch never turned on, and the version was dropped. The second version is the one drawn. On the flat extraction the whole delay from the rising crossing to the steering is about 0.95 us at 150 nA and tt (a debug run of the neuron at 150 nA): 0.42 us to `cmp_out` at mid-supply and 0.47 us more to inv1's output, which now also drives 17 um of met4 and the steering gate. The schematic leaves that wiring out, which is why it looked better. The row stays open until the comparator and inv1 decide faster.
