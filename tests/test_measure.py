@@ -851,3 +851,92 @@ def test_codes_with_a_missing_pair_fails(tmp_path, monkeypatch):
     write_codes(tmp_path)
     os.remove(os.path.join(tmp_path, "codes_0_10.txt"))
     assert measure.main(["codes", "--folder", str(tmp_path)]) == 1
+
+
+# steering mode
+
+def steer_train(folder, name, period, first=1e-6, end=None, high=0.5e-6, latch_at=None, supply=1.8):
+    """spike and fire high for high after each first + k * period; fire stays high from latch_at"""
+    end = end or first + 3.5 * period
+    time = grid(end, 2e-8)
+    spike = spike_train(time, period, first, high, supply)
+    fire = [supply if (latch_at is not None and t >= latch_at) else value for t, value in zip(time, spike)]
+    write(folder, name, {"time": time, "v(vdd)": [supply] * len(time), "v(spike)": spike, "v(xn.fire)": fire})
+
+
+def test_rate_rises_known_answer_and_sign():
+    rises = measure.rate_rises_pct({10: 40e-6, 20: 20e-6, 30: 21e-6})
+    assert rises[(10, 20)] == pytest.approx(100.0)
+    assert rises[(20, 30)] == pytest.approx(20 / 21 * 100 - 100)
+    assert rises[(20, 30)] < 0
+
+
+def test_rate_rises_order_inputs_by_current_in_either_order():
+    forward = measure.rate_rises_pct({10: 40e-6, 20: 20e-6})
+    backward = measure.rate_rises_pct({20: 20e-6, 10: 40e-6})
+    assert forward == backward == {(10, 20): pytest.approx(100.0)}
+
+
+def test_rate_rises_refuse_one_input_or_a_zero_interval():
+    with pytest.raises(measure.MeasurementError):
+        measure.rate_rises_pct({10: 40e-6})
+    with pytest.raises(measure.MeasurementError):
+        measure.rate_rises_pct({10: 40e-6, 20: 0.0})
+
+
+def test_steer_rate_takes_the_smallest_rise(tmp_path):
+    periods = {10: 40e-6, 20: 16e-6, 30: 11e-6, 50: 8e-6, 80: 6e-6, 120: 5.5e-6, 150: 5e-6}
+    for current, period in periods.items():
+        steer_train(tmp_path, f"steer_rate_{current}.txt", period)
+    figures = measure.bench_steer_rate(tmp_path)
+    assert figures["interval_150_us"] == pytest.approx(5.0, abs=0.03)
+    assert figures["rise_120_150_pct"] == pytest.approx(10.0, abs=1.0)
+    assert figures["min_rise_pct"] == pytest.approx(10.0, abs=1.0)
+    assert figures["max_spread_pct"] < 0.5
+
+
+def test_steer_rate_with_a_missing_or_garbled_point_fails(tmp_path):
+    for current in measure.STEER_INPUTS_NA:
+        steer_train(tmp_path, f"steer_rate_{current}.txt", 5e-6)
+    os.remove(os.path.join(tmp_path, "steer_rate_80.txt"))
+    with pytest.raises(measure.MeasurementError):
+        measure.bench_steer_rate(tmp_path)
+    garble(tmp_path, "steer_rate_80.txt")
+    with pytest.raises(measure.MeasurementError):
+        measure.bench_steer_rate(tmp_path)
+
+
+def test_steer_rate_needs_three_spikes(tmp_path):
+    for current in measure.STEER_INPUTS_NA:
+        steer_train(tmp_path, f"steer_rate_{current}.txt", 5e-6)
+    steer_train(tmp_path, "steer_rate_10.txt", 40e-6, end=50e-6)
+    with pytest.raises(measure.MeasurementError, match="needs 3 spikes"):
+        measure.bench_steer_rate(tmp_path)
+
+
+def test_fire_cycles_count_only_phases_that_end(tmp_path):
+    # fire rises at 1, 7 and 13 us and stays high from 13 us on
+    steer_train(tmp_path, "cycles.txt", 6e-6, end=30e-6, high=2e-6, latch_at=13e-6)
+    cycles = measure.fire_cycles(measure.load(os.path.join(tmp_path, "cycles.txt")))
+    assert len(cycles) == 2
+    assert cycles[1][1] - cycles[1][0] == pytest.approx(2e-6, abs=5e-8)
+
+
+def test_steer_latch_takes_the_fewer_cycles_in_either_order(tmp_path):
+    steer_train(tmp_path, "steer_latch_300.txt", 6e-6, end=40e-6, high=3e-6)
+    steer_train(tmp_path, "steer_latch_1000.txt", 6e-6, end=40e-6, high=3e-6, latch_at=13e-6)
+    figures = measure.bench_steer_latch(tmp_path)
+    assert figures["cycles_300"] == 7 and figures["cycles_1000"] == 2 and figures["min_cycles"] == 2
+    steer_train(tmp_path, "steer_latch_300.txt", 6e-6, end=40e-6, high=3e-6, latch_at=13e-6)
+    steer_train(tmp_path, "steer_latch_1000.txt", 6e-6, end=40e-6, high=3e-6)
+    assert measure.bench_steer_latch(tmp_path)["min_cycles"] == 2
+    assert measure.bench_steer_latch(tmp_path)["longest_high_1000_us"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_steer_latch_without_fire_or_a_file_fails(tmp_path):
+    steer_train(tmp_path, "steer_latch_300.txt", 6e-6, end=40e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.bench_steer_latch(tmp_path)
+    garble(tmp_path, "steer_latch_1000.txt")
+    with pytest.raises(measure.MeasurementError):
+        measure.bench_steer_latch(tmp_path)
