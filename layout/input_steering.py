@@ -10,23 +10,26 @@ import primitives as p
 NFETS = [
     ("steer_n", 0.42, 0.5, ("vss", "steer", "steer_bar")),
     ("nor_steer_n", 0.42, 0.15, ("vss", "steer_bar", "gate_mem")),
-    ("nor_decided_n", 0.42, 0.15, ("foot", "decided_bar", "gate_mem")),
-    ("foot", 0.42, 0.15, ("vss", "foot", "foot")),
     ("inv_n", 0.42, 0.15, ("vss", "gate_mem", "gate_ground")),
+    ("foot", 0.42, 0.15, ("vss", "foot", "foot")),
+    ("nor_decided_n", 0.42, 0.15, ("foot", "decided_bar", "gate_mem")),
 ]
 PFETS = [
+    ("nor_decided", 0.42, 0.15, ("nor_mid", "decided_bar", "gate_mem")),
     ("mem_switch", 0.42, 0.15, ("source", "gate_mem", "mem")),
+    ("inv_p", 0.42, 0.15, ("inv_up", "gate_mem", "gate_ground")),
     ("ground_switch", 0.42, 0.5, ("source", "gate_ground", "vss")),
-    ("steer_p", 0.42, 0.5, ("vdd", "steer", "steer_bar")),
+    ("inv_starve", 0.42, 0.7, ("vdd", "istarve_p", "inv_up")),
+    ("nor_steer", 0.42, 0.15, ("nor_up", "steer_bar", "nor_mid")),
     ("nor_starve0", 0.42, 0.5, ("vdd", "istarve_p", "nor_up")),
     ("nor_starve1", 0.42, 0.5, ("vdd", "istarve_p", "nor_up")),
-    ("nor_steer", 0.42, 0.15, ("nor_up", "steer_bar", "nor_mid")),
-    ("nor_decided", 0.42, 0.15, ("nor_mid", "decided_bar", "gate_mem")),
-    ("inv_starve", 0.42, 1.0, ("vdd", "istarve_p", "inv_up")),
-    ("inv_p", 0.42, 0.15, ("inv_up", "gate_mem", "gate_ground")),
+    ("steer_p", 0.42, 0.5, ("vdd", "steer", "steer_bar")),
 ]
-NETS = ["foot", "steer", "steer_bar", "decided_bar", "gate_mem", "gate_ground", "nor_up", "nor_mid",
-        "inv_up", "istarve_p", "vss", "source", "mem"]
+
+# gate_mem is the slow node, so its track is narrow and has quiet neighbours,
+# away from decided_bar and gate_ground, which swing against it
+NETS = ["decided_bar", "foot", "steer", "gate_mem", "vss", "mem", "gate_ground", "source", "steer_bar",
+        "nor_mid", "inv_up", "nor_up", "istarve_p"]
 
 GAP = 0.4
 WELL_GAP = 0.75      # nfet diffusion to pfet diffusion across the well edge
@@ -57,7 +60,7 @@ for device, kind, nets in devices:
 
 # the ground switch's drain reaches the p-tap rail left of the nfets
 tracks.connect("vss", -0.35, ptap.bottom + 0.1)
-spans = tracks.draw()
+spans = tracks.draw(narrow=("gate_mem",))
 
 p.rect(top, "nwell", well_left, -0.18, right + 0.18, ntap.top + 0.18)
 

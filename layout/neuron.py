@@ -165,23 +165,26 @@ p.via_stack(top, driver_vss_x, 64.0, "met1", "met3")
 p.via_stack(top, steering_vss_x, 64.0, "met1", "met3")
 hline(top, "met3", driver_vss_x, steering_vss_x, 64.0, 0.4)
 
-# synapse_out
+# synapse_out: up on met2 beside the steering block, across on met3
 synapse_out = synapse.at(19.395, 3.43)
-steering_source = steering.at(9.4, 6.85)
+steering_source = steering.ports["source"]
 vline(top, "met2", synapse_out.x, synapse_out.y, steering_source.y, 0.3)
-hline(top, "met2", synapse_out.x - 0.15, steering_source.x, steering_source.y, 0.3)
+p.via_stack(top, synapse_out.x, steering_source.y, "met2", "met3")
+p.via_stack(top, steering_source.x, steering_source.y, "met2", "met3")
+hline(top, "met3", synapse_out.x, steering_source.x, steering_source.y, 0.3)
 
-# mem, decided_bar and istarve_p to the steering block
-steering_mem = steering.at(10.26, 7.35)
+# mem, decided_bar and istarve_p to the steering block on met4
+steering_mem = steering.ports["mem"]
 hline(top, "met4", trunk_x, steering_mem.x, steering_mem.y, MEM_WIDTH)
 p.via_stack(top, steering_mem.x, steering_mem.y, "met2", "met4")
 out1 = driver.at(6.0, 6.43)
-decided_bar = steering.at(out1.y - steering.at(0, 0).y, 2.85)
+decided_bar = steering.ports["decided_bar"]
 p.via_stack(top, out1.x, out1.y, "met2", "met4")
-p.via_stack(top, decided_bar.x, out1.y, "met2", "met4")
-hline(top, "met4", out1.x, decided_bar.x, out1.y, 0.3)
+p.via_stack(top, decided_bar.x, decided_bar.y, "met2", "met4")
+hline(top, "met4", out1.x, decided_bar.x + 0.15, out1.y, 0.3)
+vline(top, "met4", decided_bar.x, decided_bar.y, out1.y, 0.3)
 bias = driver.at(10.45, 10.88)
-steering_bias = steering.at(15.0, 5.85)
+steering_bias = steering.at(17.1, 7.35)
 p.via_stack(top, bias.x, bias.y, "met2", "met4")
 p.via_stack(top, steering_bias.x, steering_bias.y, "met2", "met4")
 hline(top, "met4", bias.x, steering_bias.x, bias.y, 0.3)
