@@ -25,6 +25,9 @@ SLOW_SLOPE = 12.5e3
 # comparator's ramp delay, beyond which the decision averages it out.
 NOISE_BAND = (50e3, 1e6)
 NEURON_RUN = 100e-6
+# steering mode: inputs of the circuit runs, with the synapse column of the mirror run for each
+STEER_INPUTS = {10e-9: "synapse_10", 30e-9: "synapse", 100e-9: "synapse_100"}
+STEER_START = 0.65
 
 
 class BenchError(Exception):
@@ -147,6 +150,14 @@ def fixture(neuron_source):
     return include.sub(lambda _: neuron_source, text)
 
 
+def steer_on(text):
+    """A fixture's text with its one steer = 0 line set to steer = 1."""
+    mode = re.compile(r"(?im)^\.param\s+steer\s*=\s*0\s*$")
+    if len(mode.findall(text)) != 1:
+        raise BenchError("the fixture does not set steer = 0 in exactly one .param line")
+    return mode.sub(".param steer=1", text)
+
+
 def neuron_source(netlist):
     """The whole-neuron decks take the drawn neuron's flat extraction from the bench's netlist."""
     with open(netlist) as handle:
@@ -191,21 +202,59 @@ wrdata charge.txt v(vdd) v(mem) v(fb_fire) i(vmem) i(vfb_mem)
     return ctot, cfb
 
 
+def steering_load(steer):
+    """Input steering on the spike driver's out1 as in the neuron, with its own synapse mirror into a
+    membrane held at 0.7 V through the meter Vsteer_mem."""
+    return f"""
+* input steering on out1
+Esteer steer_source 0 vdd 0 {steer}
+Rsteer steer_source steer 1k
+Isteer_input steer_isyn 0 {ISYN:.6e}
+Rsteer_input steer_isyn 0 1T
+xsteer_synapse vdd steer_isyn steer_synapse_out synapse_mirror
+xsteering vdd 0 steer_synapse_out steer_mem steer out1 istarve_p input_steering
+Vsteer_mem steer_mem 0 0.7"""
+
+
+def synapse_copies():
+    """One synapse mirror for each steering input, each through its own input steering at steer = 0
+    onto its own meter from the swept membrane."""
+    lines = []
+    for amps, column in STEER_INPUTS.items():
+        lines += [
+            f"I{column} {column}_isyn 0 {amps:.6e}",
+            f"R{column} {column}_isyn 0 1T",
+            f"x{column} vdd {column}_isyn {column}_out synapse_mirror",
+            f"x{column}_steering vdd 0 {column}_out {column}_mem 0 vdd istarve_p input_steering",
+            f"V{column}_meter {column}_mem mem 0",
+        ]
+    return "\n".join(lines)
+
+
 def mirror_run(runner):
-    """The three mirrors' output currents over the membrane swing, each from its own reference."""
-    body = """
-Vdd vdd 0 {vdd}
-Vfire fire 0 {vdd}
+    """The three mirrors' output currents over the membrane swing, each from its own reference.
+
+    The synapse mirror is read through the input steering at steer = 0, at each input of the steering
+    runs, so its column synapse is the test input of 30 nA.
+    """
+    meters = " ".join(f"v{column}_meter#branch" for column in STEER_INPUTS.values())
+    columns = " ".join(STEER_INPUTS.values())
+    synapse_currents = "\n".join(f"let {column} = i(v{column}_meter)" for column in STEER_INPUTS.values())
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vfire fire 0 {{vdd}}
 Vmem mem 0 0.7
 
-* each block on its own meter from the swept membrane
-Vsynapse_meter synapse_mem mem 0
+* steering logic biased from a unit pfet diode on 10 nA, as in the spike driver
+Istarve_p istarve_p 0 10n
+Rstarve_p istarve_p 0 1T
+Xbias_p istarve_p istarve_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+{synapse_copies()}
+
+* leak and reset on their own meters
 Vleak_meter mem leak_mem 0
 Vreset_meter mem reset_mem 0
-
-Isyn isyn 0 30n
-Rsyn isyn 0 1T
-xsynapse vdd isyn synapse_mem synapse_mirror
 Ileak vdd ileak 5n
 Rleak vdd ileak 1T
 xleak 0 ileak leak_mem leak_sink
@@ -217,18 +266,18 @@ xreset 0 ireset fire reset_mem reset_sink
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd vsynapse_meter#branch vleak_meter#branch vreset_meter#branch
+save vdd {meters} vleak_meter#branch vreset_meter#branch
 op
 let swing_end = v(vdd) - 0.2
 dc Vmem 0.05 $&swing_end 0.005
-let synapse = i(vsynapse_meter)
+{synapse_currents}
 let leak = i(vleak_meter)
 let reset = i(vreset_meter)
-wrdata mirrors.txt synapse leak reset
+wrdata mirrors.txt {columns} leak reset
 .endc"""
-    runner.run("mirrors", body, "synapse mirror, leak sink and reset sink over the membrane swing")
+    runner.run("mirrors", body, "synapse mirror through the input steering, leak sink and reset sink over the membrane swing")
     table = read_table(os.path.join(runner.folder, "mirrors.txt"), "v-sweep")
-    for name in ("synapse", "leak", "reset"):
+    for name in (*STEER_INPUTS.values(), "leak", "reset"):
         if name not in table:
             raise BenchError(f"the mirror table has no column {name}")
     return table
@@ -254,6 +303,7 @@ Rstarve_p istarve_p 0 1T
 Istarve_n vdd istarve_n 10n
 Rstarve_n vdd istarve_n 1T
 xdriver vdd 0 out fire spike istarve_p istarve_n out1 spike_driver
+{steering_load(0)}
 
 .control
 set num_threads=1
@@ -321,14 +371,15 @@ def delay_measures(current):
     ])
 
 
-def driver_run(runner, rise_edge, fall_edge, reset_on_current):
-    """ton and toff of the spike driver into its fire load, fed by the comparator's own edges.
+def driver_body(rise_edge, fall_edge, steer, control):
+    """The spike driver into its fire load and the input steering on out1, fed by the comparator's own
+    edges.
 
-    The input stand-in ramps linearly over the 10 to 90 % time of the comparator output, scaled to
-    the full swing, and ton and toff run from its mid-supply crossings to the reset current at half.
+    The input stand-in ramps linearly over the 10 to 90 % time of the comparator output, scaled to the
+    full swing, and is low until 2 us and high from 2 us to 8 us.
     """
     rise, fall = rise_edge / 0.8, fall_edge / 0.8
-    body = f"""
+    return f"""
 Vdd vdd 0 {{vdd}}
 Vload vload 0 {{vdd}}
 Vspike_supply vspike 0 {{vdd}}
@@ -340,6 +391,7 @@ Rstarve_n vdd istarve_n 1T
 * comparator output stand-in
 Vin in 0 pwl(0 0 2u 0 {2e-6 + rise:.6e} {{vdd}} 8u {{vdd}} {8e-6 + fall:.6e} 0)
 xdriver vdd 0 in fire spike istarve_p istarve_n out1 spike_driver
+{steering_load(steer)}
 
 * reset sink at 60 nA with mem held at 0.7 V
 Ireset vload ireset 15n
@@ -365,13 +417,53 @@ xload spike 0 0 vspike vspike spike_load sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save vdd in fire vreset_mem#branch
+save vdd in fire vreset_mem#branch vsteer_mem#branch
 tran 1n 12u
-{delay_measures(reset_on_current)}
+{control}
 .endc"""
+
+
+def driver_run(runner, rise_edge, fall_edge, reset_on_current):
+    """ton and toff of the spike driver into its fire load at steer = 0, from the stand-in's mid-supply
+    crossings to the reset current at half."""
+    body = driver_body(rise_edge, fall_edge, 0, delay_measures(reset_on_current))
     text = runner.run("driver", body, "spike driver into its fire load, edges of the comparator output")
     measured = read_figures(text, ["ton_ns", "toff_ns"], "driver")
     return measured["ton_ns"] * 1e-9, measured["toff_ns"] * 1e-9
+
+
+def steering_measures(quiet, restore_after):
+    """Control lines that print steer_delay_ns and restore_delay_ns, from in crossing mid-supply to the
+    current into mem through Vsteer_mem passing half its mean over the quiet window, falling and then
+    rising again after restore_after."""
+    start, end = quiet
+    return "\n".join([
+        "let half = v(vdd)[0] / 2",
+        "let into_mem = i(vsteer_mem)",
+        f"meas tran unsteered avg into_mem from={start:.6e} to={end:.6e}",
+        "if unsteered <= 0",
+        '  echo "error: no input reaches mem before the decision"',
+        "end",
+        "let halfway = unsteered / 2",
+        "meas tran in_rise when v(in)=$&half rise=1",
+        "meas tran in_fall when v(in)=$&half fall=1",
+        "meas tran steered when into_mem=$&halfway fall=1",
+        f"meas tran restored when into_mem=$&halfway rise=1 td={restore_after:.6e}",
+        "let steer_delay_ns = (steered - in_rise) * 1e9",
+        "let restore_delay_ns = (restored - in_fall) * 1e9",
+        'echo "steer_delay_ns = $&steer_delay_ns"',
+        'echo "restore_delay_ns = $&restore_delay_ns"',
+    ])
+
+
+def steering_run(runner, rise_edge, fall_edge, reset_on_current):
+    """Delays of the input steering at steer = 1 with the spike driver that drives it, and the driver's
+    own ton and toff in that mode."""
+    control = delay_measures(reset_on_current) + "\n" + steering_measures((1e-6, 1.9e-6), 8e-6)
+    body = driver_body(rise_edge, fall_edge, 1, control)
+    text = runner.run("steering", body, "input steering at steer = 1 from the spike driver, edges of the comparator output")
+    measured = read_figures(text, ["ton_ns", "toff_ns", "steer_delay_ns", "restore_delay_ns"], "steering")
+    return {name[:-3]: value * 1e-9 for name, value in measured.items()}
 
 
 def trip_bisection():
@@ -426,6 +518,7 @@ Rstarve_p istarve_p 0 1T
 Istarve_n vdd istarve_n 10n
 Rstarve_n vdd istarve_n 1T
 xdriver vdd 0 out fire spike istarve_p istarve_n out1 spike_driver
+{steering_load(0)}
 
 .control
 set num_threads=1
@@ -478,6 +571,45 @@ wrdata neuron.txt v(vdd) v(mem) v(vthr) v(spike) v(xn.fire)
     }
 
 
+def steer_run_length(cfb, vdd, ctot, net_charging, steered_reset):
+    """From mem at STEER_START to the first spike, then three intervals and a margin, by the charge
+    balance with 1.5 us of delays."""
+    estimate = cfb * vdd / net_charging + cfb * vdd / steered_reset + 1.5e-6
+    return (VTHR - STEER_START) * ctot / net_charging + 1e-6 + 3.3 * estimate
+
+
+def last_two_intervals(path, what):
+    """The last two intervals between spikes in a wrdata file of v(vdd) and v(spike), which must hold
+    four spikes or more, oldest first."""
+    trace = measure.load(path)
+    measure.need(measure.spike_times(trace), 4, what)
+    return measure.last_intervals(trace, 2)
+
+
+def steer_neuron_run(runner, isyn, length):
+    """The last two intervals of the whole neuron at steer = 1, from mem at STEER_START."""
+    label = f"steer_neuron_{isyn * 1e9:.0f}"
+    body = f"""{steer_on(fixture(runner.neuron_source))}
+.param ref_start=1
+Vdd vdd 0 {{vdd}}
+Isyn isyn 0 {isyn:.6e}
+Rsyn isyn 0 1T
+Ireset vdd ireset 15n
+Rreset vdd ireset 1T
+.ic v(mem)={STEER_START}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(spike)
+tran 5n {length:.6e}
+wrdata {label}.txt v(vdd) v(spike)
+.endc"""
+    runner.run(label, body, f"neuron at steer = 1 and {isyn * 1e9:.0f} nA of input")
+    return last_two_intervals(os.path.join(runner.folder, f"{label}.txt"), f"the interval at {isyn * 1e9:.0f} nA")
+
+
 # the model from the block figures
 
 def currents_over_swing(table, kick_volts):
@@ -495,7 +627,16 @@ def currents_over_swing(table, kick_volts):
     }
 
 
-def build_blocks(vdd, ctot, cfb, currents, ramps, driver, noise):
+def input_over_swing(table, column, kick_volts):
+    """The synaptic current of one column as the model takes it, the net charging current below vthr
+    plus the leak."""
+    axis = table["v-sweep"]
+    below = (VTHR - kick_volts, VTHR)
+    net_in = [syn - leak for syn, leak in zip(table[column], table["leak"])]
+    return harmonic_mean(axis, net_in, *below) + harmonic_mean(axis, table["leak"], *below)
+
+
+def build_blocks(vdd, ctot, cfb, currents, ramps, driver, noise, steering=(None, None)):
     """Block figures in the model's terms.
 
     The model takes In = Isyn - Ileak and Ir = Ireset - In, so Isyn keeps the net charging current of
@@ -518,6 +659,8 @@ def build_blocks(vdd, ctot, cfb, currents, ramps, driver, noise):
         fall_offset=ramps["fall_slow_error"] + fall_delay * SLOW_SLOPE,
         fall_delay=fall_delay,
         noise=noise,
+        steer_delay=steering[0],
+        restore_delay=steering[1],
     )
 
 
@@ -544,15 +687,26 @@ def main(arguments=None):
         runner = Runner(folder, header, netlist, neuron_source(netlist))
         ctot, cfb = charge_run(runner)
         kick_volts = model.kick(vdd, cfb, ctot)
-        currents = currents_over_swing(mirror_run(runner), kick_volts)
+        table = mirror_run(runner)
+        currents = currents_over_swing(table, kick_volts)
         rising = model.slope(currents["net_charging"], ctot)
         falling = model.slope(currents["net_reset"], ctot)
         ramps = comparator_runs(runner, ctot, rising, falling)
         driver = driver_run(runner, ramps["rise_edge"], ramps["fall_edge"], currents["ireset"] / 2)
+        steering = steering_run(runner, ramps["rise_edge"], ramps["fall_edge"], currents["ireset"] / 2)
         noise, noise_level = noise_run(runner)
-        blocks = build_blocks(vdd, ctot, cfb, currents, ramps, driver, noise)
+        blocks = build_blocks(vdd, ctot, cfb, currents, ramps, driver, noise, (steering["steer_delay"], steering["restore_delay"]))
         figures = model.figures(blocks)
         circuit = neuron_run(runner)
+
+        # steering mode, model and circuit at each input
+        steered = {}
+        for amps, column in STEER_INPUTS.items():
+            isyn = input_over_swing(table, column, kick_volts)
+            modelled = model.figures(blocks, isyn, steer=True)
+            length = steer_run_length(cfb, vdd, ctot, modelled["net_charging"], modelled["net_reset"])
+            steered[amps] = (isyn, modelled, steer_neuron_run(runner, amps, length))
+        steered_test = steered[ISYN][1]
     except (BenchError, measure.MeasurementError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -589,7 +743,24 @@ def main(arguments=None):
         "circuit_ton_us": circuit["ton"] * 1e6,
         "circuit_toff_us": circuit["toff"] * 1e6,
         "circuit_membrane_minimum_v": circuit["membrane_minimum"],
+        "steer_interval_us": steered_test["interval"] * 1e6,
+        "steer_reset_time_us": steered_test["reset_time"] * 1e6,
+        "ts_us": steered_test["ts"] * 1e6,
+        "restore_delay_us": steered_test["restore"] * 1e6,
+        "steer_late_us": steered_test["late"] * 1e6,
+        "steer_membrane_minimum_v": steered_test["membrane_minimum"],
+        "steering_delay_us": blocks.steer_delay * 1e6,
+        "steering_restore_delay_us": blocks.restore_delay * 1e6,
+        "steering_driver_ton_us": steering["ton"] * 1e6,
+        "steering_driver_toff_us": steering["toff"] * 1e6,
     }
+    for amps, (isyn, modelled, (earlier, last)) in steered.items():
+        label = f"{amps * 1e9:.0f}"
+        printed[f"steer_interval_error_{label}_pct"] = interval_error_pct(modelled["interval"], last)
+        printed[f"steer_interval_{label}_us"] = modelled["interval"] * 1e6
+        printed[f"steer_circuit_interval_{label}_us"] = last * 1e6
+        printed[f"steer_circuit_spread_{label}_pct"] = abs(last - earlier) / last * 100
+        printed[f"steer_isyn_{label}_na"] = isyn * 1e9
     for name, value in printed.items():
         if not math.isfinite(value):
             print(f"model: {name} is not a number", file=sys.stderr)

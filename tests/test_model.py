@@ -21,6 +21,7 @@ def blocks(**changes):
         rise_offset=-27e-3, rise_delay=0.5e-6,
         fall_offset=17e-3, fall_delay=0.25e-6,
         noise=0.5e-3,
+        steer_delay=0.15e-6, restore_delay=0.2e-6,
     )
     values.update(changes)
     return model.Blocks(**values)
@@ -103,12 +104,102 @@ def test_figures_at_the_test_setting():
     assert figures["jitter"] == pytest.approx(model.jitter(0.5e-3, 62.5e3, 87.5e3))
 
 
+def test_figures_refuse_exactly_zero_currents_in_both_modes():
+    # 30 - 5 = 25 nA exactly, so 25 nA of reset leaves exactly no net reset current
+    for steer in (False, True):
+        with pytest.raises(ValueError, match="never fires"):
+            model.figures(blocks(), isyn=5e-9, steer=steer)
+    with pytest.raises(ValueError, match="latches"):
+        model.figures(blocks(), ireset=25e-9)
+    # steered, the reset phase sees Irst + Ileak
+    with pytest.raises(ValueError, match="latches"):
+        model.figures(blocks(ileak=0.0), ireset=0.0, steer=True)
+    assert model.rate_against_input(blocks(), [5e-9, 30e-9], ireset=25e-9) == [(5e-9, None), (30e-9, None)]
+    assert model.rate_against_input(blocks(ileak=0.0), [0.0, 30e-9], ireset=0.0, steer=True) == [(0.0, None), (30e-9, None)]
+
+
 def test_rate_against_input_rises_then_latches():
     rates = dict(model.rate_against_input(blocks(), [4e-9, 15e-9, 30e-9, 70e-9]))
     assert rates[4e-9] is None
     assert rates[70e-9] is None
     assert 0 < rates[15e-9] < rates[30e-9]
     assert rates[30e-9] == pytest.approx(1 / model.figures(blocks())["interval"])
+
+
+# steering mode, worked by hand
+
+def test_steered_interval_known_answer():
+    # In = 25 nA, Irst + Ileak = 65 nA: 180 fC / 25 nA = 7.2 us, 180 fC / 65 nA = 2.769231 us, ton 0.6 us,
+    # ts 0.3 (25/65) = 0.115385 us, toff 0.2 (1 + 65/25) = 0.72 us, late 0.1 (30/25) = 0.12 us
+    assert model.steered_interval(100e-15, 1.8, 30e-9, 25e-9, 65e-9, 0.6e-6, 0.2e-6, 0.3e-6, 0.1e-6) == pytest.approx(
+        11.524615e-6, rel=1e-6)
+    # at 120 nA of reset: 7.2 + 1.44 + 0.6 + 0.06 + 1.2 + 0.12 us
+    assert model.steered_interval(100e-15, 1.8, 30e-9, 25e-9, 125e-9, 0.6e-6, 0.2e-6, 0.3e-6, 0.1e-6) == pytest.approx(
+        10.62e-6, rel=1e-6)
+
+
+def test_steered_interval_tells_its_terms_apart():
+    # ts and toff swapped: 0.2 (25/65) = 0.076923 and 0.3 (1 + 65/25) = 1.08 us
+    assert model.steered_interval(100e-15, 1.8, 30e-9, 25e-9, 65e-9, 0.6e-6, 0.3e-6, 0.2e-6, 0.1e-6) == pytest.approx(
+        11.846154e-6, rel=1e-6)
+    # input back 50 ns before the reset lets go gives 60 ns back
+    assert model.steered_interval(100e-15, 1.8, 30e-9, 25e-9, 65e-9, 0.6e-6, 0.2e-6, 0.3e-6, -0.05e-6) == pytest.approx(
+        11.344615e-6, rel=1e-6)
+    # the late input is made up at In, not lost at the leak's share: 0.1 x 30/25, not 0.1 x 5/25
+    without_late = model.steered_interval(100e-15, 1.8, 30e-9, 25e-9, 65e-9, 0.6e-6, 0.2e-6, 0.3e-6, 0.0)
+    assert 11.524615e-6 - without_late == pytest.approx(0.12e-6, rel=1e-6)
+
+
+def test_steered_interval_refuses_silent_and_resetless_inputs():
+    with pytest.raises(ValueError):
+        model.steered_interval(100e-15, 1.8, 5e-9, 0.0, 65e-9, 0.6e-6, 0.2e-6, 0.3e-6, 0.1e-6)
+    with pytest.raises(ValueError):
+        model.steered_interval(100e-15, 1.8, 30e-9, 25e-9, 0.0, 0.6e-6, 0.2e-6, 0.3e-6, 0.1e-6)
+
+
+def test_steered_membrane_minimum():
+    # 0.7 - 0.45 - (65 nA x 0.2 us + 5 nA x 0.1 us) / 400 fF = 0.21625 V
+    assert model.steered_membrane_minimum(0.7, 0.45, 65e-9, 0.2e-6, 5e-9, 0.1e-6, 400e-15) == pytest.approx(0.21625)
+    # an input back early is left out
+    assert model.steered_membrane_minimum(0.7, 0.45, 65e-9, 0.2e-6, 5e-9, -0.1e-6, 400e-15) == pytest.approx(0.2175)
+
+
+def test_steered_figures_at_the_test_setting():
+    figures = model.figures(blocks(), steer=True)
+    assert figures["net_charging"] == pytest.approx(25e-9)
+    assert figures["net_reset"] == pytest.approx(65e-9)
+    assert figures["reset_time"] == pytest.approx(180e-15 / 65e-9)
+    # ton 68 + 400 ns; ts 68 + 150 ns; toff 0.25 us - 17 mV / 162.5 mV/us + 100 ns = 245.385 ns;
+    # restore 145.385 + 200 ns, so the input comes back 100 ns after the reset lets go
+    assert figures["ton"] == pytest.approx(468e-9, rel=1e-6)
+    assert figures["ts"] == pytest.approx(218e-9, rel=1e-6)
+    assert figures["toff"] == pytest.approx(245.385e-9, rel=1e-5)
+    assert figures["restore"] == pytest.approx(345.385e-9, rel=1e-5)
+    assert figures["late"] == pytest.approx(100e-9, rel=1e-6)
+    # 7.2 + 2.769231 + 0.468 + 0.218 (25/65) + 0.245385 (1 + 65/25) + 0.1 (30/25) us
+    assert figures["interval"] == pytest.approx(11.524462e-6, rel=1e-6)
+    assert figures["membrane_minimum"] == pytest.approx(0.208875, rel=1e-5)
+    # the rising side is that of steer = 0
+    plain = model.figures(blocks())
+    assert figures["threshold_error"] == plain["threshold_error"]
+    assert figures["latency"] == plain["latency"]
+
+
+def test_steered_figures_need_the_steering_delays():
+    with pytest.raises(TypeError):
+        model.figures(blocks(steer_delay=None), steer=True)
+    with pytest.raises(TypeError):
+        model.figures(blocks(restore_delay=None), steer=True)
+    assert model.figures(blocks(steer_delay=None, restore_delay=None))["interval"] > 0
+
+
+def test_steered_rate_rises_past_the_latch():
+    inputs = [15e-9, 30e-9, 70e-9, 150e-9]
+    plain = dict(model.rate_against_input(blocks(), inputs))
+    steered = dict(model.rate_against_input(blocks(), inputs, steer=True))
+    assert plain[70e-9] is None and plain[150e-9] is None
+    assert 0 < steered[15e-9] < steered[30e-9] < steered[70e-9] < steered[150e-9]
+    assert steered[30e-9] == pytest.approx(1 / 11.524462e-6, rel=1e-6)
 
 
 def test_threshold_error_against_input_grows_with_the_slope():
@@ -221,6 +312,79 @@ def test_build_blocks_keeps_the_net_currents_and_the_delays():
     assert neuron.fall_offset == pytest.approx(17e-3 + 21.875e-3 / 77.5e3 * 12.5e3, rel=1e-9)
 
 
+def test_input_over_swing_adds_the_leak_back():
+    # synapse_100 is 95 nA + 10 nA/V and the leak 5 nA, so over 0.25 to 0.7 V the net input is the
+    # harmonic mean 4.5 nA / ln(102 / 97.5)
+    axis = [0.1 + index * 0.001 for index in range(1301)]
+    table = {
+        "v-sweep": axis,
+        "synapse_100": [100e-9 + 10e-9 * v for v in axis],
+        "synapse_10": [10e-9] * len(axis),
+        "leak": [5e-9] * len(axis),
+    }
+    assert model_bench.input_over_swing(table, "synapse_10", 0.45) == pytest.approx(10e-9, rel=1e-9)
+    assert model_bench.input_over_swing(table, "synapse_100", 0.45) == pytest.approx(
+        4.5e-9 / math.log(102 / 97.5) + 5e-9, rel=1e-5)
+
+
+def test_steer_run_length_from_the_charge_balance():
+    # 0.05 V x 400 fF / 25 nA + 1 us = 1.8 us to start, then 3.3 x (7.2 + 2.769231 + 1.5) us
+    assert model_bench.steer_run_length(100e-15, 1.8, 400e-15, 25e-9, 65e-9) == pytest.approx(39.648462e-6, rel=1e-6)
+    # a ten times weaker input takes about ten times as long
+    assert model_bench.steer_run_length(100e-15, 1.8, 400e-15, 2.5e-9, 65e-9) == pytest.approx(
+        8e-6 + 1e-6 + 3.3 * (72e-6 + 2.769231e-6 + 1.5e-6), rel=1e-6)
+
+
+def test_steer_on_sets_the_one_steer_line():
+    text = "* fixture\n.param cm0=1\n.param steer=0\nEsteer steer_source 0 vdd 0 {steer}\n"
+    steered = model_bench.steer_on(text)
+    assert ".param steer=1" in steered
+    assert "steer=0" not in steered
+    assert "{steer}" in steered
+    with pytest.raises(model_bench.BenchError):
+        model_bench.steer_on("* fixture\n.param cm0=1\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.steer_on(text + ".param steer=0\n")
+
+
+def test_steer_on_finds_the_line_of_the_real_fixture():
+    assert ".param steer=1" in model_bench.steer_on(model_bench.fixture("* neuron"))
+
+
+def spike_file(folder, starts, name="spikes.txt", supply=1.8, end=60e-6):
+    """v(spike) high for 0.5 us after each start, on a 10 ns grid"""
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write("time v(vdd) v(spike)\n")
+        for index in range(int(round(end / 10e-9)) + 1):
+            t = index * 10e-9
+            high = any(start <= t < start + 0.5e-6 for start in starts)
+            handle.write(f"{t:.9e} {supply:.6e} {supply if high else 0.0:.6e}\n")
+    return path
+
+
+def test_last_two_intervals_known_answer_in_both_orders(tmp_path):
+    # spikes at 1, 12, 22.5 and 33.3 us: intervals 11, 10.5 and 10.8 us
+    earlier, last = model_bench.last_two_intervals(spike_file(tmp_path, [1e-6, 12e-6, 22.5e-6, 33.3e-6]), "known")
+    assert earlier == pytest.approx(10.5e-6, abs=20e-9)
+    assert last == pytest.approx(10.8e-6, abs=20e-9)
+    earlier, last = model_bench.last_two_intervals(spike_file(tmp_path, [1e-6, 12e-6, 22.8e-6, 33.3e-6]), "known")
+    assert earlier == pytest.approx(10.8e-6, abs=20e-9)
+    assert last == pytest.approx(10.5e-6, abs=20e-9)
+
+
+def test_last_two_intervals_fail_on_few_spikes_or_bad_files(tmp_path):
+    with pytest.raises(model_bench.measure.MeasurementError, match="4 spikes"):
+        model_bench.last_two_intervals(spike_file(tmp_path, [1e-6, 12e-6, 22.5e-6]), "known")
+    with pytest.raises(model_bench.measure.MeasurementError, match="missing"):
+        model_bench.last_two_intervals(os.path.join(tmp_path, "absent.txt"), "known")
+    garbled = tmp_path / "garbled.txt"
+    with open(os.path.join(CASES, "garbled_wrdata.txt")) as handle:
+        garbled.write_text(handle.read())
+    with pytest.raises(model_bench.measure.MeasurementError):
+        model_bench.last_two_intervals(str(garbled), "known")
+
+
 def test_neuron_source_takes_the_neuron_from_the_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt neuron vdd vss vthr\n.ends\n")
@@ -315,6 +479,42 @@ def test_delay_measures_known_answer(tmp_path):
 def test_delay_measures_fail_when_the_reset_never_turns_on(tmp_path):
     with pytest.raises(model_bench.BenchError):
         run_control(tmp_path, DELAYS, model_bench.delay_measures(100e-9), ["ton_ns", "toff_ns"], "12u")
+
+
+# in crosses mid-supply at 2.05 us and 8.05 us; the input into mem of 40 nA falls over 2.2 to 2.4 us,
+# passing 20 nA at 2.3 us, and comes back over 8.3 to 8.7 us, passing 20 nA at 8.5 us
+STEERING = """Vin in 0 pwl(0 0 2u 0 2.1u {vdd} 8u {vdd} 8.1u 0)
+Vsteer_mem steer_mem 0 0
+Isteer 0 steer_mem pwl(0 40n 2.2u 40n 2.4u 0 8.3u 0 8.7u 40n)"""
+
+
+def test_steering_measures_known_answer(tmp_path):
+    delays = run_control(tmp_path, STEERING, model_bench.steering_measures((1e-6, 1.9e-6), 8e-6),
+                         ["steer_delay_ns", "restore_delay_ns"], "12u")
+    assert delays["steer_delay_ns"] == pytest.approx(250, abs=0.5)
+    assert delays["restore_delay_ns"] == pytest.approx(450, abs=0.5)
+
+
+def test_steering_measures_take_half_of_the_input_before_the_edge(tmp_path):
+    # the input comes back to 80 nA over 8.3 to 8.7 us, so it passes half of the 40 nA before the
+    # edge at 8.4 us, not at 8.5 us, where half of its own end value lies
+    sources = STEERING.replace("8.7u 40n", "8.7u 80n")
+    delays = run_control(tmp_path, sources, model_bench.steering_measures((1e-6, 1.9e-6), 8e-6),
+                         ["steer_delay_ns", "restore_delay_ns"], "12u")
+    assert delays["steer_delay_ns"] == pytest.approx(250, abs=0.5)
+    assert delays["restore_delay_ns"] == pytest.approx(350, abs=0.5)
+
+
+def test_steering_measures_fail_when_the_input_never_returns_or_never_flows(tmp_path):
+    never_back = STEERING.replace("8.7u 40n", "8.7u 0")
+    with pytest.raises(model_bench.BenchError):
+        run_control(tmp_path, never_back, model_bench.steering_measures((1e-6, 1.9e-6), 8e-6),
+                    ["steer_delay_ns", "restore_delay_ns"], "12u")
+    # an input that flows out of mem is no input
+    reversed_input = STEERING.replace("Isteer 0 steer_mem", "Isteer steer_mem 0")
+    with pytest.raises(model_bench.BenchError, match="no input"):
+        run_control(tmp_path, reversed_input, model_bench.steering_measures((1e-6, 1.9e-6), 8e-6),
+                    ["steer_delay_ns", "restore_delay_ns"], "12u")
 
 
 def run_bisection(folder, sources):
