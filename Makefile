@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 LAYOUT_SCRIPTS := $(filter-out layout/primitives.py layout/neuron.py,$(wildcard layout/*.py))
 
-.PHONY: neuron bench check test signoff layout pngs crossings rate codes datasheet
+.PHONY: neuron bench check test signoff layout pngs crossings rate codes datasheet rate_plot
 
 # neuron at the test setting, typical corner
 neuron:
@@ -70,13 +70,18 @@ datasheet: $(VENV)/.doc
 	$(VENV)/bin/python scripts/datasheet.py collect
 	$(VENV)/bin/python scripts/datasheet.py plot
 
+# the rate plot alone, from doc/data after make rate
+rate_plot: $(VENV)/.doc
+	$(VENV)/bin/python scripts/datasheet.py rate
+
 # operating-range sweeps, outside CI; tables in build/ and doc/operating_range.md
 RATE_CORNERS ?= tt,ss_cold,ff_hot
 CODES_CORNERS ?= tt
 JOBS ?= 2
 rate:
-	$(SIGNOFF) sim signoff/neuron.toml rate --corner $(RATE_CORNERS) --at reset=60,120 -j $(JOBS) --out build/rate
-	python3 scripts/sweep_tables.py rate build/rate
+	$(SIGNOFF) sim signoff/neuron.toml rate --corner $(RATE_CORNERS) --at reset=60,120 --at steer=0,1 -j $(JOBS) --out build/rate
+	python3 scripts/sweep_tables.py rate build/rate \
+		--note "made by make rate RATE_CORNERS=$(RATE_CORNERS) JOBS=$(JOBS) at commit $$(git describe --always --dirty)"
 	cp build/rate.csv build/rate_summary.csv doc/data/
 
 # Each set of corners keeps its own folder under build/codes, because the

@@ -331,10 +331,10 @@ def fire_cycles(trace):
 
 # operating-range sweeps
 
-RATE_INPUTS_NA = (5, 10, 15, 20, 30, 40, 50, 60, 70, 80, 100, 120, 130, 140, 150)
+RATE_INPUTS_NA = (5, 10, 15, 20, 30, 40, 50, 60, 70, 80, 100, 120, 130, 140, 150, 200, 300, 500, 1000)
 CODE_PAIRS = tuple([(membrane, 10) for membrane in range(16)]
                    + [(7, feedback) for feedback in range(1, 16) if feedback != 10])
-RATE_COLUMNS = ("corner", "reset_na", "input_na", "outcome", "interval_us", "spread_pct", "threshold_mv")
+RATE_COLUMNS = ("corner", "reset_na", "steer", "input_na", "outcome", "interval_us", "spread_pct", "threshold_mv")
 CODE_COLUMNS = ("corner", "reset_na", "vthr_v", "membrane", "feedback", "outcome", "interval_us", "kick_share",
                 "mem_min_v", "mem_max_v", "threshold_mv", "valid")
 
@@ -445,6 +445,17 @@ def run_label(name):
     if value is None:
         raise MeasurementError(f"SIGNOFF_{name.upper()} is not set; run the bench through signoff sim --at {name}=...")
     return value
+
+
+def mode_label():
+    value = run_label("steer")
+    try:
+        steer = float(value)
+    except ValueError:
+        steer = None
+    if steer not in (0, 1):
+        raise MeasurementError(f"SIGNOFF_STEER is {value!r}, not 0 or 1")
+    return int(steer)
 
 
 def write_rows(path, columns, rows):
@@ -595,12 +606,12 @@ def bench_steer_latch(folder):
 
 
 def bench_rate(folder):
-    corner, reset = os.environ.get("SIGNOFF_CORNER", ""), float(run_label("reset"))
+    corner, reset, steer = os.environ.get("SIGNOFF_CORNER", ""), float(run_label("reset")), mode_label()
     figures, rows, intervals, outcomes = {}, [], {}, {}
     for current in RATE_INPUTS_NA:
         point = sweep_point(load(os.path.join(folder, f"rate_{current}.txt")))
         intervals[current], outcomes[current] = point["interval_us"], point["outcome"]
-        rows.append({"corner": corner, "reset_na": reset, "input_na": current, **point})
+        rows.append({"corner": corner, "reset_na": reset, "steer": steer, "input_na": current, **point})
         if point["interval_us"] is not None:
             figures[f"interval_{current}_us"] = point["interval_us"]
         if point["threshold_mv"] is not None:

@@ -1,4 +1,4 @@
-interspike interval against input current at one reset current
+interspike interval against input current at one reset current and steering mode
 .include fixture.spice
 .param ref_start=1
 .param reset=60
@@ -22,7 +22,7 @@ let longest = 400e-6
 
 * Each point stops at its fifth spike, or once the membrane stands still
 * for a whole watch with spike low (silent) or high (latched).
-foreach input 5 10 15 20 30 40 50 60 70 80 100 120 130 140 150
+foreach input 5 10 15 20 30 40 50 60 70 80 100 120 130 140 150 200 300 500 1000
   let amps = $input * 1e-9
   alter isyn dc=$&amps
   let spikes = 0

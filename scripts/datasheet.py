@@ -2,7 +2,8 @@
 
 collect runs the benches with signoff sim into build/datasheet and writes the
 figures they print into doc/data; plot draws doc/datasheet_*.png from those
-tables, from the rate table of make rate, and from the recorded neuron run.
+tables, from the rate table of make rate, and from the recorded neuron run;
+rate redraws the rate plot alone.
 """
 
 import argparse
@@ -114,14 +115,20 @@ def collect():
 
 # plots
 
-def figure(title):
+def figure(title, panels=1):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
-    fig, axes = pyplot.subplots(figsize=(5.2, 3.4), dpi=110)
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, alpha=0.3)
-    return fig, axes
+    if panels == 1:
+        fig, axes = pyplot.subplots(figsize=(5.2, 3.4), dpi=110)
+        axes.set_title(title, fontsize=9)
+        axes.grid(True, alpha=0.3)
+        return fig, axes
+    fig, axes = pyplot.subplots(1, panels, figsize=(4.2 * panels, 3.6), dpi=110, sharey=True)
+    fig.suptitle(title, fontsize=9)
+    for panel in axes:
+        panel.grid(True, alpha=0.3)
+    return fig, list(axes)
 
 
 def save(fig, name):
@@ -202,42 +209,62 @@ def model_blocks():
     return neuron_model, blocks
 
 
-def sweep_points(rows, corner, reset, key):
-    return sorted((float(row["input_na"]), float(row[key])) for row in rows
-                  if row["corner"] == corner and float(row["reset_na"]) == reset and row["outcome"] == "fires")
+def sweep_points(rows, corner, reset, key, steer):
+    points = []
+    for row in rows:
+        if row.get("steer") not in ("0", "1"):
+            raise DataError("a row of rate.csv has no steering mode; rerun make rate")
+        if (row["corner"], float(row["reset_na"]), int(row["steer"])) == (corner, reset, steer) and row["outcome"] == "fires":
+            points.append((float(row["input_na"]), float(row[key])))
+    return sorted(points)
+
+
+def model_rates(neuron_model, block, inputs, ireset, steer):
+    """The model's (input, rate in Hz) pairs in one mode, the rate None where it is silent or latched."""
+    # the model has no steering equations yet, so steer = 1 gets no line
+    if steer:
+        return None
+    return neuron_model.rate_against_input(block, inputs, ireset)
 
 
 def plot_rate_vs_input():
     neuron_model, blocks = model_blocks()
     rows = read_table("rate.csv")
     latches = read_table("rate_summary.csv")
-    fig, axes = figure(f"Rate against input, leak 5 nA (rate, {SOURCE}; lines: model)")
+    fig, panels = figure(f"Rate against input, leak 5 nA (rate, {SOURCE}; lines: model)", panels=2)
     colours = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C2"}
+    inputs = [x / 10 for x in range(60, 10001)]
     agreement = []
-    for corner in CORNERS:
-        for reset, marker in ((60, "o"), (120, "s")):
-            points = sweep_points(rows, corner, reset, "interval_us")
-            axes.plot([x for x, _ in points], [1e3 / y for _, y in points], marker=marker, linestyle="none",
-                      color=colours[corner], label=f"{corner}, reset {reset} nA", markersize=4)
-            scale = reset / 60
-            inputs = [x / 10 for x in range(60, 1500)]
-            modelled = [(x, r) for x, r in neuron_model.rate_against_input(
-                blocks[corner], [x * 1e-9 for x in inputs], blocks[corner].ireset * scale) if r is not None]
-            axes.plot([x * 1e9 for x, _ in modelled], [r / 1e3 for _, r in modelled], color=colours[corner], linewidth=0.8)
-            for current, interval in points:
-                model_interval = neuron_model.figures(blocks[corner], current * 1e-9, blocks[corner].ireset * scale)["interval"]
-                agreement.append([corner, reset, current, interval, model_interval * 1e6,
-                                  (model_interval * 1e6 - interval) / interval * 100])
+    for steer, axes in enumerate(panels):
+        for corner in CORNERS:
+            for reset, marker in ((60, "o"), (120, "s")):
+                points = sweep_points(rows, corner, reset, "interval_us", steer)
+                axes.plot([x for x, _ in points], [1e3 / y for _, y in points], marker=marker, linestyle="none",
+                          color=colours[corner], label=f"{corner}, reset {reset} nA", markersize=4)
+                ireset = blocks[corner].ireset * reset / 60
+                modelled = model_rates(neuron_model, blocks[corner], [x * 1e-9 for x in inputs], ireset, steer)
+                if modelled is None:
+                    continue
+                drawn = [(x, r) for x, r in modelled if r is not None]
+                axes.plot([x * 1e9 for x, _ in drawn], [r / 1e3 for _, r in drawn], color=colours[corner], linewidth=0.8)
+                for current, interval in points:
+                    rate = model_rates(neuron_model, blocks[corner], [current * 1e-9], ireset, steer)[0][1]
+                    if rate is not None:
+                        agreement.append([corner, reset, steer, current, interval, 1e6 / rate,
+                                          (1e6 / rate - interval) / interval * 100])
+        axes.set_title(f"steer = {steer}", fontsize=8)
+        axes.set_xscale("log")
+        axes.set_xlabel("synaptic input (nA)")
     for row in latches:
-        if row["corner"] == "tt" and row["latch_input_na"]:
-            axes.axvline(float(row["latch_input_na"]), color="grey", linestyle=":", linewidth=1)
-    axes.set_xlabel("synaptic input (nA)")
-    axes.set_ylabel("spike rate (kHz)")
-    axes.legend(fontsize=6, ncol=2)
+        if row["corner"] == "tt" and row["steer"] == "0" and row["latch_input_na"]:
+            panels[0].axvline(float(row["latch_input_na"]), color="grey", linestyle=":", linewidth=1)
+    panels[0].set_ylabel("spike rate (kHz)")
+    panels[0].legend(fontsize=6, ncol=2)
     save(fig, "datasheet_rate_vs_input.png")
-    write_table("model_vs_rate.csv", ["corner", "reset_na", "input_na", "interval_us", "model_interval_us", "error_pct"],
-                [[corner, reset, current, f"{interval:.3f}", f"{model:.3f}", f"{error:.2f}"]
-                 for corner, reset, current, interval, model, error in agreement],
+    write_table("model_vs_rate.csv",
+                ["corner", "reset_na", "steer", "input_na", "interval_us", "model_interval_us", "error_pct"],
+                [[corner, reset, steer, current, f"{interval:.3f}", f"{model:.3f}", f"{error:.2f}"]
+                 for corner, reset, steer, current, interval, model, error in agreement],
                 "doc/data/rate.csv and doc/data/model.csv", step="plot")
 
 
@@ -247,7 +274,7 @@ def plot_threshold_vs_input():
     fig, axes = figure(f"Threshold error against input, reset 120 nA (rate, {SOURCE}; lines: model)")
     agreement = []
     for corner in CORNERS:
-        points = sweep_points(rows, corner, 120, "threshold_mv")
+        points = sweep_points(rows, corner, 120, "threshold_mv", 0)
         line = axes.plot(*zip(*points), marker="o", linestyle="none", markersize=4, label=corner)[0]
         inputs = [x / 10 for x in range(80, 1300)]
         modelled = neuron_model.threshold_error_against_input(blocks[corner], [x * 1e-9 for x in inputs])
@@ -274,10 +301,11 @@ def plot():
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("step", choices=("collect", "plot"))
+    parser.add_argument("step", choices=("collect", "plot", "rate"))
     options = parser.parse_args(arguments)
+    steps = {"collect": collect, "plot": plot, "rate": plot_rate_vs_input}
     try:
-        collect() if options.step == "collect" else plot()
+        steps[options.step]()
     except (DataError, KeyError, ValueError, subprocess.CalledProcessError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

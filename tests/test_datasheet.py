@@ -101,12 +101,39 @@ def test_model_blocks_refuse_a_missing_or_garbled_figure(tmp_path, monkeypatch):
 
 
 def test_sweep_points_take_one_run_in_input_order():
-    rows = [{"corner": corner, "reset_na": reset, "input_na": current, "outcome": outcome, "interval_us": interval}
-            for corner, reset, current, outcome, interval in (
-                ("tt", "60", "40", "fires", "14.5"), ("tt", "60", "20", "fires", "17.5"),
-                ("tt", "60", "70", "latched", ""), ("tt", "120", "30", "fires", "9.9"),
-                ("ss_cold", "60", "30", "fires", "14.5"), ("tt", "60", "30", "fires", "13.8"))]
-    assert datasheet.sweep_points(rows, "tt", 60, "interval_us") == [(20, 17.5), (30, 13.8), (40, 14.5)]
+    rows = [{"corner": corner, "reset_na": reset, "steer": steer, "input_na": current, "outcome": outcome,
+             "interval_us": interval}
+            for corner, reset, steer, current, outcome, interval in (
+                ("tt", "60", "0", "40", "fires", "14.5"), ("tt", "60", "0", "20", "fires", "17.5"),
+                ("tt", "60", "0", "70", "latched", ""), ("tt", "120", "0", "30", "fires", "9.9"),
+                ("ss_cold", "60", "0", "30", "fires", "14.5"), ("tt", "60", "0", "30", "fires", "13.8"),
+                ("tt", "60", "1", "30", "fires", "12.9"), ("tt", "60", "1", "1000", "fires", "8.2"))]
+    assert datasheet.sweep_points(rows, "tt", 60, "interval_us", 0) == [(20, 17.5), (30, 13.8), (40, 14.5)]
+    assert datasheet.sweep_points(rows, "tt", 60, "interval_us", 1) == [(30, 12.9), (1000, 8.2)]
+
+
+def test_sweep_points_refuse_rows_without_a_mode():
+    row = {"corner": "tt", "reset_na": "60", "input_na": "30", "outcome": "fires", "interval_us": "13.8"}
+    for steer in (None, "", "2"):
+        rows = [dict(row) if steer is None else {**row, "steer": steer}]
+        with pytest.raises(datasheet.DataError, match="steering mode"):
+            datasheet.sweep_points(rows, "tt", 60, "interval_us", 0)
+
+
+def test_model_rates_in_each_mode(tmp_path, monkeypatch):
+    # 13.262534 us at 30 nA of input and 60.04 nA of reset, as in the agreement test below
+    monkeypatch.setattr(datasheet, "DATA", str(tmp_path))
+    write_model(tmp_path)
+    neuron_model, blocks = datasheet.model_blocks()
+    ireset = blocks["tt"].ireset
+    rates = datasheet.model_rates(neuron_model, blocks["tt"], [30e-9, 70e-9], ireset, 0)
+    assert rates[0] == (30e-9, pytest.approx(1 / 13.262534e-6, rel=1e-6))
+    assert rates[1] == (70e-9, None)
+    assert datasheet.model_rates(neuron_model, blocks["tt"], [30e-9], ireset, 1) is None
+
+
+RATE_HEADER = "corner,reset_na,steer,input_na,outcome,interval_us,spread_pct,threshold_mv\n"
+SUMMARY_HEADER = "corner,reset_na,steer,shortest_input_na,shortest_interval_us,latch_input_na\n"
 
 
 def test_rate_agreement_against_the_model(tmp_path, monkeypatch):
@@ -116,17 +143,19 @@ def test_rate_agreement_against_the_model(tmp_path, monkeypatch):
     # Every corner's latch input is off the plot's 0.1 nA grid, because the model divides by zero
     # where In or Ir is exactly 0.
     monkeypatch.setattr(datasheet, "DATA", str(tmp_path))
-    axes = mock.MagicMock()
-    monkeypatch.setattr(datasheet, "figure", lambda title: (mock.MagicMock(), axes))
+    panels = [mock.MagicMock(), mock.MagicMock()]
+    monkeypatch.setattr(datasheet, "figure", lambda title, **options: (mock.MagicMock(), panels))
     monkeypatch.setattr(datasheet, "save", lambda fig, name: None)
     write_model(tmp_path)
-    write_data(tmp_path, "rate.csv", "corner,reset_na,input_na,outcome,interval_us,spread_pct,threshold_mv\n"
-               "tt,60,30,fires,12.6,0.2,4\ntt,120,30,fires,10.5,0.2,4\n")
-    write_data(tmp_path, "rate_summary.csv", "corner,reset_na,shortest_input_na,shortest_interval_us,latch_input_na\n"
-               "tt,60,30,12.6,\ntt,120,30,10.5,\n")
+    write_data(tmp_path, "rate.csv", RATE_HEADER + "tt,60,0,30,fires,12.6,0.2,4\ntt,120,0,30,fires,10.5,0.2,4\n"
+               "tt,60,1,30,fires,12.0,0.2,4\ntt,60,1,1000,fires,8.0,0.2,250\n")
+    write_data(tmp_path, "rate_summary.csv", SUMMARY_HEADER + "tt,60,0,30,12.6,\ntt,120,0,30,10.5,\ntt,60,1,1000,8.0,\n")
     datasheet.plot_rate_vs_input()
     rows = datasheet.read_table("model_vs_rate.csv")
-    assert [(row["reset_na"], row["model_interval_us"], row["error_pct"]) for row in rows] == [
-        ("60", "13.263", "5.26"), ("120", "10.079", "-4.01")]
-    # the first curve is the measured rate at 60 nA, in kHz
-    assert axes.plot.call_args_list[0].args == ([30.0], [pytest.approx(1e3 / 12.6)])
+    assert [(row["reset_na"], row["steer"], row["model_interval_us"], row["error_pct"]) for row in rows] == [
+        ("60", "0", "13.263", "5.26"), ("120", "0", "10.079", "-4.01")]
+    # the first curve of each panel is its mode's measured rate at 60 nA, in kHz
+    assert panels[0].plot.call_args_list[0].args == ([30.0], [pytest.approx(1e3 / 12.6)])
+    assert panels[1].plot.call_args_list[0].args == ([30.0, 1000.0], [pytest.approx(1e3 / 12.0), pytest.approx(1e3 / 8.0)])
+    # the model lines are drawn in the mode that the model covers
+    assert len(panels[0].plot.call_args_list) == 12 and len(panels[1].plot.call_args_list) == 6

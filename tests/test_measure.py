@@ -753,8 +753,26 @@ def write_rate(folder, step=2e-8):
         write(folder, f"rate_{current}.txt", columns)
 
 
+def write_steered_rate(folder, step=2e-8):
+    """every input above 5 nA fires, 20 us at 10 nA falling to 6 us at 300 nA and rising again beyond"""
+    intervals = {10: 20, 15: 17, 20: 15, 30: 13, 40: 12, 50: 11, 60: 10.5, 70: 10, 80: 9.5, 100: 9, 120: 8.5,
+                 130: 8, 140: 7.5, 150: 7, 200: 6.5, 300: 6, 500: 6.4, 1000: 7.2}
+    for current in measure.RATE_INPUTS_NA:
+        if current <= 5:
+            columns = still_columns(grid(13e-6, step), None, 0.0)
+        else:
+            columns = firing_columns(grid(6 * intervals[current] * 1e-6, step), intervals[current] * 1e-6, high=1e-6)
+        write(folder, f"rate_{current}.txt", columns)
+
+
+def rate_rows(folder):
+    with open(os.path.join(folder, "rate.csv")) as handle:
+        return handle.read().splitlines()
+
+
 def test_rate_known_answer(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_RESET", "60")
+    monkeypatch.setenv("SIGNOFF_STEER", "0")
     write_rate(tmp_path)
     figures = measure.bench_rate(tmp_path)
     assert figures["interval_40_us"] == pytest.approx(10, rel=1e-3)
@@ -763,29 +781,63 @@ def test_rate_known_answer(tmp_path, monkeypatch):
     assert figures["threshold_20_mv"] == pytest.approx(20, abs=1.5)
     assert figures["shortest_input_na"] == 40
     assert figures["latch_input_na"] == 70
-    assert figures["latched_points"] == 7
+    assert figures["latched_points"] == 11
     assert figures["silent_points"] == 1
     assert "interval_5_us" not in figures and "interval_70_us" not in figures
-    with open(os.path.join(tmp_path, "rate.csv")) as handle:
-        rows = handle.read().splitlines()
+    rows = rate_rows(tmp_path)
     assert rows[0].split(",") == list(measure.RATE_COLUMNS)
-    assert rows[1].split(",")[2:6] == ["5", "silent", "", ""]
+    assert rows[1].split(",")[1:7] == ["60", "0", "5", "silent", "", ""]
+    assert rows[-1].split(",")[1:5] == ["60", "0", "1000", "latched"]
+
+
+def test_rate_in_steering_mode_known_answer(tmp_path, monkeypatch):
+    # signoff names the swept value as it formats the run folder
+    monkeypatch.setenv("SIGNOFF_RESET", "120.0")
+    monkeypatch.setenv("SIGNOFF_STEER", "1.0")
+    write_steered_rate(tmp_path)
+    figures = measure.bench_rate(tmp_path)
+    assert figures["interval_10_us"] == pytest.approx(20, rel=1e-3)
+    assert figures["interval_300_us"] == pytest.approx(6, rel=1e-3)
+    assert figures["interval_1000_us"] == pytest.approx(7.2, rel=1e-3)
+    assert figures["shortest_input_na"] == 300
+    assert "latch_input_na" not in figures
+    assert figures["latched_points"] == 0 and figures["silent_points"] == 1
+    rows = rate_rows(tmp_path)
+    assert rows[-1].split(",")[1:6] == ["120", "1", "1000", "fires", "7.2"]
 
 
 def test_rate_with_a_missing_or_garbled_point_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_RESET", "60")
+    monkeypatch.setenv("SIGNOFF_STEER", "0")
     write_rate(tmp_path)
     os.remove(os.path.join(tmp_path, "rate_30.txt"))
     assert measure.main(["rate", "--folder", str(tmp_path)]) == 1
     write_rate(tmp_path)
     garble(tmp_path, "rate_100.txt")
     assert measure.main(["rate", "--folder", str(tmp_path)]) == 1
+    write_rate(tmp_path)
+    os.remove(os.path.join(tmp_path, "rate_1000.txt"))
+    assert measure.main(["rate", "--folder", str(tmp_path)]) == 1
 
 
 def test_rate_without_its_reset_setting_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_RESET", raising=False)
+    monkeypatch.setenv("SIGNOFF_STEER", "0")
     write_rate(tmp_path)
     assert measure.main(["rate", "--folder", str(tmp_path)]) == 1
+
+
+def test_rate_without_a_steering_mode_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RESET", "60")
+    write_rate(tmp_path)
+    monkeypatch.delenv("SIGNOFF_STEER", raising=False)
+    assert measure.main(["rate", "--folder", str(tmp_path)]) == 1
+    for garbled in ("2", "on", ""):
+        monkeypatch.setenv("SIGNOFF_STEER", garbled)
+        assert measure.main(["rate", "--folder", str(tmp_path)]) == 1
+    monkeypatch.setenv("SIGNOFF_STEER", "1")
+    assert measure.main(["rate", "--folder", str(tmp_path)]) == 0
+    assert rate_rows(tmp_path)[1].split(",")[2] == "1"
 
 
 def test_steady_kick_on_a_short_high_phase(tmp_path):

@@ -18,9 +18,9 @@ def write_run(out, bench, run, text):
     (folder / f"{bench}.csv").write_text(text)
 
 
-def rate_rows(corner, reset, points):
+def rate_rows(corner, reset, points, steer=0):
     """one run of the rate bench as the post step writes it, from (input, outcome, interval, threshold)"""
-    return RATE_HEADER + "\n" + "".join(f"{corner},{reset},{current},{outcome},{interval},0.3,{threshold}\n"
+    return RATE_HEADER + "\n" + "".join(f"{corner},{reset},{steer},{current},{outcome},{interval},0.3,{threshold}\n"
                                         for current, outcome, interval, threshold in points)
 
 
@@ -39,6 +39,8 @@ def test_rate_tables_known_answer(tmp_path, monkeypatch):
     write_run(out, "rate", "tt_reset_120", rate_rows("tt", 120, [
         (30, "fires", 9.5, -3.2), (5, "silent", "", ""), (60, "fires", 8.1, 22.6), (130, "latched", "", "")]))
     write_run(out, "rate", "ff_hot_reset_60", rate_rows("ff_hot", 60, [(30, "fires", 13.0, 1.4)]))
+    write_run(out, "rate", "tt_reset_60_steer_1", rate_rows("tt", 60, [
+        (1000, "fires", 7.9, 250), (30, "fires", 12.9, 4.1), (300, "fires", 6.2, 190)], steer=1))
     write_run(out, "rate", "tt_reset_60", rate_rows("tt", 60, [
         (70, "latched", "", ""), (30, "fires", 13.84, 4.4), (5, "silent", "", ""), (60, "irregular", 12.2, 30.1),
         (80, "latched", "", "")]))
@@ -46,20 +48,29 @@ def test_rate_tables_known_answer(tmp_path, monkeypatch):
     sweep_tables.main()
 
     table = (tmp_path / "rate.md").read_text().splitlines()
+    assert table[0] == "## steer = 0"
     assert "| input (nA) | tt, 60 nA | tt, 120 nA | ff_hot, 60 nA |" in table
     assert "| 30 | 13.8 | 9.5 | 13.0 |" in table
     assert "| 60 | 12.2 (irregular) | 8.1 | not run |" in table
     assert "| 70 | latched | not run | not run |" in table
     assert "| 60 | 30 (irregular) | 23 | not run |" in table
     assert "| 30 | 4 | -3 | 1 |" in table
+    # each mode has its own tables, and the steering mode's inputs appear only in its own
+    steered = table[table.index("## steer = 1"):]
+    assert "| input (nA) | tt, 60 nA |" in steered and "| 5 | silent | silent | not run |" not in steered
+    assert steered.index("| 30 | 12.9 |") < steered.index("| 300 | 6.2 |") < steered.index("| 1000 | 7.9 |")
+    assert not any(line.startswith("| 1000 |") for line in table[:table.index("## steer = 1")])
+    assert "| tt | 60 | 300 | 6.2 | none in the sweep |" in steered
     # the irregular point at 60 nA is shorter, but it has no steady interval
     summary = read_rows(tmp_path / "rate_summary.csv")
-    assert [(row["corner"], row["reset_na"], row["shortest_input_na"], row["shortest_interval_us"],
+    assert [(row["corner"], row["reset_na"], row["steer"], row["shortest_input_na"], row["shortest_interval_us"],
              row["latch_input_na"]) for row in summary] == [
-        ("tt", "60", "30", "13.8", "70"), ("tt", "120", "60", "8.1", "130"), ("ff_hot", "60", "30", "13.0", "")]
+        ("tt", "60", "0", "30", "13.8", "70"), ("tt", "120", "0", "60", "8.1", "130"),
+        ("ff_hot", "60", "0", "30", "13.0", ""), ("tt", "60", "1", "300", "6.2", "")]
     rows = read_rows(tmp_path / "rate.csv")
-    assert [(row["corner"], row["reset_na"], row["input_na"]) for row in rows][:3] == [
-        ("tt", "60", "5"), ("tt", "60", "30"), ("tt", "60", "60")]
+    assert [(row["corner"], row["reset_na"], row["steer"], row["input_na"]) for row in rows][:3] == [
+        ("tt", "60", "0", "5"), ("tt", "60", "0", "30"), ("tt", "60", "0", "60")]
+    assert [(row["steer"], row["input_na"]) for row in rows][-3:] == [("1", "30"), ("1", "300"), ("1", "1000")]
 
 
 def test_rate_summary_takes_the_shortest_interval_in_either_order():
@@ -69,6 +80,25 @@ def test_rate_summary_takes_the_shortest_interval_in_either_order():
         _, summary = sweep_tables.rate_tables(list(csv.DictReader(text.splitlines())))
         assert summary[0]["shortest_input_na"] == expected
         assert summary[0]["shortest_interval_us"] == "12.0"
+
+
+def test_rate_tables_group_the_modes_in_either_order():
+    for first, second in ((0, 1), (1, 0)):
+        text = (rate_rows("tt", 60, [(30, "fires", 13.8 if first == 0 else 12.9, 4)], steer=first)
+                + rate_rows("tt", 60, [(30, "fires", 13.8 if second == 0 else 12.9, 4)], steer=second).split("\n", 1)[1])
+        lines, summary = sweep_tables.rate_tables(list(csv.DictReader(text.splitlines())))
+        assert lines.index("## steer = 0") < lines.index("| 30 | 13.8 |") < lines.index("## steer = 1")
+        assert lines.index("## steer = 1") < lines.index("| 30 | 12.9 |")
+        assert [(row["steer"], row["shortest_interval_us"]) for row in summary] == [("0", "13.8"), ("1", "12.9")]
+
+
+def test_rate_tables_without_a_mode_fail():
+    text = rate_rows("tt", 60, [(30, "fires", 13.8, 4)], steer="")
+    with pytest.raises(SystemExit, match="steer"):
+        sweep_tables.rate_tables(list(csv.DictReader(text.splitlines())))
+    old = "corner,reset_na,input_na,outcome,interval_us,spread_pct,threshold_mv\ntt,60,30,fires,13.8,0.2,4\n"
+    with pytest.raises(SystemExit, match="rerun make rate"):
+        sweep_tables.rate_tables(list(csv.DictReader(old.splitlines())))
 
 
 def test_rate_tables_without_runs_fail(tmp_path):
