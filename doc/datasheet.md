@@ -44,6 +44,7 @@ where `Cfb` is the driven feedback capacitance. The total membrane capacitance c
 | istarve_p, istarve_n | current | inverter bias, 10 nA each |
 | cm[3:0] | digital in | membrane code, 60 fF fixed plus 20 fF per unit |
 | cf[3:0] | digital in | feedback code, 10 fF per unit |
+| steer | digital in | static; 1 steers the synaptic current to `vss` from the decision until `fire` falls |
 | spike | digital out | high while the neuron fires; drives a `sky130_fd_sc_hd__inv_1` |
 | mem | analog | membrane monitor, left open in use |
 
@@ -56,25 +57,53 @@ Every port is labelled on metal in the top cell of `build/gds/neuron.gds`, and s
 | supply | 1.62 to 1.98 V | 1.8 V |
 | temperature | 0 to 70 C | 27 C |
 | `vthr` | 0.7 to 0.9 V at any reset up to 120 nA; 0.5 V only up to 60 nA of reset | 0.7 V |
-| synaptic input `Isyn` | above the leak, and at most half the reset plus the leak for a rising rate | 30 nA |
+| synaptic input `Isyn` | above the leak, and at most half the reset plus the leak for a rising rate; with `steer` = 1, up to 300 nA for a rising rate | 30 nA |
 | leak | 5 nA | 5 nA |
 | reset | 40 to 120 nA at the sink (10 to 30 nA at the pin) | 60 nA |
 | `icmp`, `istarve_p`, `istarve_n` | 10 nA each | 10 nA |
 | membrane, feedback code | see the code table | 0111, 1010 |
+| `steer` | 0 or 1, static | 0 |
 
 ### Reset against input
 
-The reset phase lasts `Cfb · vdd / (Irst − In)`, so the interval is shortest at `In = Irst / 2` and grows beyond it, and at `In ≥ Irst` the neuron latches with `fire` high. The rate therefore rises with the input only while `Irst ≥ 2 · In`, which is the operating rule. At 60 nA of reset the shortest interval (13.8 us at tt) comes at 30 to 40 nA of input and `fire` latches from 70 nA; at 120 nA it is 8.1 us at 60 nA of input, and the latch comes at 130 nA (rate sweep, `doc/operating_range.md`).
+The reset phase lasts `Cfb · vdd / (Irst − In)`, so the interval is shortest at `In = Irst / 2` and grows beyond it, and at `In ≥ Irst` the neuron latches with `fire` high. The rate therefore rises with the input only while `Irst ≥ 2 · In`, which is the operating rule. At 60 nA of reset the shortest interval (14.2 us at tt) comes at 30 to 40 nA of input and `fire` latches from 70 nA. At 120 nA it is 8.4 us at 60 nA of input, and the latch comes at 130 nA (rate sweep, `doc/operating_range.md`). The input steering below lifts this rule.
 
 ![Rate against input](datasheet_rate_vs_input.png)
 
-*Spike rate against input at reset 60 nA (circles) and 120 nA (squares), with the model's curves, from `make rate` and `make datasheet` (rate bench, three corners, flat extraction; lines from the model with each corner's block figures). The dotted lines mark the smallest latching input at tt.*
+*Spike rate against input with `steer` = 0 (left) and `steer` = 1 (right), at reset 60 nA (circles) and 120 nA (squares), from `make rate` at commit 218a5b6 and `make rate_plot` (rate bench, three corners, flat extraction of the drawn neuron). The lines are the model's, with each corner's block figures from `make datasheet` on the layout of commit 69003d5 at membrane code 0111. The model has no steering mode, so the right panel has no lines. The dotted lines mark the smallest latching input at tt with `steer` = 0.*
 
 The threshold error grows with the slope of the membrane ramp, because the comparator decides about 0.6 us after the crossing (the model's ramp delay, fitted at the test slope) and later still on steeper ramps. It stays within ±40 mV of `vthr` from 10 to 50 nA of input at tt, 10 to 60 nA at ss_cold and 10 to 40 nA at ff_hot, and reaches +134 mV at 120 nA and tt (+179 mV at ff_hot). Where an accurate threshold matters, keep the input within those ranges.
 
 ![Threshold error against input](datasheet_threshold_vs_input.png)
 
-*Threshold error (`mem` less `vthr` when `cmp_out` crosses mid-supply) against input at reset 120 nA, from `make rate` (rate bench, three corners, flat extraction), with the model's prediction as lines.*
+*Threshold error (`mem` less `vthr` when `cmp_out` crosses mid-supply) against input at reset 120 nA, from `make rate` on the layout of commit 69003d5, before the input steering was drawn (rate bench, three corners, flat extraction), with the model's prediction as lines. The later run's threshold errors in both modes are in `doc/operating_range.md`.*
+
+### Input steering
+
+With `steer` = 1 the input steering block after the synapse mirror sends the synaptic current to `vss` from shortly after the comparator's decision, once inv1 has switched, until inv1's output rises again and `fire` falls. The reset phase then sees only the reset current and the leak, so it no longer lengthens as the input grows, and the neuron cannot latch. The input that arrives between the crossing and the switch still carries the membrane past the threshold, and the reset must remove that overshoot too, so at large inputs the overshoot sets the interval and the rate stops rising. With `steer` = 0 the mirror feeds `mem` all the time, and the neuron behaves as described above.
+
+Like the codes, `steer` is static and is changed only while the neuron is idle. With `steer` = 1 the neuron fires at every input from 10 nA to 1 uA at every corner and at both reset currents, and it never latches. The rate rises with the input up to 300 nA at tt and ss_cold, where the interval is shortest (7.4 and 7.9 us at 60 nA of reset, 5.3 and 6.0 us at 120 nA), and falls beyond it, to intervals of 9.3 and 10.5 us at 1 uA and 60 nA of reset. At ff_hot the shortest interval comes at 1 uA, the end of the sweep, and the rate rises by less than 5 % from 300 nA to 1 uA. At 60 nA of reset the rate also stalls between 100 and 150 nA at tt and ss_cold, where the interval stays within 1 %. At 10 nA the steering mode's interval is 1.5 to 5.7 % longer than with `steer` = 0, and from 30 nA of input at 60 nA of reset (60 nA at 120 nA of reset) it is the faster mode.
+
+The steady intervals below are from `make rate` at commit 218a5b6 (rate bench, flat extraction of the drawn neuron, membrane code 0110, feedback code 1010, 5 nA leak, `vthr` 0.7 V, `doc/data/rate.csv`). The rate is the inverse of the interval (an interval of 7.4 us is a rate of 135 kHz).
+
+| input (nA) | reset 60 nA, `steer` = 0: tt, ss_cold, ff_hot (us) | reset 60 nA, `steer` = 1: tt, ss_cold, ff_hot (us) | reset 120 nA, `steer` = 0: tt, ss_cold, ff_hot (us) | reset 120 nA, `steer` = 1: tt, ss_cold, ff_hot (us) |
+|---|---|---|---|---|
+| 10 | 42.4, 45.9, 38.6 | 43.6, 48.3, 39.1 | 43.3, 47.0, 41.4 | 44.8, 49.7, 43.2 |
+| 20 | 17.9, 19.0, 16.5 | 17.8, 19.7, 15.9 | 16.5, 17.7, 15.3 | 17.3, 19.2, 16.1 |
+| 30 | 14.2, 14.8, 13.3 | 12.7, 14.1, 11.4 | 11.4, 12.0, 10.6 | 11.9, 13.2, 10.8 |
+| 40 | 14.4, 14.8, 13.8 | 10.7, 11.8, 9.6 | 9.4, 9.8, 8.9 | 9.6, 10.7, 8.7 |
+| 50 | 18.6, 18.4, 18.4 | 9.6, 10.6, 8.7 | 8.6, 8.9, 8.3 | 8.4, 9.3, 7.5 |
+| 60 | 40.0, 35.6, 43.0 | 9.0, 9.9, 8.3 | 8.4, 8.6, 8.3 | 7.6, 8.5, 6.9 |
+| 80 | latched | 8.5, 9.1, 7.9 | 9.5, 9.4, 9.6 | 6.8, 7.5, 6.2 |
+| 100 | latched | 8.3, 8.8, 7.9 | 13.7, 13.0, 14.1 | 6.4, 7.0, 6.0 |
+| 120 | latched | 8.3, 8.7, 7.8 | 39.7, 31.4, 47.2 | 6.2, 6.8, 5.8 |
+| 150 | latched | 8.4, 8.8, 7.6 | latched | 6.1, 6.6, 5.6 |
+| 200 | latched | 7.8, 8.7, 7.3 | latched | 5.9, 6.5, 5.2 |
+| 300 | latched | 7.4, 7.9, 7.1 | latched | 5.3, 6.0, 4.8 |
+| 500 | latched | 9.1, 8.2, 7.0 | latched | 5.8, 6.0 (irregular), 4.6 |
+| 1000 | latched | 9.3, 10.5, 7.0 | latched | 5.9, 6.4, 4.6 |
+
+`doc/operating_range.md` gives every input of the sweep and the threshold error in both modes.
 
 ### Codes
 
@@ -142,7 +171,7 @@ The model (`model/neuron_model.py`, described in `doc/model.md`) takes these fig
 | membrane minimum, model and circuit | 0.246, 0.249 V | 0.275, 0.280 V | 0.240, 0.232 V |
 | interval jitter (estimate from `.noise`) | 10.5 ns rms | 11.2 ns rms | 10.5 ns rms |
 
-The jitter is an estimate: ngspice's devices are silent in transient, so it is the input noise from `.noise` divided by the ramp slope at both crossings. Against the rate sweep, the model's interval is within −2.6 to +8.0 % from 10 to 120 nA of input at both resets and every corner, and its threshold error within 3.2 mV up to 30 nA of input; above that it reads low, by 26 mV at 100 nA and tt (`doc/model.md`).
+The jitter is an estimate: ngspice's devices are silent in transient, so it is the input noise from `.noise` divided by the ramp slope at both crossings. Against the rate sweep with `steer` = 0 (`make rate` at commit 218a5b6, membrane code 0110), the model's interval is within −2.0 to +1.2 % at 60 nA of reset and −6.7 to +5.5 % at 120 nA, from 10 to 120 nA of input at every corner (`doc/data/model_vs_rate.csv`). Against the earlier sweep on the layout of commit 69003d5, its threshold error is within 3.2 mV up to 30 nA of input, and above that it reads low, by 26 mV at 100 nA and tt (`doc/model.md`).
 
 ## Layout
 

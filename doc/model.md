@@ -61,8 +61,8 @@ The model's interval is 1.2 to 1.7 % long at every corner. Its ton is shorter th
 
 `scripts/datasheet.py plot` evaluates the model with each corner's block figures from `doc/data/model.csv` at every input of the rate sweep (`make rate`, flat extraction of the drawn neuron) and writes both side by side into `doc/data/model_vs_rate.csv` and `doc/data/model_vs_threshold.csv`. This comparison is recorded and not gated.
 
-- Interval: the model is 1.0 to 3.1 % long at 60 nA of reset, from 10 to 60 nA of input, at every corner. At 120 nA of reset it is within −2.6 to +8.0 % from 10 to 120 nA; the largest gap is +8.0 % at 10 nA and tt (45.7 against 42.3 us). The block figures all come from runs at 60 nA of reset.
-- Threshold error: within 2 mV of the sweep from 10 to 30 nA at tt and ss_cold, and within 3.2 mV at ff_hot. Beyond that the model reads low, so the comparator's delay is longer on steeper ramps than the fit at the corner's own slope gives: at 100 nA it predicts +99, +77 and +118 mV where the sweep reads +125, +93 and +159 mV (tt, ss_cold, ff_hot). At 120 nA and ss_cold the sweep's error falls back to +76 mV, against +100 mV from the model.
+- Interval: against the rate sweep at commit 218a5b6 (`steer` = 0, membrane code 0110, with the block figures still from the layout of commit 69003d5 at membrane code 0111), the model is within −2.0 to +1.2 % at 60 nA of reset, from 10 to 60 nA of input, at every corner. At 120 nA of reset it is within −6.7 to +5.5 % from 10 to 120 nA; the largest gaps are +5.5 % at 10 nA and tt (45.7 against 43.3 us) and −6.7 % at 80 nA and ff_hot (9.0 against 9.6 us). The block figures all come from runs at 60 nA of reset. The model has no equations for `steer` = 1, so the steering mode's rows are not compared.
+- Threshold error, against the earlier sweep on the layout of commit 69003d5: within 2 mV of the sweep from 10 to 30 nA at tt and ss_cold, and within 3.2 mV at ff_hot. Beyond that the model reads low, so the comparator's delay is longer on steeper ramps than the fit at the corner's own slope gives: at 100 nA it predicts +99, +77 and +118 mV where the sweep reads +125, +93 and +159 mV (tt, ss_cold, ff_hot). At 120 nA and ss_cold the sweep's error falls back to +76 mV, against +100 mV from the model.
 
 ## Planted faults
 

@@ -1,8 +1,8 @@
 # Operating range
 
-The neuron's interval is set by the driven feedback capacitance, the supply and the net currents in its two phases, so it depends on the input in a way that a single test point does not show. The reset phase lasts `Cfb · vdd / (Irst − In)`, which makes the interval shortest near `In = Irst / 2` and lets `fire` latch high once `In` reaches `Irst`. The codes set the size of the kick, and with it how far the membrane swings around `vthr`. The two sweeps below map both limits, and the datasheet's operating rule and code table are taken from them.
+The neuron's interval is set by the driven feedback capacitance, the supply and the net currents in its two phases, so it depends on the input in a way that a single test point does not show. The reset phase lasts `Cfb · vdd / (Irst − In)`, which makes the interval shortest near `In = Irst / 2` and lets `fire` latch high once `In` reaches `Irst`. With the input steering on (`steer` = 1) the input is kept off `mem` during the reset phase, and neither limit applies. The codes set the size of the kick, and with it how far the membrane swings around `vthr`. The two sweeps below map both limits, and the datasheet's operating rule and code table are taken from them.
 
-Every figure here comes from `signoff sim` on the flat Magic extraction (capacitance only) of the drawn neuron, run on the layout of commit 69003d5. The only later layout change, at commit 489d0d7, leaves the neuron's GDS identical, so the sweeps were not rerun. The tables are also kept as CSV files in `doc/data/` (`rate.csv`, `rate_summary.csv`, `codes.csv`), which `make rate` and `make codes` copy there, each with a first line that names its generator and the runs it read.
+Every figure here comes from `signoff sim` on the flat Magic extraction (capacitance only) of the drawn neuron. The rate sweep was run at commit 218a5b6, on the neuron with its input steering block and at membrane code 0110. The code sweep was run on the layout of commit 69003d5, before the steering block was drawn and with membrane code 0111 as the test setting, and has not been rerun since. The tables are also kept as CSV files in `doc/data/` (`rate.csv`, `rate_summary.csv`, `codes.csv`), which `make rate` and `make codes` copy there, each with a first line that names its generator and the runs it read.
 
 ## How a point is measured
 
@@ -19,73 +19,145 @@ A run also stops once the membrane has moved by less than 1 mV in 10 us. With `s
 
 ## Rate against input
 
-The rate bench runs the test codes (membrane 0111, feedback 1010), a 5 nA leak and `vthr` = 0.7 V, with the input `Isyn` from 5 to 150 nA at reset currents of 60 and 120 nA. The net charging current is `In = Isyn − 5 nA`. The tables were made by `make rate JOBS=3`, which runs
+The rate bench runs the test codes of `benches/fixture.spice` (membrane 0110, feedback 1010), a 5 nA leak and `vthr` = 0.7 V, with the input `Isyn` from 5 nA to 1 uA at reset currents of 60 and 120 nA, once in each mode of the `steer` pin. The net charging current is `In = Isyn − 5 nA`. Each run writes its mode into the `steer` column of `rate.csv`, and `scripts/sweep_tables.py` prints one set of tables per mode into `build/rate.md`. The tables below were made by `make rate JOBS=3` at commit 218a5b6, which runs
 
 ```
-signoff sim signoff/neuron.toml rate --corner tt,ss_cold,ff_hot --at reset=60,120 -j 3 --out build/rate
-python3 scripts/sweep_tables.py rate build/rate
+signoff sim signoff/neuron.toml rate --corner tt,ss_cold,ff_hot --at reset=60,120 --at steer=0,1 -j 3 --out build/rate
+python3 scripts/sweep_tables.py rate build/rate --note "made by make rate ..."
 ```
 
-and took 5.3 minutes on 3 cores (six runs of 15 points each).
+and took 15.0 minutes of wall time on 3 cores (12 runs of 19 points, each run 3.1 to 4.6 minutes).
 
-### Steady interval (us)
+### Steady interval (us), reset 60 nA
 
-| input (nA) | tt, 60 nA | tt, 120 nA | ss_cold, 60 nA | ss_cold, 120 nA | ff_hot, 60 nA | ff_hot, 120 nA |
+| input (nA) | tt, steer 0 | ss_cold, steer 0 | ff_hot, steer 0 | tt, steer 1 | ss_cold, steer 1 | ff_hot, steer 1 |
 |---|---|---|---|---|---|---|
 | 5 | silent | silent | silent | silent | silent | silent |
-| 10 | 41.7 | 42.3 | 45.0 | 45.8 | 38.1 | 41.7 |
-| 15 | 23.3 | 22.6 | 25.0 | 24.3 | 21.4 | 21.7 |
-| 20 | 17.6 | 16.1 | 18.6 | 17.2 | 16.2 | 15.2 |
-| 30 | 13.8 | 11.1 | 14.5 | 11.7 | 12.9 | 10.3 |
-| 40 | 14.0 | 9.1 | 14.4 | 9.6 | 13.4 | 8.6 |
-| 50 | 18.1 | 8.3 | 18.0 | 8.6 | 17.8 | 8.0 |
-| 60 | 38.8 | 8.1 | 35.0 | 8.3 | 41.6 | 7.9 |
-| 70 | latched | 8.5 | latched | 8.5 | latched | 8.4 |
-| 80 | latched | 9.2 | latched | 9.1 | latched | 9.2 |
-| 100 | latched | 13.1 | latched | 12.6 | latched | 13.5 |
-| 120 | latched | 38.1 | latched | 30.2 | latched | 45.1 |
-| 130 | latched | latched | latched | latched | latched | latched |
-| 140 | latched | latched | latched | latched | latched | latched |
-| 150 | latched | latched | latched | latched | latched | latched |
+| 10 | 42.4 | 45.9 | 38.6 | 43.6 | 48.3 | 39.1 |
+| 15 | 23.7 | 25.4 | 21.7 | 24.2 | 26.8 | 21.7 |
+| 20 | 17.9 | 19.0 | 16.5 | 17.8 | 19.7 | 15.9 |
+| 30 | 14.2 | 14.8 | 13.3 | 12.7 | 14.1 | 11.4 |
+| 40 | 14.4 | 14.8 | 13.8 | 10.7 | 11.8 | 9.6 |
+| 50 | 18.6 | 18.4 | 18.4 | 9.6 | 10.6 | 8.7 |
+| 60 | 40.0 | 35.6 | 43.0 | 9.0 | 9.9 | 8.3 |
+| 70 | latched | latched | latched | 8.7 | 9.4 | 8.0 |
+| 80 | latched | latched | latched | 8.5 | 9.1 | 7.9 |
+| 100 | latched | latched | latched | 8.3 | 8.8 | 7.9 |
+| 120 | latched | latched | latched | 8.3 | 8.7 | 7.8 |
+| 130 | latched | latched | latched | 8.3 | 8.8 | 7.7 |
+| 140 | latched | latched | latched | 8.4 | 8.8 | 7.7 |
+| 150 | latched | latched | latched | 8.4 | 8.8 | 7.6 |
+| 200 | latched | latched | latched | 7.8 | 8.7 | 7.3 |
+| 300 | latched | latched | latched | 7.4 | 7.9 | 7.1 |
+| 500 | latched | latched | latched | 9.1 | 8.2 | 7.0 |
+| 1000 | latched | latched | latched | 9.3 | 10.5 | 7.0 |
 
-### Threshold error (mV)
+### Steady interval (us), reset 120 nA
 
-| input (nA) | tt, 60 nA | tt, 120 nA | ss_cold, 60 nA | ss_cold, 120 nA | ff_hot, 60 nA | ff_hot, 120 nA |
+| input (nA) | tt, steer 0 | ss_cold, steer 0 | ff_hot, steer 0 | tt, steer 1 | ss_cold, steer 1 | ff_hot, steer 1 |
 |---|---|---|---|---|---|---|
 | 5 | silent | silent | silent | silent | silent | silent |
-| 10 | -27 | -27 | -28 | -28 | -26 | -26 |
-| 15 | -20 | -20 | -22 | -22 | -18 | -18 |
-| 20 | -13 | -13 | -17 | -17 | -9 | -9 |
-| 30 | 1 | 1 | -5 | -5 | 8 | 8 |
-| 40 | 17 | 17 | 8 | 8 | 29 | 27 |
-| 50 | 36 | 34 | 23 | 22 | 56 | 50 |
-| 60 | 58 | 54 | 38 | 36 | 81 | 78 |
-| 70 | latched | 75 | latched | 52 | latched | 103 |
-| 80 | latched | 94 | latched | 68 | latched | 126 |
-| 100 | latched | 125 | latched | 92 | latched | 159 |
-| 120 | latched | 134 | latched | 76 | latched | 179 |
-| 130 | latched | latched | latched | latched | latched | latched |
-| 140 | latched | latched | latched | latched | latched | latched |
-| 150 | latched | latched | latched | latched | latched | latched |
+| 10 | 43.3 | 47.0 | 41.4 | 44.8 | 49.7 | 43.2 |
+| 15 | 23.2 | 24.9 | 21.7 | 24.1 | 26.8 | 22.8 |
+| 20 | 16.5 | 17.7 | 15.3 | 17.3 | 19.2 | 16.1 |
+| 30 | 11.4 | 12.0 | 10.6 | 11.9 | 13.2 | 10.8 |
+| 40 | 9.4 | 9.8 | 8.9 | 9.6 | 10.7 | 8.7 |
+| 50 | 8.6 | 8.9 | 8.3 | 8.4 | 9.3 | 7.5 |
+| 60 | 8.4 | 8.6 | 8.3 | 7.6 | 8.5 | 6.9 |
+| 70 | 8.8 | 8.8 | 8.7 | 7.1 | 7.9 | 6.5 |
+| 80 | 9.5 | 9.4 | 9.6 | 6.8 | 7.5 | 6.2 |
+| 100 | 13.7 | 13.0 | 14.1 | 6.4 | 7.0 | 6.0 |
+| 120 | 39.7 | 31.4 | 47.2 | 6.2 | 6.8 | 5.8 |
+| 130 | latched | latched | latched | 6.2 | 6.7 | 5.8 |
+| 140 | latched | latched | latched | 6.2 | 6.6 | 5.7 |
+| 150 | latched | latched | latched | 6.1 | 6.6 | 5.6 |
+| 200 | latched | latched | latched | 5.9 | 6.5 | 5.2 |
+| 300 | latched | latched | latched | 5.3 | 6.0 | 4.8 |
+| 500 | latched | latched | latched | 5.8 | 6.0 (irregular) | 4.6 |
+| 1000 | latched | latched | latched | 5.9 | 6.4 | 4.6 |
+
+### Threshold error (mV), reset 60 nA
+
+| input (nA) | tt, steer 0 | ss_cold, steer 0 | ff_hot, steer 0 | tt, steer 1 | ss_cold, steer 1 | ff_hot, steer 1 |
+|---|---|---|---|---|---|---|
+| 5 | silent | silent | silent | silent | silent | silent |
+| 10 | -27 | -28 | -26 | -27 | -28 | -26 |
+| 15 | -20 | -22 | -17 | -20 | -22 | -17 |
+| 20 | -13 | -16 | -9 | -13 | -16 | -8 |
+| 30 | 2 | -4 | 9 | 2 | -4 | 10 |
+| 40 | 19 | 10 | 30 | 19 | 10 | 29 |
+| 50 | 37 | 24 | 56 | 36 | 24 | 53 |
+| 60 | 59 | 40 | 83 | 53 | 38 | 79 |
+| 70 | latched | latched | latched | 72 | 51 | 104 |
+| 80 | latched | latched | latched | 92 | 65 | 129 |
+| 100 | latched | latched | latched | 130 | 92 | 171 |
+| 120 | latched | latched | latched | 166 | 119 | 203 |
+| 130 | latched | latched | latched | 183 | 133 | 215 |
+| 140 | latched | latched | latched | 198 | 147 | 226 |
+| 150 | latched | latched | latched | 209 | 161 | 233 |
+| 200 | latched | latched | latched | 163 | 187 | 229 |
+| 300 | latched | latched | latched | 129 | 101 | 307 |
+| 500 | latched | latched | latched | 340 | 107 | 492 |
+| 1000 | latched | latched | latched | 680 | 316 | 544 |
+
+### Threshold error (mV), reset 120 nA
+
+| input (nA) | tt, steer 0 | ss_cold, steer 0 | ff_hot, steer 0 | tt, steer 1 | ss_cold, steer 1 | ff_hot, steer 1 |
+|---|---|---|---|---|---|---|
+| 5 | silent | silent | silent | silent | silent | silent |
+| 10 | -27 | -28 | -26 | -27 | -28 | -26 |
+| 15 | -20 | -22 | -17 | -20 | -22 | -17 |
+| 20 | -13 | -16 | -9 | -13 | -16 | -8 |
+| 30 | 2 | -4 | 9 | 2 | -4 | 9 |
+| 40 | 18 | 9 | 28 | 19 | 10 | 29 |
+| 50 | 36 | 23 | 52 | 35 | 24 | 49 |
+| 60 | 56 | 38 | 80 | 52 | 38 | 70 |
+| 70 | 78 | 54 | 105 | 68 | 51 | 94 |
+| 80 | 97 | 71 | 128 | 85 | 64 | 118 |
+| 100 | 130 | 96 | 162 | 121 | 90 | 164 |
+| 120 | 140 | 87 | 182 | 159 | 116 | 208 |
+| 130 | latched | latched | latched | 177 | 129 | 225 |
+| 140 | latched | latched | latched | 193 | 142 | 238 |
+| 150 | latched | latched | latched | 207 | 155 | 250 |
+| 200 | latched | latched | latched | 234 | 213 | 271 |
+| 300 | latched | latched | latched | 162 | 192 | 288 |
+| 500 | latched | latched | latched | 302 | 204 (irregular) | 476 |
+| 1000 | latched | latched | latched | 673 | 250 | 541 |
 
 ### Shortest interval and latch
 
-| corner | reset (nA) | input of the shortest interval (nA) | shortest interval (us) | smallest latching input (nA) |
-|---|---|---|---|---|
-| tt | 60 | 30 | 13.8 | 70 |
-| tt | 120 | 60 | 8.1 | 130 |
-| ss_cold | 60 | 40 | 14.4 | 70 |
-| ss_cold | 120 | 60 | 8.3 | 130 |
-| ff_hot | 60 | 30 | 12.9 | 70 |
-| ff_hot | 120 | 60 | 7.9 | 130 |
+| corner | reset (nA) | steer | input of the shortest interval (nA) | shortest interval (us) | smallest latching input (nA) |
+|---|---|---|---|---|---|
+| tt | 60 | 0 | 30 | 14.2 | 70 |
+| tt | 120 | 0 | 60 | 8.4 | 130 |
+| ss_cold | 60 | 0 | 40 | 14.8 | 70 |
+| ss_cold | 120 | 0 | 60 | 8.6 | 130 |
+| ff_hot | 60 | 0 | 30 | 13.3 | 70 |
+| ff_hot | 120 | 0 | 60 | 8.3 | 130 |
+| tt | 60 | 1 | 300 | 7.4 | none up to 1 uA |
+| tt | 120 | 1 | 300 | 5.3 | none up to 1 uA |
+| ss_cold | 60 | 1 | 300 | 7.9 | none up to 1 uA |
+| ss_cold | 120 | 1 | 300 | 6.0 | none up to 1 uA |
+| ff_hot | 60 | 1 | 1000 | 7.0 | none up to 1 uA |
+| ff_hot | 120 | 1 | 1000 | 4.6 | none up to 1 uA |
 
-The interval is shortest where the equations put it, at `Isyn` = 35 nA for a 60 nA reset and 65 nA for 120 nA. At 60 nA reset the 30 and 40 nA points lie within 0.6 us of each other at every corner, so the minimum is flat and the grid cannot place it closer. Past the minimum the rate falls with the input: at 60 nA reset and tt the interval grows from 13.8 us at 30 nA to 38.8 us at 60 nA. The neuron therefore keeps a rising rate only while `Irst ≥ 2 · In`, which is the datasheet's operating rule.
+### With `steer` = 0
 
-`fire` latches at the first grid point with `In ≥ Irst` (70 nA of input for a 60 nA reset, 130 nA for 120 nA) at every corner. One grid point below, with only 5 nA of net reset current, the neuron still fires every 30 to 45 us. The grid brackets the latch between 60 and 70 nA, and between 120 and 130 nA, of input.
+The interval is shortest where the equations put it, at `Isyn` = 35 nA for a 60 nA reset and 65 nA for 120 nA. At 60 nA reset the 30 and 40 nA points lie within 0.5 us of each other at every corner, so the minimum is flat and the grid cannot place it closer. Past the minimum the rate falls with the input: at 60 nA reset and tt the interval grows from 14.2 us at 30 nA to 40.0 us at 60 nA. The neuron therefore keeps a rising rate only while `Irst ≥ 2 · In`, which is the datasheet's operating rule.
 
-At low input the interval grows slightly with the reset current (41.7 against 42.3 us at 10 nA and tt, 38.1 against 41.7 us at ff_hot). This is the `toff · (1 + Ir / In)` term of the interval equation, which weighs 12 times at 60 nA and 24 times at 120 nA.
+`fire` latches at the first grid point with `In ≥ Irst` (70 nA of input for a 60 nA reset, 130 nA for 120 nA) at every corner, and stays latched up to 1 uA. One grid point below, with only 5 nA of net reset current, the neuron still fires every 31 to 47 us. The grid brackets the latch between 60 and 70 nA, and between 120 and 130 nA, of input.
 
-The threshold error depends on the input and not on the reset, because it is set by the slope of the rising ramp. It runs from −27 mV at 10 nA to +134 mV at 120 nA at tt, and to +179 mV at ff_hot. It stays within ±40 mV from 10 to 50 nA of input at tt, 10 to 60 nA at ss_cold and 10 to 40 nA at ff_hot. The silent point at 5 nA has `In` = 0.
+At low input the interval grows slightly with the reset current (42.4 against 43.3 us at 10 nA and tt, 38.6 against 41.4 us at ff_hot). This is the `toff · (1 + Ir / In)` term of the interval equation, which weighs 12 times at 60 nA and 24 times at 120 nA.
+
+The threshold error depends on the input and not on the reset, because it is set by the slope of the rising ramp. It runs from −27 mV at 10 nA to +140 mV at 120 nA at tt, and to +182 mV at ff_hot. It stays within ±40 mV from 10 to 50 nA of input at tt and ss_cold and from 10 to 40 nA at ff_hot. At ss_cold the 60 nA point reads +40.2 and +38.5 mV at the two resets, at the limit. The silent point at 5 nA has `In` = 0.
+
+### With `steer` = 1
+
+The synaptic current is steered to `vss` from shortly after the decision until `fire` falls, so the reset phase no longer slows down as the input grows, and no point latches at any corner or reset up to 1 uA. The rate rises with the input up to 300 nA at tt and ss_cold, at both resets. Above 300 nA the interval grows again, at 60 nA of reset from 7.4 to 9.3 us at tt and from 7.9 to 10.5 us at ss_cold by 1 uA. At ff_hot the interval is still falling at 1 uA, but slowly: from 300 nA to 1 uA it shortens from 7.1 to 7.0 us at 60 nA of reset and from 4.8 to 4.6 us at 120 nA. So the input of the shortest interval, where the rate stops rising, is 300 nA at tt and ss_cold and lies at or beyond 1 uA at ff_hot.
+
+The curve is not smooth on the way up. At 60 nA of reset, tt and ss_cold, the interval stays within 1 % from 100 to 150 nA (8.3 to 8.4 us at tt, where it grows by 1.0 % from 120 to 150 nA) and then falls again toward 300 nA. The threshold error moves with it. Up to 60 nA of input it follows the `steer` = 0 values, and at tt and 60 nA of reset it climbs to +209 mV at 150 nA and then falls to +129 mV at 300 nA, although the ramp is twice as steep. The comparator therefore decides sooner after the crossing at 300 nA, and less input overshoots the threshold before the switch acts. At tt and ss_cold the error at 300 nA is below its value at 200 nA at both resets. Above 300 nA the error climbs to +250 to +680 mV at 1 uA over the corners and resets, and at tt and ss_cold the overshoot that the reset must remove lengthens the interval again.
+
+At low input the steering mode is slightly slower. At 10 nA its interval is 1.5 to 5.7 % longer than with `steer` = 0. It is the faster mode from 30 nA of input at 60 nA of reset, and from 60 nA at 120 nA of reset, at every corner. One point is irregular: at ss_cold, 120 nA of reset and 500 nA its three intervals differ by 11 %. Its neighbours at 300 nA and 1 uA fire regularly.
 
 ## Codes and threshold
 
