@@ -573,8 +573,8 @@ wrdata neuron.txt v(vdd) v(mem) v(vthr) v(spike) v(xn.fire)
 
 def steer_run_length(cfb, vdd, ctot, net_charging, steered_reset):
     """From mem at STEER_START to the first spike, then three intervals and a margin, by the charge
-    balance with 1.5 us of delays."""
-    estimate = cfb * vdd / net_charging + cfb * vdd / steered_reset + 1.5e-6
+    balance with 4 us of delays, which covers the overshoot's reset at 100 nA on the extraction."""
+    estimate = cfb * vdd / net_charging + cfb * vdd / steered_reset + 4e-6
     return (VTHR - STEER_START) * ctot / net_charging + 1e-6 + 3.3 * estimate
 
 

@@ -205,7 +205,8 @@ def model_blocks():
             driver_ton=value("driver_ton_us", 1e-6), driver_toff=value("driver_toff_us", 1e-6),
             rise_offset=value("rise_offset_mv", 1e-3), rise_delay=value("rise_delay_us", 1e-6),
             fall_offset=value("fall_offset_mv", 1e-3), fall_delay=value("fall_delay_us", 1e-6),
-            noise=value("noise_uv", 1e-6))
+            noise=value("noise_uv", 1e-6),
+            steer_delay=value("steering_delay_us", 1e-6), restore_delay=value("steering_restore_delay_us", 1e-6))
     return neuron_model, blocks
 
 
@@ -221,10 +222,7 @@ def sweep_points(rows, corner, reset, key, steer):
 
 def model_rates(neuron_model, block, inputs, ireset, steer):
     """The model's (input, rate in Hz) pairs in one mode, the rate None where it is silent or latched."""
-    # the model has no steering equations yet, so steer = 1 gets no line
-    if steer:
-        return None
-    return neuron_model.rate_against_input(block, inputs, ireset)
+    return neuron_model.rate_against_input(block, inputs, ireset, steer=bool(steer))
 
 
 def plot_rate_vs_input():

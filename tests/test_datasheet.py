@@ -42,6 +42,7 @@ MODEL = {
     "net_reset_na": (35.04, 34.01, 36.01), "ileak_na": (5, 4.02, 6.03), "driver_ton_us": (0.4, 0.5, 0.3),
     "driver_toff_us": (0.1, 0.2, 0.05), "rise_offset_mv": (0, -27, 3), "rise_delay_us": (0, 0.5, 0.4),
     "fall_offset_mv": (0, 17, 2), "fall_delay_us": (0, 0.25, 0.2), "noise_uv": (480, 520, 450),
+    "steering_delay_us": (0.2, 0.25, 0.15), "steering_restore_delay_us": (0.3, 0.35, 0.2),
 }
 
 
@@ -129,7 +130,9 @@ def test_model_rates_in_each_mode(tmp_path, monkeypatch):
     rates = datasheet.model_rates(neuron_model, blocks["tt"], [30e-9, 70e-9], ireset, 0)
     assert rates[0] == (30e-9, pytest.approx(1 / 13.262534e-6, rel=1e-6))
     assert rates[1] == (70e-9, None)
-    assert datasheet.model_rates(neuron_model, blocks["tt"], [30e-9], ireset, 1) is None
+    # steered: 7.2 + 2.767528 + 0.4 + 0.2 x 25/65.04 + 0.1 (1 + 65.04/25) + (0.3 - 0.1) x 30/25 = 11.044564 us
+    steered = datasheet.model_rates(neuron_model, blocks["tt"], [30e-9], ireset, 1)
+    assert steered[0] == (30e-9, pytest.approx(1 / 11.044564e-6, rel=1e-6))
 
 
 RATE_HEADER = "corner,reset_na,steer,input_na,outcome,interval_us,spread_pct,threshold_mv\n"
@@ -153,9 +156,10 @@ def test_rate_agreement_against_the_model(tmp_path, monkeypatch):
     datasheet.plot_rate_vs_input()
     rows = datasheet.read_table("model_vs_rate.csv")
     assert [(row["reset_na"], row["steer"], row["model_interval_us"], row["error_pct"]) for row in rows] == [
-        ("60", "0", "13.263", "5.26"), ("120", "0", "10.079", "-4.01")]
+        ("60", "0", "13.263", "5.26"), ("120", "0", "10.079", "-4.01"),
+        ("60", "1", "11.045", "-7.96"), ("60", "1", "6.716", "-16.05")]
     # the first curve of each panel is its mode's measured rate at 60 nA, in kHz
     assert panels[0].plot.call_args_list[0].args == ([30.0], [pytest.approx(1e3 / 12.6)])
     assert panels[1].plot.call_args_list[0].args == ([30.0, 1000.0], [pytest.approx(1e3 / 12.0), pytest.approx(1e3 / 8.0)])
-    # the model lines are drawn in the mode that the model covers
-    assert len(panels[0].plot.call_args_list) == 12 and len(panels[1].plot.call_args_list) == 6
+    # every corner and reset has its model line in both modes
+    assert len(panels[0].plot.call_args_list) == 12 and len(panels[1].plot.call_args_list) == 12

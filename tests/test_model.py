@@ -328,11 +328,11 @@ def test_input_over_swing_adds_the_leak_back():
 
 
 def test_steer_run_length_from_the_charge_balance():
-    # 0.05 V x 400 fF / 25 nA + 1 us = 1.8 us to start, then 3.3 x (7.2 + 2.769231 + 1.5) us
-    assert model_bench.steer_run_length(100e-15, 1.8, 400e-15, 25e-9, 65e-9) == pytest.approx(39.648462e-6, rel=1e-6)
+    # 0.05 V x 400 fF / 25 nA + 1 us = 1.8 us to start, then 3.3 x (7.2 + 2.769231 + 4) us
+    assert model_bench.steer_run_length(100e-15, 1.8, 400e-15, 25e-9, 65e-9) == pytest.approx(47.898462e-6, rel=1e-6)
     # a ten times weaker input takes about ten times as long
     assert model_bench.steer_run_length(100e-15, 1.8, 400e-15, 2.5e-9, 65e-9) == pytest.approx(
-        8e-6 + 1e-6 + 3.3 * (72e-6 + 2.769231e-6 + 1.5e-6), rel=1e-6)
+        8e-6 + 1e-6 + 3.3 * (72e-6 + 2.769231e-6 + 4e-6), rel=1e-6)
 
 
 def test_steer_on_sets_the_one_steer_line():
