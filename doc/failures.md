@@ -154,5 +154,6 @@ With `steer` = 1 the input is steered to ground only some time `ts` after `mem` 
 | nor gate, plain nfet pull-down on `decided_bar` | 223 / 140 / 348 ns | +2.0 % at tt, schematic |
 | the same pull-down standing on a diode | 161 / 115 / 210 ns | +2.8 % at tt and +1.9 % at ff_hot, schematic; −1.3 % at tt and +1.4 % at ff_hot on the flat extraction |
 | two diodes under the pull-down | the input no longer reached `mem` (0.37 nA of 30 nA before the decision, tt) | not run |
+| one diode, redrawn with `gate_mem` on a narrow track between quiet nets and a starve unit of l = 0.7 for the inverter | 213 ns to the steering and 261 ns to the restore at 150 nA, tt, on the extraction (510 and 787 ns before the redraw) | +3.3, +5.3 and +2.6 % at 60 nA reset, +2.9, +3.6 and +4.0 % at 120 nA (tt, ss_cold, ff_hot, flat extraction) |
 
-The plain pull-down holds `gate_mem` low until `decided_bar` has fallen to an nfet threshold, and the diode lets go near mid-supply, which gained 50 to 140 ns. Two diodes kept `gate_mem` near 0.7 V while the neuron integrates, so the mem switch never turned on, and the version was dropped. The second version is the one drawn. On the flat extraction the whole delay from the rising crossing to the steering is about 0.95 us at 150 nA and tt (a debug run of the neuron at 150 nA): 0.42 us to `cmp_out` at mid-supply and 0.47 us more to inv1's output, which now also drives 17 um of met4 and the steering gate. The schematic leaves that wiring out, which is why it looked better. The row stays open until the comparator and inv1 decide faster.
+The plain pull-down holds `gate_mem` low until `decided_bar` has fallen to an nfet threshold, and the diode lets go near mid-supply, which gained 50 to 140 ns. Two diodes kept `gate_mem` near 0.7 V while the neuron integrates, so the mem switch never turned on, and the version was dropped. The first drawing of the second version gave −1.3 % at tt and +1.4 % at ff_hot on the flat extraction. There the input was steered about 0.95 us after the crossing at 150 nA and tt (a debug run of the neuron): 0.42 us to `cmp_out` at mid-supply and 0.47 us more to inv1's output, which also drives 17 um of met4 and the steering gate. The steering block's own extraction showed the rest. Its `gate_mem` track ran between `decided_bar` and `gate_ground`, which swing against it, with 2.3 fF to each, so the 20 nA pull-up took 0.3 us where the schematic took none. The inverter's 2.7 nA starve unit lifted `gate_ground` so slowly that the ground switch kept most of the input for 0.8 us after `fire` fell. The redraw puts `gate_mem` on a narrow track between `foot`, `steer` and `vss`, places its devices side by side, and gives the inverter about 6 nA, and it is the version in the product.
