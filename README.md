@@ -7,6 +7,8 @@ A sub-microwatt leaky integrate-and-fire neuron for always-on, event-driven sens
          |                |               |               |
   [synapse_mirror]   [leak_sink]    [reset_sink] <-- fire |
          |                |               |               |
+  [input_steering] <-- steer, decided_bar (inv1) <-------------------------------------+
+         |  \--> vss      |               |               |                            |
   mem ---+----------------+---------------+------> [comparator] -- cmp_out --> [spike_driver] --> spike
    |                                   vthr -----> (+ mem, - vthr)               | inv1, inv2 = fire, inv3
    +-- [membrane_array] <-- cm[3:0]                                              |
@@ -14,6 +16,8 @@ A sub-microwatt leaky integrate-and-fire neuron for always-on, event-driven sens
 ```
 
 The synaptic current charges `mem` through a PMOS mirror and the leak drains it through an NMOS sink. When `mem` passes `vthr`, the comparator output rises, inv1 and inv2 raise `fire`, and `fire` drives the selected feedback units, so `mem` steps up. The same `fire` turns on the reset sink, which pulls `mem` down until it crosses `vthr` again. Then `fire` falls, the kick reverses, and the membrane restarts about one kick below the threshold. The interval is set by the feedback capacitance, the supply, the currents and the two driver delays, so the membrane code changes only the size of the kick and the first-spike latency.
+
+With `steer` low this is the whole story, and every row of the specification is taken that way. Its weakness is the reset phase, which lasts `Cfb · vdd / (Irst − In)`: the rate rises with the input only while the reset current is about twice the input, and `fire` latches from about 70 nA of input at 60 nA of reset. With `steer` high, the input steering block sends the mirror's current to `vss` through a second PMOS switch from shortly after the comparator's decision until inv1's output rises again, just before `fire` falls. The reset then sees `Irst + Ileak` and no input, so the neuron fires at any input up to 1 uA and the rate keeps rising to a few hundred nA. The switches are driven from inv1's output rather than `fire`, because `fire` rises too slowly, and their gate logic is starved from the spike driver's `istarve_p` line, because inv1's output is a slow edge.
 
 ## Results
 
@@ -52,19 +56,21 @@ Open items are listed in `signoff/pending`: the stretch row, and the design budg
 | istarve_p, istarve_n | current | inverter bias, 10 nA each, copied up to 28:1 into the inverters |
 | cm[3:0] | digital in | membrane code, 60 fF fixed plus 20 fF per unit |
 | cf[3:0] | digital in | feedback code, 10 fF per unit |
+| steer | digital in | input steering, static; high steers the synaptic current to `vss` from the decision until `fire` falls |
 | spike | digital out | high while the neuron fires |
 | mem | analog | membrane monitor, left open in use |
 
-The reset current must exceed the net input current, or the neuron latches with `fire` high. Feedback code 0000 gives no hysteresis and is not a valid setting. It also leaves the comparator's offset switch without the kick that carries `mem` clear of its two decision levels, and the comparator then oscillates. The codes are static and are changed only while the neuron is idle. The supply must ramp up within a few microseconds, because the comparator's power-up hold is lifted by the ramp and leaks away afterwards.
+The reset current must exceed the net input current, or the neuron latches with `fire` high. Feedback code 0000 gives no hysteresis and is not a valid setting. It also leaves the comparator's offset switch without the kick that carries `mem` clear of its two decision levels, and the comparator then oscillates. The codes and `steer` are static and are changed only while the neuron is idle. With `steer` high the neuron does not latch, and the reset current may be below the input. The supply must ramp up within a few microseconds, because the comparator's power-up hold is lifted by the ramp and leaks away afterwards.
 
 ## Layout
 
-Every leaf block is drawn by its own short `klayout.db` script in `layout/`, from the device primitives in `layout/primitives.py`, and has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone. `layout/neuron.py` places the seven block cells and draws the wires between them as straight segments: the spike driver stands on its end under the comparator's output, `mem` runs on met4 down the column of blocks that hang on it, away from `fire` and `spike`, and the supplies run on straps between the blocks' rails (`doc/layout_neuron.png`). The drawn neuron has its own configuration, `signoff/neuron_layout.toml`, with the same checks. Each passes with SIGNOFF PASS in the CI run above. The figures below are from the extracted cells. The comparator, spike driver and neuron rows and the comparator's and neuron's areas come from that run. The mirror and array rows were copied from their configurations' runs when the blocks were drawn (commits f429293 and de89aff), with the reset sink's ff_hot leakage and the areas of the reset sink, feedback array and spike driver taken again from the CI run of commit 276828f. Those cells have not changed since, except that the reset sink's switch went to l = 0.5 um at commit 5d146fd, after its tt and ss_cold leakage were read, and the spike driver's inner tracks were narrowed at commit 69003d5. Matched devices are separate instances, and every row of matched devices has dummies at its ends, tied so that LVS drops them.
+Every leaf block is drawn by its own short `klayout.db` script in `layout/`, from the device primitives in `layout/primitives.py`, and has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone. `layout/neuron.py` places the eight block cells and draws the wires between them as straight segments: the spike driver stands on its end under the comparator's output, `mem` runs on met4 down the column of blocks that hang on it, away from `fire` and `spike`, and the supplies run on straps between the blocks' rails (`doc/layout_neuron.png`). The input path stands on end in a strip right of the spike driver, the steering block beside inv1 so that `decided_bar` stays short, and the synapse mirror below it. `mem`, `decided_bar` and `istarve_p` reach it across the driver on met4. The drawn neuron has its own configuration, `signoff/neuron_layout.toml`, with the same checks. Each passes with SIGNOFF PASS in the CI run above. The figures below are from the extracted cells. The comparator, spike driver and neuron rows and the comparator's and neuron's areas come from that run. The mirror and array rows were copied from their configurations' runs when the blocks were drawn (commits f429293 and de89aff), with the reset sink's ff_hot leakage and the areas of the reset sink, feedback array and spike driver taken again from the CI run of commit 276828f. Those cells have not changed since, except that the reset sink's switch went to l = 0.5 um at commit 5d146fd, after its tt and ss_cold leakage were read, and the spike driver's inner tracks were narrowed at commit 69003d5. Matched devices are separate instances, and every row of matched devices has dummies at its ends, tied so that LVS drops them.
 
 - In each mirror the diode sits among its outputs in one row.
 - Both capacitor arrays place every bit's units point-symmetric about the centre, inside a ring of dummy units whose plates are tied to `vss` (the maps are at the top of each script). `mem` is the top plate on met4, and each bottom plate leaves its unit on lower metal to its switch, left of the membrane array, or to its driver, under the feedback array.
 - The comparator's input pair is drawn in half units, twelve on `vthr` against six on `mem`, in one row on one centroid (`o o u u o o m m m m m m o o u u o o`, where `o` are the switched offset units and `u` the `vthr` units that always conduct). Its NMOS mirror halves are interleaved, and the PMOS bias copies sit in one row with their reference among them.
 - The spike driver keeps each bias diode among its unit copies, with each inverter's PMOS above its NMOS.
+- The input steering has its nfets and pfets in one row under a channel of tracks. Its slow node `gate_mem` runs on a narrow track between quiet nets, because next to `decided_bar` and `gate_ground`, which swing against it, it took 0.3 us longer to steer (failure log).
 
 | block | area | row | bench | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|
@@ -91,7 +97,7 @@ Four planted faults are checked in each CI run, each a patch in `tests/faults/` 
 | `benches/crossings/` | the configuration of the corner crossings (`make crossings`) |
 | `model/` | `neuron_model.py`, the neuron's equations, and `model_bench.py`, the `model` bench that simulates each block and prints the model's figures against the whole neuron |
 | `signoff/` | the sign-off configuration, the locked limits, one analog configuration for each drawn block and for the drawn neuron (`neuron_layout.toml`), and the pending list |
-| `layout/` | `primitives.py`, the device primitives drawn with `klayout.db`, one script for each block, which writes `build/gds/BLOCK.gds`, and `neuron.py`, which places the seven block cells and wires them into `build/gds/neuron.gds` |
+| `layout/` | `primitives.py`, the device primitives drawn with `klayout.db`, one script for each block, which writes `build/gds/BLOCK.gds`, and `neuron.py`, which places the eight block cells and wires them into `build/gds/neuron.gds` |
 | `scripts/` | `layout_png.py`, which plots a layout into `doc/layout_NAME.png`; `sweep_tables.py`, which tabulates the rate and code sweeps; `datasheet.py`, which records the datasheet's runs into `doc/data/` and plots its curves |
 | `doc/` | the datasheet (`datasheet.md`), the operating range (`operating_range.md`), the model (`model.md`), the design review table, the log of design failures, the corner crossings, the recorded sweep and model data (`doc/data/`, each file naming its generator) and the plots |
 | `tests/` | tests of `measure.py`, the model and the datasheet script, their input cases, and the planted faults (`tests/faults/`) |
@@ -105,4 +111,4 @@ make neuron     # simulates the neuron at the test setting at tt and prints its 
 make check      # tests of the measurements, the layout of every block, then signoff run on every configuration in signoff/
 ```
 
-`make bench BENCH=threshold CORNER=ss_cold` runs a single testbench at one corner. `make layout` writes every block's GDS and the whole neuron's into `build/gds`, `make pngs` plots them, `make crossings` runs the corner crossings of `doc/corners.md`, `make rate` and `make codes` run the operating-range sweeps of `doc/operating_range.md` (`JOBS=N` sets the parallel runs), and `make datasheet` records the datasheet's runs and plots its curves (it installs matplotlib from `requirements-doc.txt` into the same environment). These four are outside CI. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints after the run together with the design budgets that are still missed.
+`make bench BENCH=threshold CORNER=ss_cold` runs a single testbench at one corner. `make layout` writes every block's GDS and the whole neuron's into `build/gds`, `make pngs` plots them, `make crossings` runs the corner crossings of `doc/corners.md`, `make rate` (both modes of `steer`, up to 1 uA) and `make codes` run the operating-range sweeps of `doc/operating_range.md` (`JOBS=N` sets the parallel runs), `make rate_plot` redraws the rate plot from their data, and `make datasheet` records the datasheet's runs and plots its curves (it installs matplotlib from `requirements-doc.txt` into the same environment). These four are outside CI. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints after the run together with the design budgets that are still missed.
