@@ -82,26 +82,30 @@ The threshold error grows with the slope of the membrane ramp, because the compa
 
 With `steer` = 1 the input steering block after the synapse mirror sends the synaptic current to `vss` from shortly after the comparator's decision, once inv1 has switched, until inv1's output rises again and `fire` falls. The reset phase then sees only the reset current and the leak, so it no longer lengthens as the input grows, and the neuron cannot latch. The input that arrives between the crossing and the switch still carries the membrane past the threshold, and the reset must remove that overshoot too, so at large inputs the overshoot sets the interval and the rate stops rising. With `steer` = 0 the mirror feeds `mem` all the time, and the neuron behaves as described above.
 
-Like the codes, `steer` is static and is changed only while the neuron is idle. With `steer` = 1 the neuron fires at every input from 10 nA to 1 uA at every corner and at both reset currents, and it never latches. The rate rises with the input up to 300 nA at tt and ss_cold, where the interval is shortest (7.4 and 7.9 us at 60 nA of reset, 5.3 and 6.0 us at 120 nA), and falls beyond it, to intervals of 9.3 and 10.5 us at 1 uA and 60 nA of reset. At ff_hot the shortest interval comes at 1 uA, the end of the sweep, and the rate rises by less than 5 % from 300 nA to 1 uA. At 60 nA of reset the rate also stalls between 100 and 150 nA at tt and ss_cold, where the interval stays within 1 %. At 10 nA the steering mode's interval is 1.5 to 5.7 % longer than with `steer` = 0, and from 30 nA of input at 60 nA of reset (60 nA at 120 nA of reset) it is the faster mode.
+Like the codes, `steer` is static and is changed only while the neuron is idle. With `steer` = 1 the neuron fires at every input from 10 nA to 1 uA at every corner and at both reset currents, and it never latches. The rate rises with the input up to 200 nA at tt and ss_cold at both resets, and at ff_hot at 60 nA of reset, where the interval is shortest (6.5, 6.2 and 6.9 us at 60 nA of reset, 4.6 and 4.8 us at 120 nA). Beyond that it falls slowly, to 10.1 and 11.3 us at 1 uA and 60 nA of reset at tt and ss_cold, while at ff_hot and 120 nA of reset the interval keeps shrinking to 4.6 us at 1 uA. At 120 nA of reset the points at 300 nA are irregular at tt and ss_cold (their intervals differ by more than 5 %). At 10 nA the steering mode's interval is 0.3 to 3.6 % longer than with `steer` = 0, and from 20 nA of input at 60 nA of reset (40 nA at 120 nA of reset) it is the faster mode at every corner.
 
-The steady intervals below are from `make rate` at commit 218a5b6 (rate bench, flat extraction of the drawn neuron, membrane code 0110, feedback code 1010, 5 nA leak, `vthr` 0.7 V, `doc/data/rate.csv`). The rate is the inverse of the interval (an interval of 7.4 us is a rate of 135 kHz).
+The steering rows of `signoff/neuron.toml` hold the mode at every corner: the rate rises by 2 % or more at each step of 10, 20, 30, 50, 80, 120 and 150 nA at both resets (`steer_rate` bench), `fire` falls in every cycle at 300 nA and at 1 uA (`steer_latch` bench), the peak supply current at the test setting stays within 2 uA (`power` bench with `steer` = 1), and the model's interval is within 10 % of the circuit's at 10, 30 and 100 nA (`model` bench). Their figures are in the Results section.
+
+The steady intervals below are from `make rate` at commit c41845e (rate bench, flat extraction of the drawn neuron, membrane code 0110, feedback code 1010, 5 nA leak, `vthr` 0.7 V, `doc/data/rate.csv`). The rate is the inverse of the interval (an interval of 6.5 us is a rate of 154 kHz).
 
 | input (nA) | reset 60 nA, `steer` = 0: tt, ss_cold, ff_hot (us) | reset 60 nA, `steer` = 1: tt, ss_cold, ff_hot (us) | reset 120 nA, `steer` = 0: tt, ss_cold, ff_hot (us) | reset 120 nA, `steer` = 1: tt, ss_cold, ff_hot (us) |
 |---|---|---|---|---|
-| 10 | 42.4, 45.9, 38.6 | 43.6, 48.3, 39.1 | 43.3, 47.0, 41.4 | 44.8, 49.7, 43.2 |
-| 20 | 17.9, 19.0, 16.5 | 17.8, 19.7, 15.9 | 16.5, 17.7, 15.3 | 17.3, 19.2, 16.1 |
-| 30 | 14.2, 14.8, 13.3 | 12.7, 14.1, 11.4 | 11.4, 12.0, 10.6 | 11.9, 13.2, 10.8 |
-| 40 | 14.4, 14.8, 13.8 | 10.7, 11.8, 9.6 | 9.4, 9.8, 8.9 | 9.6, 10.7, 8.7 |
-| 50 | 18.6, 18.4, 18.4 | 9.6, 10.6, 8.7 | 8.6, 8.9, 8.3 | 8.4, 9.3, 7.5 |
-| 60 | 40.0, 35.6, 43.0 | 9.0, 9.9, 8.3 | 8.4, 8.6, 8.3 | 7.6, 8.5, 6.9 |
-| 80 | latched | 8.5, 9.1, 7.9 | 9.5, 9.4, 9.6 | 6.8, 7.5, 6.2 |
-| 100 | latched | 8.3, 8.8, 7.9 | 13.7, 13.0, 14.1 | 6.4, 7.0, 6.0 |
-| 120 | latched | 8.3, 8.7, 7.8 | 39.7, 31.4, 47.2 | 6.2, 6.8, 5.8 |
-| 150 | latched | 8.4, 8.8, 7.6 | latched | 6.1, 6.6, 5.6 |
-| 200 | latched | 7.8, 8.7, 7.3 | latched | 5.9, 6.5, 5.2 |
-| 300 | latched | 7.4, 7.9, 7.1 | latched | 5.3, 6.0, 4.8 |
-| 500 | latched | 9.1, 8.2, 7.0 | latched | 5.8, 6.0 (irregular), 4.6 |
-| 1000 | latched | 9.3, 10.5, 7.0 | latched | 5.9, 6.4, 4.6 |
+| 10 | 42.1, 45.6, 38.3 | 42.3, 46.5, 38.4 | 42.8, 46.6, 41.4 | 43.4, 47.6, 42.9 |
+| 20 | 17.8, 18.9, 16.3 | 16.9, 18.4, 15.5 | 16.3, 17.5, 15.2 | 16.4, 17.9, 15.9 |
+| 30 | 14.0, 14.7, 13.1 | 11.9, 13.0, 11.0 | 11.2, 11.9, 10.5 | 11.0, 12.1, 10.6 |
+| 40 | 14.3, 14.7, 13.6 | 9.9, 10.7, 9.2 | 9.3, 9.7, 8.8 | 8.8, 9.6, 8.4 |
+| 50 | 18.4, 18.3, 18.2 | 8.9, 9.5, 8.4 | 8.5, 8.8, 8.1 | 7.6, 8.3, 7.3 |
+| 60 | 39.5, 35.3, 42.5 | 8.3, 8.8, 7.9 | 8.3, 8.5, 8.1 | 6.9, 7.5, 6.6 |
+| 80 | latched | 7.8, 8.1, 7.6 | 9.4, 9.3, 9.5 | 6.1, 6.5, 5.9 |
+| 100 | latched | 7.6, 7.8, 7.4 | 13.5, 12.8, 13.9 | 5.8, 6.0, 5.6 |
+| 120 | latched | 7.5, 7.7, 7.3 | 39.1, 30.9, 46.4 | 5.6, 5.8, 5.5 |
+| 150 | latched | 6.9, 7.2, 7.1 | latched | 5.4, 5.6, 5.3 |
+| 200 | latched | 6.5, 6.2, 6.9 | latched | 4.6, 4.8, 4.8 |
+| 300 | latched | 7.7, 7.6, 7.3 | latched | 4.8 (irregular), 4.0 (irregular), 4.8 |
+| 500 | latched | 9.7, 9.3, 7.3 | latched | 5.9, 5.7, 4.7 |
+| 1000 | latched | 10.1, 11.3, 7.2 | latched | 6.1, 6.9, 4.6 |
+
+The plot of the rate against input (`doc/datasheet_rate_vs_input.png`) shows both modes with the model's curves. In steering mode the model follows the sweep up to about 150 nA and reads low above it, because it lets the overshoot `In · ts` grow without bound, while in the circuit the membrane stops near the synaptic mirror's compliance below vdd.
 
 `doc/operating_range.md` gives every input of the sweep and the threshold error in both modes.
 
