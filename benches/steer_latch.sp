@@ -19,7 +19,7 @@ set wr_vecnames
 foreach input 300 1000
   let amps = $input * 1e-9
   alter isyn dc=$&amps
-  tran 5n 40u
+  tran 5n 60u
   wrdata steer_latch_{$input}.txt v(vdd) v(spike) v(xn.fire)
   reset
 end
