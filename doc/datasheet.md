@@ -21,7 +21,7 @@ The kick gives the loop its hysteresis, so the comparator decides exactly once p
 
 ![Membrane, fire and spike](datasheet_waveform.png)
 
-*Membrane, `fire` and `spike` at the test setting, from `make datasheet` (neuron bench, tt, flat extraction of the drawn neuron).*
+*Membrane, `fire` and `spike` at the test setting, from `make datasheet` at commit 45789be on the circuit of commit c41845e (neuron bench, tt, flat extraction of the drawn neuron).*
 
 The interspike interval follows from charge balance over one cycle. With `In = Isyn − Ileak` charging the membrane and `Ir = Irst − In` discharging it while `fire` is high, and with `ton` and `toff` the delays from each crossing of `vthr` to the reset switch turning on and off,
 
@@ -56,33 +56,33 @@ Every port is labelled on metal in the top cell of `build/gds/neuron.gds`, and s
 |---|---|---|
 | supply | 1.62 to 1.98 V | 1.8 V |
 | temperature | 0 to 70 C | 27 C |
-| `vthr` | 0.7 to 0.9 V at any reset up to 120 nA; 0.5 V only up to 60 nA of reset | 0.7 V |
-| synaptic input `Isyn` | above the leak, and at most half the reset plus the leak for a rising rate; with `steer` = 1, up to 300 nA for a rising rate | 30 nA |
+| `vthr` | 0.7 V at the test codes and any reset up to 120 nA; 0.5 and 0.9 V with the codes of the code table | 0.7 V |
+| synaptic input `Isyn` | above the leak, and at most half the reset plus the leak for a rising rate; with `steer` = 1, up to 200 nA for a rising rate | 30 nA |
 | leak | 5 nA | 5 nA |
 | reset | 40 to 120 nA at the sink (10 to 30 nA at the pin) | 60 nA |
 | `icmp`, `istarve_p`, `istarve_n` | 10 nA each | 10 nA |
-| membrane, feedback code | see the code table | 0111, 1010 |
+| membrane, feedback code | see the code table | 0110, 1010 |
 | `steer` | 0 or 1, static | 0 |
 
 ### Reset against input
 
-The reset phase lasts `Cfb · vdd / (Irst − In)`, so the interval is shortest at `In = Irst / 2` and grows beyond it, and at `In ≥ Irst` the neuron latches with `fire` high. The rate therefore rises with the input only while `Irst ≥ 2 · In`, which is the operating rule. At 60 nA of reset the shortest interval (14.2 us at tt) comes at 30 to 40 nA of input and `fire` latches from 70 nA. At 120 nA it is 8.4 us at 60 nA of input, and the latch comes at 130 nA (rate sweep, `doc/operating_range.md`). The input steering below lifts this rule.
+The reset phase lasts `Cfb · vdd / (Irst − In)`, so the interval is shortest at `In = Irst / 2` and grows beyond it, and at `In ≥ Irst` the neuron latches with `fire` high. The rate therefore rises with the input only while `Irst ≥ 2 · In`, which is the operating rule. At 60 nA of reset the shortest interval (14.0 us at tt) comes at 30 to 40 nA of input and `fire` latches from 70 nA. At 120 nA it is 8.3 us at 60 nA of input, and the latch comes at 130 nA (`make rate` at commit c41845e, flat extraction, `doc/operating_range.md`). The input steering below lifts this rule.
 
 ![Rate against input](datasheet_rate_vs_input.png)
 
-*Spike rate against input with `steer` = 0 (left) and `steer` = 1 (right), at reset 60 nA (circles) and 120 nA (squares), from `make rate` at commit 218a5b6 and `make rate_plot` (rate bench, three corners, flat extraction of the drawn neuron). The lines are the model's, with each corner's block figures from `make datasheet` on the layout of commit 69003d5 at membrane code 0111. The model has no steering mode, so the right panel has no lines. The dotted lines mark the smallest latching input at tt with `steer` = 0.*
+*Spike rate against input with `steer` = 0 (left) and `steer` = 1 (right), at reset 60 nA (circles) and 120 nA (squares), from `make rate` at commit c41845e (rate bench, three corners, flat extraction of the drawn neuron), drawn by `make datasheet` at commit 45789be. The lines are the model's in each mode, with each corner's block figures from that `make datasheet` run on the circuit of commit c41845e at membrane code 0110. The dotted lines mark the smallest latching input at tt with `steer` = 0.*
 
-The threshold error grows with the slope of the membrane ramp, because the comparator decides about 0.6 us after the crossing (the model's ramp delay, fitted at the test slope) and later still on steeper ramps. It stays within ±40 mV of `vthr` from 10 to 50 nA of input at tt, 10 to 60 nA at ss_cold and 10 to 40 nA at ff_hot, and reaches +134 mV at 120 nA and tt (+179 mV at ff_hot). Where an accurate threshold matters, keep the input within those ranges.
+The threshold error grows with the slope of the membrane ramp, because the comparator decides about 0.6 us after the crossing (the model's ramp delay, fitted at the test slope) and later still on steeper ramps. At 120 nA of reset it stays within ±40 mV of `vthr` from 10 to 50 nA of input at tt, 10 to 60 nA at ss_cold and 10 to 40 nA at ff_hot, and reaches +139 mV at 120 nA and tt (+181 mV at ff_hot; `make rate` at commit c41845e, `steer` = 0). Where an accurate threshold matters, keep the input within those ranges.
 
 ![Threshold error against input](datasheet_threshold_vs_input.png)
 
-*Threshold error (`mem` less `vthr` when `cmp_out` crosses mid-supply) against input at reset 120 nA, from `make rate` on the layout of commit 69003d5, before the input steering was drawn (rate bench, three corners, flat extraction), with the model's prediction as lines. The later run's threshold errors in both modes are in `doc/operating_range.md`.*
+*Threshold error (`mem` less `vthr` when `cmp_out` crosses mid-supply) against input at reset 120 nA with `steer` = 0, from `make rate` at commit c41845e (rate bench, three corners, flat extraction), drawn by `make datasheet` at commit 45789be with the model's prediction as lines. The threshold errors in both modes are in `doc/operating_range.md`.*
 
 ### Input steering
 
 With `steer` = 1 the input steering block after the synapse mirror sends the synaptic current to `vss` from shortly after the comparator's decision, once inv1 has switched, until inv1's output rises again and `fire` falls. The reset phase then sees only the reset current and the leak, so it no longer lengthens as the input grows, and the neuron cannot latch. The input that arrives between the crossing and the switch still carries the membrane past the threshold, and the reset must remove that overshoot too, so at large inputs the overshoot sets the interval and the rate stops rising. With `steer` = 0 the mirror feeds `mem` all the time, and the neuron behaves as described above.
 
-Like the codes, `steer` is static and is changed only while the neuron is idle. With `steer` = 1 the neuron fires at every input from 10 nA to 1 uA at every corner and at both reset currents, and it never latches. The rate rises with the input up to 200 nA at tt and ss_cold at both resets, and at ff_hot at 60 nA of reset, where the interval is shortest (6.5, 6.2 and 6.9 us at 60 nA of reset, 4.6 and 4.8 us at 120 nA). Beyond that it falls slowly, to 10.1 and 11.3 us at 1 uA and 60 nA of reset at tt and ss_cold, while at ff_hot and 120 nA of reset the interval keeps shrinking to 4.6 us at 1 uA. At 120 nA of reset the points at 300 nA are irregular at tt and ss_cold (their intervals differ by more than 5 %). At 10 nA the steering mode's interval is 0.3 to 3.6 % longer than with `steer` = 0, and from 20 nA of input at 60 nA of reset (40 nA at 120 nA of reset) it is the faster mode at every corner.
+Like the codes, `steer` is static and is changed only while the neuron is idle. With `steer` = 1 the neuron fires at every input from 10 nA to 1 uA at every corner and at both reset currents, and it never latches. The rate rises with the input up to 200 nA at tt and ss_cold at both resets, and at ff_hot at 60 nA of reset, where the interval is shortest (6.5, 6.2 and 6.9 us at 60 nA of reset, 4.6 and 4.8 us at 120 nA). Beyond that the rate falls again, to intervals of 10.1 and 11.3 us at 1 uA and 60 nA of reset at tt and ss_cold, while at ff_hot the interval stays between 6.9 and 7.3 us at 60 nA of reset and keeps shrinking to 4.6 us at 1 uA at 120 nA. At 120 nA of reset the points at 300 nA are irregular at tt and ss_cold (their intervals differ by more than 5 %). At 10 nA the steering mode's interval is 0.4 to 3.6 % longer than with `steer` = 0, and from 20 nA of input at 60 nA of reset (40 nA at 120 nA of reset) it is the faster mode at every corner.
 
 The steering rows of `signoff/neuron.toml` hold the mode at every corner: the rate rises by 2 % or more at each step of 10, 20, 30, 50, 80, 120 and 150 nA at both resets (`steer_rate` bench), `fire` falls in every cycle at 300 nA and at 1 uA (`steer_latch` bench), the peak supply current at the test setting stays within 2 uA (`power` bench with `steer` = 1), and the model's interval is within 10 % of the circuit's at 10, 30 and 100 nA (`model` bench). Their figures are in the Results section.
 
@@ -105,13 +105,13 @@ The steady intervals below are from `make rate` at commit c41845e (rate bench, f
 | 500 | latched | 9.7, 9.3, 7.3 | latched | 5.9, 5.7, 4.7 |
 | 1000 | latched | 10.1, 11.3, 7.2 | latched | 6.1, 6.9, 4.6 |
 
-The plot of the rate against input (`doc/datasheet_rate_vs_input.png`) shows both modes with the model's curves. In steering mode the model follows the sweep up to about 150 nA and reads low above it, because it lets the overshoot `In · ts` grow without bound, while in the circuit the membrane stops near the synaptic mirror's compliance below vdd.
+The plot of the rate against input (`doc/datasheet_rate_vs_input.png`) shows both modes with the model's curves. In steering mode the model's interval is within −4.5 to +8.2 % of the sweep up to 150 nA. Above that the model's interval is too long and its rate too low, by 8.4 to 23.9 % at 200 nA and 32 to 142 % at 1 uA (`doc/data/model_vs_rate.csv`). The model lets the overshoot `In · ts` grow without bound, while in the circuit the membrane stops near the synaptic mirror's compliance below vdd.
 
 `doc/operating_range.md` gives every input of the sweep and the threshold error in both modes.
 
 ### Codes
 
-Feedback code 0000 gives no hysteresis and is not a valid setting. A pair is valid when the neuron fires regularly, the membrane minimum stays above 0.1 V and `vthr` plus the kick stays below vdd − 0.3 V, so that the sinks and the synaptic mirror stay saturated over the swing. The table gives the pairs that the code sweep found valid at every corner and at both 60 and 120 nA of reset (code sweep, `make codes`, flat extraction).
+Feedback code 0000 gives no hysteresis and is not a valid setting. A pair is valid when the neuron fires regularly, the membrane minimum stays above 0.1 V and `vthr` plus the kick stays below vdd − 0.3 V, so that the sinks and the synaptic mirror stay saturated over the swing. The table gives the pairs that the code sweep found valid at every corner and at both 60 and 120 nA of reset (`make codes`, flat extraction). That sweep is older than the rest of this datasheet. It was run on the layout of commit 69003d5, before the input steering was drawn, with membrane code 0111 as the test setting, and it has not been rerun on the present layout. In it the present test codes (0110, 1010) are valid at 0.7 V at every corner and reset, but not at 0.5 V, and at 0.9 V they miss the `vthr` plus kick limit by about 1 mV at ss_cold and 60 nA of reset.
 
 | `vthr` | membrane codes at feedback 1010 | feedback codes at membrane 0111 |
 |---|---|---|
@@ -152,30 +152,33 @@ The CI run took 4 min 10 s of wall time on 8 cores, for the tests, the layout of
 
 ![Threshold error against supply](datasheet_threshold_vs_supply.png)
 
-*Threshold error without mismatch against supply, with each corner's process and temperature, from `make datasheet` (threshold bench, flat extraction).*
+*Threshold error without mismatch against supply, with each corner's process and temperature, from `make datasheet` at commit 45789be on the circuit of commit c41845e (threshold bench, flat extraction, `doc/data/threshold_vs_supply.csv`).*
 
 ![Interval against reset](datasheet_interval_vs_reset.png)
 
-*Interspike interval against reset at 30 nA of input, from `make datasheet` (reset_sweep bench, three corners, flat extraction).*
+*Interspike interval against reset at 30 nA of input, from `make datasheet` at commit 45789be on the circuit of commit c41845e (reset_sweep bench, three corners, flat extraction, `doc/data/interval_vs_reset.csv`). At tt it falls from 20.4 us at 40 nA of reset to 11.3 us at 120 nA.*
 
 ## Model
 
-The model (`model/neuron_model.py`, described in `doc/model.md`) takes these figures from the `model` bench, which simulates each block at the corner: the charge on `mem`, the three mirrors over the membrane swing, the comparator on slow and on the corner's own ramps, the spike driver into its real load, and the comparator's `.noise`. They are from `make datasheet` (`signoff sim signoff/neuron.toml model` at the three corners, leaf blocks from their own extraction, the circuit's interval from the flat extraction of the drawn neuron; `doc/data/model.csv`).
+The model (`model/neuron_model.py`, described in `doc/model.md`) takes these figures from the `model` bench, which simulates each block at the corner: the charge on `mem`, the three mirrors over the membrane swing, the comparator on slow and on the corner's own ramps, the spike driver into its real load, the input steering at `steer` = 1, and the comparator's `.noise`. They are from `make datasheet` at commit 45789be on the circuit of commit c41845e (`signoff sim signoff/neuron.toml model` at the three corners, leaf blocks from their own extraction, the circuit's intervals from the flat extraction of the drawn neuron; `doc/data/model.csv`).
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Ctot at membrane 0111, Cfb at feedback 1010 | 436.6, 107.5 fF | 502.9, 128.8 fF | 390.2, 88.9 fF |
-| Isyn, Ileak, Ireset over the swing | 30.07, 5.00, 61.32 nA | 30.01, 5.00, 62.34 nA | 30.11, 5.00, 60.65 nA |
-| rising decision: offset, ramp delay | −34.8 mV, 0.616 us | −34.4 mV, 0.589 us | −35.3 mV, 0.630 us |
-| falling decision: offset, ramp delay | +21.3 mV, 0.305 us | +19.7 mV, 0.325 us | +25.2 mV, 0.293 us |
-| spike driver ton, toff | 0.414, 0.075 us | 0.356, 0.074 us | 0.545, 0.078 us |
+| Ctot at membrane 0110, Cfb at feedback 1010 | 424.9, 107.5 fF | 487.4, 128.8 fF | 384.5, 88.9 fF |
+| Isyn, Ileak, Ireset over the swing | 30.02, 5.00, 61.33 nA | 29.94, 5.00, 62.36 nA | 30.10, 5.00, 60.65 nA |
+| rising decision: offset, ramp delay | −34.8 mV, 0.618 us | −34.4 mV, 0.592 us | −35.3 mV, 0.631 us |
+| falling decision: offset, ramp delay | +21.2 mV, 0.302 us | +19.7 mV, 0.322 us | +25.2 mV, 0.292 us |
+| spike driver ton, toff | 0.443, 0.082 us | 0.376, 0.082 us | 0.576, 0.086 us |
+| input steering: steer delay, restore delay | 0.193, 0.249 us | 0.147, 0.492 us | 0.249, 0.122 us |
 | comparator input noise, 50 kHz to 1 MHz | 498 uV rms | 464 uV rms | 554 uV rms |
-| interval, model against circuit | 14.06 against 13.86 us (+1.46 %) | 14.67 against 14.50 us (+1.17 %) | 13.26 against 13.03 us (+1.74 %) |
-| first-spike latency from rest | 12.6 us | 14.3 us | 11.5 us |
-| membrane minimum, model and circuit | 0.246, 0.249 V | 0.275, 0.280 V | 0.240, 0.232 V |
-| interval jitter (estimate from `.noise`) | 10.5 ns rms | 11.2 ns rms | 10.5 ns rms |
+| interval, model against circuit | 14.18 against 14.08 us (+0.70 %) | 14.80 against 14.71 us (+0.60 %) | 13.35 against 13.21 us (+1.06 %) |
+| first-spike latency from rest | 12.4 us | 14.0 us | 11.4 us |
+| membrane minimum, model and circuit | 0.233, 0.235 V | 0.261, 0.265 V | 0.232, 0.222 V |
+| interval jitter (estimate from `.noise`) | 10.3 ns rms | 10.9 ns rms | 10.4 ns rms |
+| `steer` = 1, interval at 30 nA, model against circuit | 12.31 against 11.95 us (+2.96 %) | 13.24 against 12.95 us (+2.21 %) | 11.37 against 11.08 us (+2.59 %) |
+| `steer` = 1, interval error at 10, 30, 100 nA | +2.16, +2.96, −2.56 % | +1.05, +2.21, −0.52 % | +1.80, +2.59, −4.52 % |
 
-The jitter is an estimate: ngspice's devices are silent in transient, so it is the input noise from `.noise` divided by the ramp slope at both crossings. Against the rate sweep with `steer` = 0 (`make rate` at commit 218a5b6, membrane code 0110), the model's interval is within −2.0 to +1.2 % at 60 nA of reset and −6.7 to +5.5 % at 120 nA, from 10 to 120 nA of input at every corner (`doc/data/model_vs_rate.csv`). Against the earlier sweep on the layout of commit 69003d5, its threshold error is within 3.2 mV up to 30 nA of input, and above that it reads low, by 26 mV at 100 nA and tt (`doc/model.md`).
+The jitter is an estimate: ngspice's devices are silent in transient, so it is the input noise from `.noise` divided by the ramp slope at both crossings. Against the rate sweep (`make rate` at commit c41845e, membrane code 0110), the model's interval with `steer` = 0 is within +0.2 to +3.4 % at 60 nA of reset and −4.0 to +7.3 % at 120 nA, at every input that fires and at every corner (`doc/data/model_vs_rate.csv`). With `steer` = 1 it is within −4.5 to +5.5 % at 60 nA of reset and −1.9 to +8.2 % at 120 nA from 10 to 150 nA, and reads long above that, as described under Input steering. Its threshold error is within 3.0 mV of the sweep up to 30 nA of input, and above that it reads low, by 26 mV at 100 nA and tt (`doc/data/model_vs_threshold.csv`, `doc/model.md`).
 
 ## Layout
 

@@ -21,10 +21,10 @@ The `model` bench (`model/model_bench.py`) writes and runs its own decks at the 
 
 | run | what it gives |
 |---|---|
-| charge | Ctot of the whole `mem` net at membrane code 0111, from the charge of a 0.7 to 0.25 V step, and Cfb of the feedback array at code 1010, from the charge of a falling `fire` |
+| charge | Ctot of the whole `mem` net at membrane code 0110, from the charge of a 0.7 to 0.25 V step, and Cfb of the feedback array at code 1010, from the charge of a falling `fire` |
 | mirrors | the synapse, leak and reset currents against `mem` from 0.05 V to vdd − 0.2 V, the synapse mirror through the input steering at `steer` = 0, at 10, 30 and 100 nA |
 | comparator ramps | mem less vthr when `out` crosses mid-supply on rising and falling ramps at 12.5 mV/us and at the corner's own slopes Sr and Sf, spike driver as load, which fit each side's offset and delay, and the 10 to 90 % times of `out` |
-| driver | ton and toff of the spike driver into its `fire` load (reset sink, feedback array at 1010 on the membrane array at 0111), fed by linear edges with the comparator's own rise and fall times |
+| driver | ton and toff of the spike driver into its `fire` load (reset sink, feedback array at 1010 on the membrane array at 0110), fed by linear edges with the comparator's own rise and fall times |
 | steering | the same deck at `steer` = 1, from the input stand-in at mid-supply to the input into a held `mem` falling to half and back |
 | noise | comparator input noise at the level where `out` sits at mid-supply, from `.noise`, 50 kHz to 1 MHz |
 | neuron | the whole neuron, from the flat extraction of the drawn neuron, at the test setting for 100 us from rest, steady interval from the second spike on |
@@ -38,35 +38,37 @@ The noise band starts near the firing rate, because slower noise moves both cros
 
 ## Results
 
-From `signoff sim signoff/neuron.toml model --corner tt,ss_cold,ff_hot`, run by `make datasheet` (`scripts/datasheet.py collect`, which writes `doc/data/model.csv`). The block runs use each leaf block's own extraction, and the neuron run the flat extraction of the drawn neuron. The bench took about 40 s per corner on one thread. These figures predate the input steering. On the schematic at tt, loading `out1` with the steering block raised the driver's ton from 0.265 to 0.277 us and interval_error_pct from +1.98 to +2.33 %, and with the steering runs the bench takes about 1.5 minutes per corner.
+From `signoff sim signoff/neuron.toml model --corner tt,ss_cold,ff_hot`, run by `make datasheet` at commit 45789be on the circuit of commit c41845e (`scripts/datasheet.py collect`, which writes `doc/data/model.csv`). The block runs use each leaf block's own extraction, and the neuron runs the flat extraction of the drawn neuron. The steering-mode figures from the same run are under Steering mode below.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| interval, model | 14.06 us | 14.67 us | 13.26 us |
-| interval, circuit | 13.86 us | 14.50 us | 13.03 us |
-| interval_error_pct (limit ±10 % at tt) | +1.46 | +1.17 | +1.74 |
-| Ctot, Cfb | 436.6, 107.5 fF | 502.9, 128.8 fF | 390.2, 88.9 fF |
-| kick share | 0.246 | 0.256 | 0.228 |
-| In, Ir | 25.06, 36.36 nA | 25.01, 37.44 nA | 25.11, 35.63 nA |
-| ton, toff (model) | 0.424, 0.125 us | 0.255, 0.134 us | 0.627, 0.095 us |
-| ton, toff (circuit, to `fire` at mid-supply) | 0.497, 0.097 us | 0.294, 0.106 us | 0.762, 0.067 us |
-| rising offset, ramp delay | −34.8 mV, 0.616 us | −34.4 mV, 0.589 us | −35.3 mV, 0.630 us |
-| falling offset, ramp delay | +21.3 mV, 0.305 us | +19.7 mV, 0.325 us | +25.2 mV, 0.293 us |
-| driver ton, toff | 0.414, 0.075 us | 0.356, 0.074 us | 0.545, 0.078 us |
-| threshold error at the test setting | +0.6 mV | −5.1 mV | +5.3 mV |
-| latency from rest | 12.6 us | 14.3 us | 11.5 us |
-| membrane minimum, model and circuit | 0.246, 0.249 V | 0.275, 0.280 V | 0.240, 0.232 V |
+| interval, model | 14.18 us | 14.80 us | 13.35 us |
+| interval, circuit | 14.08 us | 14.71 us | 13.21 us |
+| interval_error_pct (limit ±10 % at tt) | +0.70 | +0.60 | +1.06 |
+| Ctot at 0110, Cfb at 1010 | 424.9, 107.5 fF | 487.4, 128.8 fF | 384.5, 88.9 fF |
+| kick share | 0.253 | 0.264 | 0.231 |
+| In, Ir | 25.02, 36.37 nA | 24.94, 37.46 nA | 25.09, 35.64 nA |
+| reset time t1, integrate time t2 | 5.32, 7.73 us | 5.57, 8.37 us | 4.94, 7.02 us |
+| ton, toff (model) | 0.469, 0.137 us | 0.295, 0.148 us | 0.666, 0.106 us |
+| ton, toff (circuit, to `fire` at mid-supply) | 0.583, 0.116 us | 0.360, 0.128 us | 0.846, 0.079 us |
+| rising offset, ramp delay | −34.8 mV, 0.618 us | −34.4 mV, 0.592 us | −35.3 mV, 0.631 us |
+| falling offset, ramp delay | +21.2 mV, 0.302 us | +19.7 mV, 0.322 us | +25.2 mV, 0.292 us |
+| driver ton, toff | 0.443, 0.082 us | 0.376, 0.082 us | 0.576, 0.086 us |
+| threshold error at the test setting | +1.6 mV | −4.1 mV | +5.9 mV |
+| latency from rest | 12.4 us | 14.0 us | 11.4 us |
+| membrane minimum, model and circuit | 0.233, 0.235 V | 0.261, 0.265 V | 0.232, 0.222 V |
 | input noise, 50 kHz to 1 MHz | 498 uV | 464 uV | 554 uV |
-| jitter (estimate from `.noise`) | 10.5 ns | 11.2 ns | 10.5 ns |
+| jitter (estimate from `.noise`) | 10.3 ns | 10.9 ns | 10.4 ns |
 
-The model's interval is 1.2 to 1.7 % long at every corner. Its ton is shorter than the circuit's, by 0.04 to 0.14 us, because it ends at the reset sink's half current while the circuit's is read at `fire` at mid-supply.
+The model's interval is 0.6 to 1.1 % long at every corner. Its ton is shorter than the circuit's, by 0.06 to 0.18 us, because it ends at the reset sink's half current while the circuit's is read at `fire` at mid-supply.
 
 ## Against the operating-range sweeps
 
-`scripts/datasheet.py plot` evaluates the model with each corner's block figures from `doc/data/model.csv` at every input of the rate sweep (`make rate`, flat extraction of the drawn neuron) and writes both side by side into `doc/data/model_vs_rate.csv` and `doc/data/model_vs_threshold.csv`. This comparison is recorded and not gated.
+`scripts/datasheet.py plot` evaluates the model with each corner's block figures from `doc/data/model.csv` at every input of the rate sweep (`make rate`, flat extraction of the drawn neuron) in both modes and writes both side by side into `doc/data/model_vs_rate.csv` and `doc/data/model_vs_threshold.csv`. This comparison is recorded and not gated.
 
-- Interval: against the rate sweep at commit 218a5b6 (`steer` = 0, membrane code 0110, with the block figures still from the layout of commit 69003d5 at membrane code 0111), the model is within −2.0 to +1.2 % at 60 nA of reset, from 10 to 60 nA of input, at every corner. At 120 nA of reset it is within −6.7 to +5.5 % from 10 to 120 nA; the largest gaps are +5.5 % at 10 nA and tt (45.7 against 43.3 us) and −6.7 % at 80 nA and ff_hot (9.0 against 9.6 us). The block figures all come from runs at 60 nA of reset. The model has no equations for `steer` = 1, so the steering mode's rows are not compared.
-- Threshold error, against the earlier sweep on the layout of commit 69003d5: within 2 mV of the sweep from 10 to 30 nA at tt and ss_cold, and within 3.2 mV at ff_hot. Beyond that the model reads low, so the comparator's delay is longer on steeper ramps than the fit at the corner's own slope gives: at 100 nA it predicts +99, +77 and +118 mV where the sweep reads +125, +93 and +159 mV (tt, ss_cold, ff_hot). At 120 nA and ss_cold the sweep's error falls back to +76 mV, against +100 mV from the model.
+- Interval, `steer` = 0: against the rate sweep at commit c41845e (membrane code 0110), the model is within +0.2 to +3.4 % at 60 nA of reset, from 10 to 60 nA of input, at every corner. At 120 nA of reset it is within −4.0 to +7.3 % from 10 to 120 nA. The largest gaps are +7.3 % at 10 nA and tt (45.93 against 42.82 us) and −4.0 % at 80 nA and ff_hot (9.10 against 9.47 us). The block figures all come from runs at 60 nA of reset, and at 120 nA the model is long at low input, where the `toff` term weighs 24 times.
+- Interval, `steer` = 1: at 60 nA of reset the model is within −4.5 to +3.2 % from 10 to 140 nA at every corner, with the largest gap at 100 nA and ff_hot (7.09 against 7.42 us). At 150 nA the circuit's interval drops at tt and ss_cold and the model reads +5.5 and +4.7 %. At 120 nA of reset it is within −1.9 to +8.2 % from 10 to 150 nA, long at low input as with `steer` = 0 (+8.2 % at 10 nA and tt, 46.91 against 43.37 us). Above 150 nA the model's interval is too long at every corner and reset, by 8.4 to 23.9 % at 200 nA and 32 to 142 % at 1 uA. The model lets the overshoot `In · ts` grow without bound, which at 1 uA would lift `mem` by 1.9, 1.5 and 2.2 V above `vthr` (tt, ss_cold, ff_hot). In the circuit the membrane stops near the synaptic mirror's compliance below vdd, and the rate sweep reads a threshold error of +0.75 to +1.0 V there. The two irregular points at 300 nA are not compared.
+- Threshold error, against the same sweep at 120 nA of reset and `steer` = 0: within 0.6 mV of the sweep from 10 to 30 nA at tt and ss_cold, and within 3.0 mV at ff_hot. Beyond that the model reads low, so the comparator's delay is longer on steeper ramps than the fit at the corner's own slope gives: at 100 nA it predicts +103.3, +81.0 and +120.5 mV where the sweep reads +129.4, +96.3 and +160.7 mV (tt, ss_cold, ff_hot). At 120 nA and ss_cold the sweep's error falls back to +83.8 mV, against +105.3 mV from the model.
 
 ## Steering mode
 
@@ -76,33 +78,35 @@ With `steer` = 1 the input is steered to ground from shortly after the decision 
 |---|---|
 | reset time | t1 = Cfb · vdd / (Irst + Ileak) |
 | interval | ISI = Cfb · vdd / In + t1 + ton + ts · In / (Irst + Ileak) + toff · (1 + (Irst + Ileak) / In) + late · Isyn / In |
-| membrane minimum | vthr − dV − ((Irst + Ileak) · toff + Ileak · late) / Ctot |
+| membrane minimum | vthr − dV − ((Irst + Ileak) · toff + Ileak · max(late, 0)) / Ctot |
 
-`ts` is the comparator's rising delay at the slope `In / Ctot` plus the steering run's delay from the stand-in to the input at half. The restore is the comparator's falling delay at `(Irst + Ileak) / Ctot` plus the steering run's restore delay, and `late` is the restore less `toff`, so the comparator's part cancels. The leak during `ton − ts` is left out because it is under 1 % of the interval. The driver's ton and toff at `steer` = 1 agree with those at `steer` = 0 to within 6 ns at every corner, so both modes take them from the driver run. Note that `ts` is negative at tt and ss_cold on the schematic, because the comparator decides 35 mV below `vthr` on slow ramps. The equation still holds when the rising crossing is taken on the extended ramp.
+`ts` is the comparator's rising delay at the slope `In / Ctot` plus the steering run's delay from the stand-in to the input at half. The restore is the comparator's falling delay at `(Irst + Ileak) / Ctot` plus the steering run's restore delay, and `late` is the restore less `toff`, so the comparator's part cancels and `late` does not depend on the input. An input that returns early (negative `late`) gives its charge back in the interval, but is left out of the membrane minimum, which then reads low. The leak during `ton − ts` is left out because it is under 1 % of the interval. The driver's ton and toff at `steer` = 1 agree with those at `steer` = 0 to within 5 ns at every corner, so both modes take them from the driver run. Note that `ts` is negative at low input (−2.1, −2.6 and −1.8 us at 10 nA), because the comparator decides 35 mV below `vthr` on slow ramps. The equation still holds when the rising crossing is taken on the extended ramp.
 
-The `late` term is 0.6 to 2.2 % of the interval at tt from 10 to 100 nA, so it is kept. At 30 nA it adds 0.15 us to 10.6 us.
+The `late` term is 0.8 to 2.4 % of the interval at tt from 10 to 100 nA and up to 5.6 % at ss_cold, where `late` is longest, so it is kept. At 30 nA and tt it adds 0.20 us to 12.31 us.
 
-The model bench runs the whole neuron in this mode at 10, 30 and 100 nA of input and 60 nA of reset. It starts `mem` at 0.65 V and runs for the time that the input takes to lift `mem` to `vthr`, plus 1 us, plus 3.3 intervals estimated from the charge balance with 1.5 us of delays. It reads the last interval. `steer_interval_error_N_pct` is the model's interval against that one, and rows `model_steer_interval_10na`, `_30na` and `_100na` of `signoff/neuron.toml` hold it within ±10 % at every corner. The figures below come from `signoff sim signoff/neuron.toml model --corner C --schematic`, all blocks and the neuron from the schematic, because the steering block is not drawn yet.
+The model bench runs the whole neuron in this mode at 10, 30 and 100 nA of input and 60 nA of reset. It starts `mem` at 0.65 V and runs for the time that the input takes to lift `mem` to `vthr`, plus 1 us, plus 3.3 intervals estimated from the charge balance with 4 us of delays, which covers the reset of the overshoot at 100 nA. It reads the last interval. `steer_interval_error_N_pct` is the model's interval against that one, and rows `model_steer_interval_10na`, `_30na` and `_100na` of `signoff/neuron.toml` hold it within ±10 % at every corner. The figures below come from the same `make datasheet` run as the Results above (commit 45789be, circuit of commit c41845e), with every block from its own extraction and the neuron from the flat extraction of the drawn neuron.
 
-| figure, schematic | tt | ss_cold | ff_hot |
+| figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| steer_interval_error_10_pct | +1.11 | +0.66 | +0.69 |
-| steer_interval_error_30_pct | +3.03 | +2.25 | +3.12 |
-| steer_interval_error_100_pct | +4.70 | +3.93 | +6.10 |
-| interval at 10 nA, model and circuit | 38.55, 38.13 us | 42.09, 41.82 us | 34.26, 34.02 us |
-| interval at 30 nA, model and circuit | 10.62, 10.31 us | 11.46, 11.21 us | 9.57, 9.28 us |
-| interval at 100 nA, model and circuit | 5.92, 5.65 us | 6.23, 5.99 us | 5.53, 5.21 us |
-| change between the last two circuit intervals, 10, 30, 100 nA | 1.27, 0.53, 0.25 % | 0.22, 0.03, 0.00 % | 2.26, 1.31, 0.57 % |
-| ts at 30 nA (model) | −0.069 us | −0.185 us | +0.037 us |
-| restore after the falling crossing at 30 nA (model) | 0.244 us | 0.306 us | 0.135 us |
-| late at 30 nA (model) | 0.124 us | 0.185 us | 0.032 us |
-| reset time t1 at 30 nA (model) | 2.73 us | 2.93 us | 2.47 us |
-| steering run, steer and restore delay | 0.123, 0.184 us | 0.091, 0.238 us | 0.171, 0.091 us |
+| steer_interval_error_10_pct | +2.16 | +1.05 | +1.80 |
+| steer_interval_error_30_pct | +2.96 | +2.21 | +2.59 |
+| steer_interval_error_100_pct | −2.56 | −0.52 | −4.52 |
+| interval at 10 nA, model and circuit | 43.26, 42.35 us | 46.95, 46.46 us | 39.23, 38.54 us |
+| interval at 30 nA, model and circuit | 12.31, 11.95 us | 13.24, 12.95 us | 11.37, 11.08 us |
+| interval at 100 nA, model and circuit | 7.39, 7.58 us | 7.76, 7.80 us | 7.09, 7.42 us |
+| change between the last two circuit intervals, 10, 30, 100 nA | 0.54, 0.10, 0.07 % | under 0.01 % at each | 1.29, 0.26, 0.26 % |
+| ts at 30 nA (model) | +0.219 us | +0.067 us | +0.338 us |
+| restore after the falling crossing (model) | 0.415 us | 0.671 us | 0.266 us |
+| late (model) | 0.166 us | 0.410 us | 0.036 us |
+| reset time t1 (model) | 2.91 us | 3.10 us | 2.68 us |
+| membrane minimum at 30 nA (model) | 0.204 V | 0.231 V | 0.202 V |
+| steering run, steer and restore delay | 0.193, 0.249 us | 0.147, 0.492 us | 0.249, 0.122 us |
+| steering run, driver ton and toff | 0.439, 0.084 us | 0.371, 0.083 us | 0.576, 0.087 us |
 
-The circuit has not quite settled in three intervals at 10 nA. A run of seven intervals at tt (the bench's own deck run longer, outside the bench) reads 38.13 us for the third interval and 38.32, 38.40, 38.41 and 38.49 us for the next four, so the figure that the bench reads is about 0.9 % short. The model is long at every input and corner by 0.24 to 0.42 us. That excess is 0.7 to 1.1 % of the interval at 10 nA and 3.9 to 6.1 % at 100 nA. A tt run at 100 nA with the block currents metered (outside the bench) shows where the excess comes from. The reset sink turns on at 85 nA and falls to 58 nA over the 3 us of the reset, while the DC sweep gives 60.7 to 61.9 nA over that swing. The sink therefore takes its charge about 0.2 us sooner than the model expects. The same run puts the model's `ts` and `late` within about 20 ns of the circuit's. The interval at `steer` = 0 carries the same excess at 30 nA.
+The model is long at 10 and 30 nA at every corner, by 0.49 to 0.92 us at 10 nA and 0.29 to 0.35 us at 30 nA, and short at 100 nA, by 0.04 to 0.34 us. At 10 nA the circuit has not quite settled in three intervals at tt and ff_hot, where its last two intervals differ by 0.54 and 1.29 %. The short reading at 100 nA agrees with the rate sweep, where the model reads short between about 100 and 140 nA at 60 nA of reset at every corner (above). Its cause has not been traced on the extraction.
 
 ## Planted faults
 
 `tests/faults/feedback_bits_reversed.patch` wires the feedback code bus in reverse order in `layout/feedback_array.py`, so at code 1010 the array drives 50 fF. It is a layout fault, and CI checks it on the neuron bench's kick row (`feedback_kick`, a transistor row), not on a figure of the model. In the CI run of commit 489d0d7 its fault run reads a kick share of 0.116 to 0.125 over the three corners (neuron bench, flat extraction, against 0.2 to 0.3), as the third round of the design review (R21) quotes it. When the fault was added at commit 09fb641, before the neuron was drawn, the model bench on a patched copy gave Cfb = 53.6 fF and a kick share of 0.127 at tt, with the model still within +3.3 % of the circuit. That run was not recorded and has not been repeated on the drawn neuron.
 
-`tests/faults/reset_unit_missing.patch` leaves the fourth lower output unit of the reset mirror out of `cells/reset_sink.spice` and draws it as a dummy on `vss` in `layout/reset_sink.py`, so LVS still matches (8 devices in `signoff run signoff/reset_sink.toml` on a patched copy) and the cell keeps its row, tracks and labels. The `model_reset_current` row holds the model bench's `ireset_na`, the reset current over the reset swing, to 54 to 66 nA, the 4:1 copy of 15 nA within 10 %. The model bench reads 61.3, 62.3 and 60.6 nA unpatched and 49.1, 50.3 and 48.1 nA on a patched copy (tt, ss_cold, ff_hot, `signoff sim signoff/neuron.toml model`, blocks from their own extraction). On the patched copy the model still follows the circuit, with an interval of 16.65 against 16.49 us at tt (+0.96 %). Three units give more than three quarters of the current because the upper devices then run at a lower current density than the reference's upper device. The lower units' drains then sit at 45.8 mV against 37.4 mV at the reference's, where the lower devices are not yet saturated in weak inversion, while unpatched they sit at 38.7 mV (operating point of the model bench's mirror deck at `mem` = 0.8 V, tt, extracted reset sink).
+`tests/faults/reset_unit_missing.patch` leaves the fourth lower output unit of the reset mirror out of `cells/reset_sink.spice` and draws it as a dummy on `vss` in `layout/reset_sink.py`, so LVS still matches (8 devices in `signoff run signoff/reset_sink.toml` on a patched copy) and the cell keeps its row, tracks and labels. The `model_reset_current` row holds the model bench's `ireset_na`, the reset current over the reset swing, to 54 to 66 nA, the 4:1 copy of 15 nA within 10 %. When the fault was added at commit 8470a45, with membrane code 0111 as the test setting, the model bench read 61.3, 62.3 and 60.6 nA unpatched and 49.1, 50.3 and 48.1 nA on a patched copy (tt, ss_cold, ff_hot, `signoff sim signoff/neuron.toml model`, blocks from their own extraction). The unpatched figures in `make datasheet` at commit 45789be, at membrane code 0110, are 61.3, 62.4 and 60.7 nA. On the patched copy the model still follows the circuit, with an interval of 16.65 against 16.49 us at tt (+0.96 %). Three units give more than three quarters of the current because the upper devices then run at a lower current density than the reference's upper device. The lower units' drains then sit at 45.8 mV against 37.4 mV at the reference's, where the lower devices are not yet saturated in weak inversion, while unpatched they sit at 38.7 mV (operating point of the model bench's mirror deck at `mem` = 0.8 V, tt, extracted reset sink).

@@ -2,7 +2,7 @@
 
 The neuron's interval is set by the driven feedback capacitance, the supply and the net currents in its two phases, so it depends on the input in a way that a single test point does not show. The reset phase lasts `Cfb · vdd / (Irst − In)`, which makes the interval shortest near `In = Irst / 2` and lets `fire` latch high once `In` reaches `Irst`. With the input steering on (`steer` = 1) the input is kept off `mem` during the reset phase, and neither limit applies. The codes set the size of the kick, and with it how far the membrane swings around `vthr`. The two sweeps below map both limits, and the datasheet's operating rule and code table are taken from them.
 
-Every figure here comes from `signoff sim` on the flat Magic extraction (capacitance only) of the drawn neuron. The rate sweep was run at commit 218a5b6, on the neuron with its input steering block and at membrane code 0110. The code sweep was run on the layout of commit 69003d5, before the steering block was drawn and with membrane code 0111 as the test setting, and has not been rerun since. The tables are also kept as CSV files in `doc/data/` (`rate.csv`, `rate_summary.csv`, `codes.csv`), which `make rate` and `make codes` copy there, each with a first line that names its generator and the runs it read.
+Every figure here comes from `signoff sim` on the flat Magic extraction (capacitance only) of the drawn neuron. The rate sweep was run at commit c41845e, on the present layout with its input steering block and at membrane code 0110. The code sweep is older. It was run on the layout of commit 69003d5, before the steering block was drawn and with membrane code 0111 as the test setting, and it has not been rerun on the present layout. The tables are also kept as CSV files in `doc/data/` (`rate.csv`, `rate_summary.csv`, `codes.csv`), which `make rate` and `make codes` copy there, each with a first line that names its generator and the runs it read.
 
 ## How a point is measured
 
@@ -19,62 +19,60 @@ A run also stops once the membrane has moved by less than 1 mV in 10 us. With `s
 
 ## Rate against input
 
-The rate bench runs the test codes of `benches/fixture.spice` (membrane 0110, feedback 1010), a 5 nA leak and `vthr` = 0.7 V, with the input `Isyn` from 5 nA to 1 uA at reset currents of 60 and 120 nA, once in each mode of the `steer` pin. The net charging current is `In = Isyn − 5 nA`. Each run writes its mode into the `steer` column of `rate.csv`, and `scripts/sweep_tables.py` prints one set of tables per mode into `build/rate.md`. The tables below were made by `make rate JOBS=3` at commit 218a5b6, which runs
+The rate bench runs the test codes of `benches/fixture.spice` (membrane 0110, feedback 1010), a 5 nA leak and `vthr` = 0.7 V, with the input `Isyn` from 5 nA to 1 uA at reset currents of 60 and 120 nA, once in each mode of the `steer` pin. The net charging current is `In = Isyn − 5 nA`. Each run writes its mode into the `steer` column of `rate.csv`, and `scripts/sweep_tables.py` prints one set of tables per mode into `build/rate.md`. The tables below were made by `make rate RATE_CORNERS=tt,ss_cold,ff_hot JOBS=3` at commit c41845e (12 runs of 19 points), which runs
 
 ```
 signoff sim signoff/neuron.toml rate --corner tt,ss_cold,ff_hot --at reset=60,120 --at steer=0,1 -j 3 --out build/rate
 python3 scripts/sweep_tables.py rate build/rate --note "made by make rate ..."
 ```
 
-and took 15.0 minutes of wall time on 3 cores (12 runs of 19 points, each run 3.1 to 4.6 minutes).
-
 ### Steady interval (us), reset 60 nA
 
 | input (nA) | tt, steer 0 | ss_cold, steer 0 | ff_hot, steer 0 | tt, steer 1 | ss_cold, steer 1 | ff_hot, steer 1 |
 |---|---|---|---|---|---|---|
 | 5 | silent | silent | silent | silent | silent | silent |
-| 10 | 42.4 | 45.9 | 38.6 | 43.6 | 48.3 | 39.1 |
-| 15 | 23.7 | 25.4 | 21.7 | 24.2 | 26.8 | 21.7 |
-| 20 | 17.9 | 19.0 | 16.5 | 17.8 | 19.7 | 15.9 |
-| 30 | 14.2 | 14.8 | 13.3 | 12.7 | 14.1 | 11.4 |
-| 40 | 14.4 | 14.8 | 13.8 | 10.7 | 11.8 | 9.6 |
-| 50 | 18.6 | 18.4 | 18.4 | 9.6 | 10.6 | 8.7 |
-| 60 | 40.0 | 35.6 | 43.0 | 9.0 | 9.9 | 8.3 |
-| 70 | latched | latched | latched | 8.7 | 9.4 | 8.0 |
-| 80 | latched | latched | latched | 8.5 | 9.1 | 7.9 |
-| 100 | latched | latched | latched | 8.3 | 8.8 | 7.9 |
-| 120 | latched | latched | latched | 8.3 | 8.7 | 7.8 |
-| 130 | latched | latched | latched | 8.3 | 8.8 | 7.7 |
-| 140 | latched | latched | latched | 8.4 | 8.8 | 7.7 |
-| 150 | latched | latched | latched | 8.4 | 8.8 | 7.6 |
-| 200 | latched | latched | latched | 7.8 | 8.7 | 7.3 |
-| 300 | latched | latched | latched | 7.4 | 7.9 | 7.1 |
-| 500 | latched | latched | latched | 9.1 | 8.2 | 7.0 |
-| 1000 | latched | latched | latched | 9.3 | 10.5 | 7.0 |
+| 10 | 42.1 | 45.6 | 38.3 | 42.3 | 46.5 | 38.4 |
+| 15 | 23.6 | 25.3 | 21.5 | 23.2 | 25.4 | 21.2 |
+| 20 | 17.8 | 18.9 | 16.3 | 16.9 | 18.4 | 15.5 |
+| 30 | 14.0 | 14.7 | 13.1 | 11.9 | 13.0 | 11.0 |
+| 40 | 14.3 | 14.7 | 13.6 | 9.9 | 10.7 | 9.2 |
+| 50 | 18.4 | 18.3 | 18.2 | 8.9 | 9.5 | 8.4 |
+| 60 | 39.5 | 35.3 | 42.5 | 8.3 | 8.8 | 7.9 |
+| 70 | latched | latched | latched | 7.9 | 8.4 | 7.7 |
+| 80 | latched | latched | latched | 7.8 | 8.1 | 7.6 |
+| 100 | latched | latched | latched | 7.6 | 7.8 | 7.4 |
+| 120 | latched | latched | latched | 7.5 | 7.7 | 7.3 |
+| 130 | latched | latched | latched | 7.4 | 7.6 | 7.3 |
+| 140 | latched | latched | latched | 7.3 | 7.6 | 7.2 |
+| 150 | latched | latched | latched | 6.9 | 7.2 | 7.1 |
+| 200 | latched | latched | latched | 6.5 | 6.2 | 6.9 |
+| 300 | latched | latched | latched | 7.7 | 7.6 | 7.3 |
+| 500 | latched | latched | latched | 9.7 | 9.3 | 7.3 |
+| 1000 | latched | latched | latched | 10.1 | 11.3 | 7.2 |
 
 ### Steady interval (us), reset 120 nA
 
 | input (nA) | tt, steer 0 | ss_cold, steer 0 | ff_hot, steer 0 | tt, steer 1 | ss_cold, steer 1 | ff_hot, steer 1 |
 |---|---|---|---|---|---|---|
 | 5 | silent | silent | silent | silent | silent | silent |
-| 10 | 43.3 | 47.0 | 41.4 | 44.8 | 49.7 | 43.2 |
-| 15 | 23.2 | 24.9 | 21.7 | 24.1 | 26.8 | 22.8 |
-| 20 | 16.5 | 17.7 | 15.3 | 17.3 | 19.2 | 16.1 |
-| 30 | 11.4 | 12.0 | 10.6 | 11.9 | 13.2 | 10.8 |
-| 40 | 9.4 | 9.8 | 8.9 | 9.6 | 10.7 | 8.7 |
-| 50 | 8.6 | 8.9 | 8.3 | 8.4 | 9.3 | 7.5 |
-| 60 | 8.4 | 8.6 | 8.3 | 7.6 | 8.5 | 6.9 |
-| 70 | 8.8 | 8.8 | 8.7 | 7.1 | 7.9 | 6.5 |
-| 80 | 9.5 | 9.4 | 9.6 | 6.8 | 7.5 | 6.2 |
-| 100 | 13.7 | 13.0 | 14.1 | 6.4 | 7.0 | 6.0 |
-| 120 | 39.7 | 31.4 | 47.2 | 6.2 | 6.8 | 5.8 |
-| 130 | latched | latched | latched | 6.2 | 6.7 | 5.8 |
-| 140 | latched | latched | latched | 6.2 | 6.6 | 5.7 |
-| 150 | latched | latched | latched | 6.1 | 6.6 | 5.6 |
-| 200 | latched | latched | latched | 5.9 | 6.5 | 5.2 |
-| 300 | latched | latched | latched | 5.3 | 6.0 | 4.8 |
-| 500 | latched | latched | latched | 5.8 | 6.0 (irregular) | 4.6 |
-| 1000 | latched | latched | latched | 5.9 | 6.4 | 4.6 |
+| 10 | 42.8 | 46.6 | 41.4 | 43.4 | 47.6 | 42.9 |
+| 15 | 22.9 | 24.7 | 21.6 | 23.1 | 25.3 | 22.6 |
+| 20 | 16.3 | 17.5 | 15.2 | 16.4 | 17.9 | 15.9 |
+| 30 | 11.2 | 11.9 | 10.5 | 11.0 | 12.1 | 10.6 |
+| 40 | 9.3 | 9.7 | 8.8 | 8.8 | 9.6 | 8.4 |
+| 50 | 8.5 | 8.8 | 8.1 | 7.6 | 8.3 | 7.3 |
+| 60 | 8.3 | 8.5 | 8.1 | 6.9 | 7.5 | 6.6 |
+| 70 | 8.7 | 8.7 | 8.6 | 6.4 | 6.9 | 6.2 |
+| 80 | 9.4 | 9.3 | 9.5 | 6.1 | 6.5 | 5.9 |
+| 100 | 13.5 | 12.8 | 13.9 | 5.8 | 6.0 | 5.6 |
+| 120 | 39.1 | 30.9 | 46.4 | 5.6 | 5.8 | 5.5 |
+| 130 | latched | latched | latched | 5.5 | 5.7 | 5.4 |
+| 140 | latched | latched | latched | 5.4 | 5.6 | 5.3 |
+| 150 | latched | latched | latched | 5.4 | 5.6 | 5.3 |
+| 200 | latched | latched | latched | 4.6 | 4.8 | 4.8 |
+| 300 | latched | latched | latched | 4.8 (irregular) | 4.0 (irregular) | 4.8 |
+| 500 | latched | latched | latched | 5.9 | 5.7 | 4.7 |
+| 1000 | latched | latched | latched | 6.1 | 6.9 | 4.6 |
 
 ### Threshold error (mV), reset 60 nA
 
@@ -85,20 +83,20 @@ and took 15.0 minutes of wall time on 3 cores (12 runs of 19 points, each run 3.
 | 15 | -20 | -22 | -17 | -20 | -22 | -17 |
 | 20 | -13 | -16 | -9 | -13 | -16 | -8 |
 | 30 | 2 | -4 | 9 | 2 | -4 | 10 |
-| 40 | 19 | 10 | 30 | 19 | 10 | 29 |
-| 50 | 37 | 24 | 56 | 36 | 24 | 53 |
-| 60 | 59 | 40 | 83 | 53 | 38 | 79 |
-| 70 | latched | latched | latched | 72 | 51 | 104 |
-| 80 | latched | latched | latched | 92 | 65 | 129 |
-| 100 | latched | latched | latched | 130 | 92 | 171 |
-| 120 | latched | latched | latched | 166 | 119 | 203 |
-| 130 | latched | latched | latched | 183 | 133 | 215 |
-| 140 | latched | latched | latched | 198 | 147 | 226 |
-| 150 | latched | latched | latched | 209 | 161 | 233 |
-| 200 | latched | latched | latched | 163 | 187 | 229 |
-| 300 | latched | latched | latched | 129 | 101 | 307 |
-| 500 | latched | latched | latched | 340 | 107 | 492 |
-| 1000 | latched | latched | latched | 680 | 316 | 544 |
+| 40 | 19 | 10 | 30 | 19 | 9 | 29 |
+| 50 | 37 | 24 | 56 | 36 | 23 | 53 |
+| 60 | 59 | 40 | 82 | 56 | 38 | 80 |
+| 70 | latched | latched | latched | 76 | 52 | 105 |
+| 80 | latched | latched | latched | 97 | 67 | 130 |
+| 100 | latched | latched | latched | 133 | 97 | 168 |
+| 120 | latched | latched | latched | 162 | 123 | 196 |
+| 130 | latched | latched | latched | 170 | 134 | 206 |
+| 140 | latched | latched | latched | 168 | 142 | 213 |
+| 150 | latched | latched | latched | 139 | 115 | 214 |
+| 200 | latched | latched | latched | 121 | 48 | 209 |
+| 300 | latched | latched | latched | 285 | 211 | 370 |
+| 500 | latched | latched | latched | 536 | 416 | 696 |
+| 1000 | latched | latched | latched | 992 | 748 | 868 |
 
 ### Threshold error (mV), reset 120 nA
 
@@ -107,59 +105,63 @@ and took 15.0 minutes of wall time on 3 cores (12 runs of 19 points, each run 3.
 | 5 | silent | silent | silent | silent | silent | silent |
 | 10 | -27 | -28 | -26 | -27 | -28 | -26 |
 | 15 | -20 | -22 | -17 | -20 | -22 | -17 |
-| 20 | -13 | -16 | -9 | -13 | -16 | -8 |
+| 20 | -13 | -16 | -9 | -13 | -16 | -9 |
 | 30 | 2 | -4 | 9 | 2 | -4 | 9 |
-| 40 | 18 | 9 | 28 | 19 | 10 | 29 |
-| 50 | 36 | 23 | 52 | 35 | 24 | 49 |
-| 60 | 56 | 38 | 80 | 52 | 38 | 70 |
-| 70 | 78 | 54 | 105 | 68 | 51 | 94 |
-| 80 | 97 | 71 | 128 | 85 | 64 | 118 |
-| 100 | 130 | 96 | 162 | 121 | 90 | 164 |
-| 120 | 140 | 87 | 182 | 159 | 116 | 208 |
-| 130 | latched | latched | latched | 177 | 129 | 225 |
-| 140 | latched | latched | latched | 193 | 142 | 238 |
-| 150 | latched | latched | latched | 207 | 155 | 250 |
-| 200 | latched | latched | latched | 234 | 213 | 271 |
-| 300 | latched | latched | latched | 162 | 192 | 288 |
-| 500 | latched | latched | latched | 302 | 204 (irregular) | 476 |
-| 1000 | latched | latched | latched | 673 | 250 | 541 |
+| 40 | 18 | 9 | 28 | 18 | 9 | 29 |
+| 50 | 36 | 23 | 51 | 35 | 23 | 49 |
+| 60 | 56 | 38 | 80 | 52 | 37 | 71 |
+| 70 | 78 | 55 | 104 | 69 | 50 | 95 |
+| 80 | 97 | 71 | 128 | 87 | 64 | 119 |
+| 100 | 129 | 96 | 161 | 125 | 90 | 164 |
+| 120 | 139 | 84 | 181 | 160 | 118 | 205 |
+| 130 | latched | latched | latched | 176 | 132 | 220 |
+| 140 | latched | latched | latched | 191 | 145 | 232 |
+| 150 | latched | latched | latched | 203 | 157 | 241 |
+| 200 | latched | latched | latched | 122 | 110 | 235 |
+| 300 | latched | latched | latched | 236 (irregular) | 15 (irregular) | 336 |
+| 500 | latched | latched | latched | 533 | 385 | 677 |
+| 1000 | latched | latched | latched | 1003 | 749 | 870 |
 
 ### Shortest interval and latch
 
 | corner | reset (nA) | steer | input of the shortest interval (nA) | shortest interval (us) | smallest latching input (nA) |
 |---|---|---|---|---|---|
-| tt | 60 | 0 | 30 | 14.2 | 70 |
-| tt | 120 | 0 | 60 | 8.4 | 130 |
-| ss_cold | 60 | 0 | 40 | 14.8 | 70 |
-| ss_cold | 120 | 0 | 60 | 8.6 | 130 |
-| ff_hot | 60 | 0 | 30 | 13.3 | 70 |
-| ff_hot | 120 | 0 | 60 | 8.3 | 130 |
-| tt | 60 | 1 | 300 | 7.4 | none up to 1 uA |
-| tt | 120 | 1 | 300 | 5.3 | none up to 1 uA |
-| ss_cold | 60 | 1 | 300 | 7.9 | none up to 1 uA |
-| ss_cold | 120 | 1 | 300 | 6.0 | none up to 1 uA |
-| ff_hot | 60 | 1 | 1000 | 7.0 | none up to 1 uA |
+| tt | 60 | 0 | 30 | 14.0 | 70 |
+| tt | 120 | 0 | 60 | 8.3 | 130 |
+| ss_cold | 60 | 0 | 40 | 14.7 | 70 |
+| ss_cold | 120 | 0 | 60 | 8.5 | 130 |
+| ff_hot | 60 | 0 | 30 | 13.1 | 70 |
+| ff_hot | 120 | 0 | 60 | 8.1 | 130 |
+| tt | 60 | 1 | 200 | 6.5 | none up to 1 uA |
+| tt | 120 | 1 | 200 | 4.6 | none up to 1 uA |
+| ss_cold | 60 | 1 | 200 | 6.2 | none up to 1 uA |
+| ss_cold | 120 | 1 | 200 | 4.8 | none up to 1 uA |
+| ff_hot | 60 | 1 | 200 | 6.9 | none up to 1 uA |
 | ff_hot | 120 | 1 | 1000 | 4.6 | none up to 1 uA |
+
+The shortest interval is taken over the points that fire regularly, so the two irregular points at 300 nA are left out.
 
 ### With `steer` = 0
 
-The interval is shortest where the equations put it, at `Isyn` = 35 nA for a 60 nA reset and 65 nA for 120 nA. At 60 nA reset the 30 and 40 nA points lie within 0.5 us of each other at every corner, so the minimum is flat and the grid cannot place it closer. Past the minimum the rate falls with the input: at 60 nA reset and tt the interval grows from 14.2 us at 30 nA to 40.0 us at 60 nA. The neuron therefore keeps a rising rate only while `Irst ≥ 2 · In`, which is the datasheet's operating rule.
+The interval is shortest where the equations put it, at `Isyn` = 35 nA for a 60 nA reset and 65 nA for 120 nA. At 60 nA reset the 30 and 40 nA points lie within 0.5 us of each other at every corner, so the minimum is flat and the grid cannot place it closer. Past the minimum the rate falls with the input: at 60 nA reset and tt the interval grows from 14.0 us at 30 nA to 39.5 us at 60 nA. The neuron therefore keeps a rising rate only while `Irst ≥ 2 · In`, which is the datasheet's operating rule.
 
-`fire` latches at the first grid point with `In ≥ Irst` (70 nA of input for a 60 nA reset, 130 nA for 120 nA) at every corner, and stays latched up to 1 uA. One grid point below, with only 5 nA of net reset current, the neuron still fires every 31 to 47 us. The grid brackets the latch between 60 and 70 nA, and between 120 and 130 nA, of input.
+`fire` latches at the first grid point with `In ≥ Irst` (70 nA of input for a 60 nA reset, 130 nA for 120 nA) at every corner, and stays latched up to 1 uA. One grid point below, with only 5 nA of net reset current, the neuron still fires every 31 to 46 us. The grid brackets the latch between 60 and 70 nA, and between 120 and 130 nA, of input.
 
-At low input the interval grows slightly with the reset current (42.4 against 43.3 us at 10 nA and tt, 38.6 against 41.4 us at ff_hot). This is the `toff · (1 + Ir / In)` term of the interval equation, which weighs 12 times at 60 nA and 24 times at 120 nA.
+At low input the interval grows slightly with the reset current (42.1 against 42.8 us at 10 nA and tt, 38.3 against 41.4 us at ff_hot). This is the `toff · (1 + Ir / In)` term of the interval equation, which weighs 12 times at 60 nA and 24 times at 120 nA.
 
-The threshold error depends on the input and not on the reset, because it is set by the slope of the rising ramp. It runs from −27 mV at 10 nA to +140 mV at 120 nA at tt, and to +182 mV at ff_hot. It stays within ±40 mV from 10 to 50 nA of input at tt and ss_cold and from 10 to 40 nA at ff_hot. At ss_cold the 60 nA point reads +40.2 and +38.5 mV at the two resets, at the limit. The silent point at 5 nA has `In` = 0.
+The threshold error depends on the input and not on the reset, because it is set by the slope of the rising ramp. It runs from −27 mV at 10 nA to +139 mV at 120 nA at tt, and to +181 mV at ff_hot. It stays within ±40 mV from 10 to 50 nA of input at tt and ss_cold and from 10 to 40 nA at ff_hot. At ss_cold the 60 nA point reads +40.2 and +38.4 mV at the two resets, at the limit. The silent point at 5 nA has `In` = 0.
 
 ### With `steer` = 1
 
-The synaptic current is steered to `vss` from shortly after the decision until `fire` falls, so the reset phase no longer slows down as the input grows, and no point latches at any corner or reset up to 1 uA. The rate rises with the input up to 300 nA at tt and ss_cold, at both resets. Above 300 nA the interval grows again, at 60 nA of reset from 7.4 to 9.3 us at tt and from 7.9 to 10.5 us at ss_cold by 1 uA. At ff_hot the interval is still falling at 1 uA, but slowly: from 300 nA to 1 uA it shortens from 7.1 to 7.0 us at 60 nA of reset and from 4.8 to 4.6 us at 120 nA. So the input of the shortest interval, where the rate stops rising, is 300 nA at tt and ss_cold and lies at or beyond 1 uA at ff_hot.
+The synaptic current is steered to `vss` from shortly after the decision until `fire` falls, so the reset phase no longer slows down as the input grows, and no point latches at any corner or reset up to 1 uA. The rate rises with the input up to 200 nA at tt and ss_cold at both resets, and at ff_hot at 60 nA of reset. Above 200 nA the interval grows again, at 60 nA of reset from 6.5 to 10.1 us at tt and from 6.2 to 11.3 us at ss_cold by 1 uA, while at ff_hot it stays between 6.9 and 7.3 us. At ff_hot and 120 nA of reset the interval is still falling at 1 uA, but slowly, from 4.8 us at 200 nA to 4.6 us. So the input of the shortest interval, where the rate stops rising, is 200 nA except at ff_hot and 120 nA of reset, where it lies at or beyond 1 uA.
 
-The curve is not smooth on the way up. At 60 nA of reset, tt and ss_cold, the interval stays within 1 % from 100 to 150 nA (8.3 to 8.4 us at tt, where it grows by 1.0 % from 120 to 150 nA) and then falls again toward 300 nA. The threshold error moves with it. Up to 60 nA of input it follows the `steer` = 0 values, and at tt and 60 nA of reset it climbs to +209 mV at 150 nA and then falls to +129 mV at 300 nA, although the ramp is twice as steep. The comparator therefore decides sooner after the crossing at 300 nA, and less input overshoots the threshold before the switch acts. At tt and ss_cold the error at 300 nA is below its value at 200 nA at both resets. Above 300 nA the error climbs to +250 to +680 mV at 1 uA over the corners and resets, and at tt and ss_cold the overshoot that the reset must remove lengthens the interval again.
+The curve is not smooth on the way up. At 60 nA of reset, tt and ss_cold, the interval shortens by only 3.9 and 2.7 % from 100 to 140 nA, and then by 11 and 18 % from 140 to 200 nA. At 120 nA of reset it drops by 16 and 13 % from 150 to 200 nA. The threshold error moves with it. Up to 50 nA of input it follows the `steer` = 0 values within 3 mV. At tt and 60 nA of reset it climbs to +170 mV at 130 nA and then falls to +121 mV at 200 nA, although the ramp is steeper, and at ss_cold it peaks at +142 mV at 140 nA and falls to +48 mV at 200 nA. At 120 nA of reset it falls from +203 to +122 mV at tt and from +157 to +110 mV at ss_cold between 150 and 200 nA. The comparator therefore decides sooner after the crossing at 200 nA, and less input overshoots the threshold before the switch acts. At ff_hot the error levels off between 150 and 200 nA, near +210 mV at 60 nA of reset and +240 mV at 120 nA. Above 200 nA the error climbs at every corner, to +748 to +1003 mV at 1 uA, which puts `mem` within 0.1 to 0.4 V of vdd at the decision. At tt and ss_cold the overshoot that the reset must remove lengthens the interval again.
 
-At low input the steering mode is slightly slower. At 10 nA its interval is 1.5 to 5.7 % longer than with `steer` = 0. It is the faster mode from 30 nA of input at 60 nA of reset, and from 60 nA at 120 nA of reset, at every corner. One point is irregular: at ss_cold, 120 nA of reset and 500 nA its three intervals differ by 11 %. Its neighbours at 300 nA and 1 uA fire regularly.
+At low input the steering mode is slightly slower. At 10 nA its interval is 0.4 to 3.6 % longer than with `steer` = 0. It is the faster mode from 20 nA of input at 60 nA of reset, and from 40 nA at 120 nA of reset, at every corner. Two points are irregular: at 120 nA of reset and 300 nA, the three intervals differ by 5.6 % at tt and 8.5 % at ss_cold. Their neighbours at 200 and 500 nA fire regularly.
 
 ## Codes and threshold
+
+This is the older sweep, from the layout of commit 69003d5 at membrane code 0111, and it has not been rerun on the present layout.
 
 The code bench runs the test input (`Isyn` = 30 nA, leak 5 nA) at reset 60 and 120 nA and at `vthr` = 0.5, 0.7 and 0.9 V. It steps every membrane code at feedback code 1010, and every feedback code from 0001 to 1111 at membrane code 0111. A pair is valid when it fires regularly, its membrane minimum stays above 0.1 V and `vthr` plus the kick (in volts) stays below vdd − 0.3 V. The tables were made by `make codes CODES_CORNERS=tt,ss_cold,ff_hot JOBS=4`, which runs
 
@@ -198,7 +200,9 @@ and took 22.5 minutes on 4 cores (18 runs of 30 points). `make codes` runs tt al
 
 Every point fired, and all but two fired regularly. The intervals of feedback code 0001 at ss_cold, 60 nA reset and `vthr` = 0.5 V, and of membrane code 0000 at ff_hot, 120 nA and 0.9 V, differ by more than 5 %, so both are listed as irregular and not valid.
 
-The membrane limit bounds the codes at low `vthr` and at the larger reset, and the `vthr` + kick limit bounds them at 0.9 V, most at ss_cold, where vdd − 0.3 V is only 1.32 V. At the test setting (0111, 1010) the membrane minimum at `vthr` = 0.5 V is 0.112, 0.107 and 0.143 V at 60 nA of reset (tt, ss_cold, ff_hot), but 0.086, 0.083 and 0.093 V at 120 nA, so the test setting is valid at 0.7 and 0.9 V over the whole reset range, and at 0.5 V only up to 60 nA of reset. Note that the minimum does not move one for one with `vthr` between 0.5 and 0.7 V (0.112 against 0.249 V at tt), so the valid range of `vthr` below 0.7 V cannot be interpolated from these three thresholds.
+The membrane limit bounds the codes at low `vthr` and at the larger reset, and the `vthr` + kick limit bounds them at 0.9 V, most at ss_cold, where vdd − 0.3 V is only 1.32 V. At the sweep's own test setting (0111, 1010) the membrane minimum at `vthr` = 0.5 V is 0.112, 0.107 and 0.143 V at 60 nA of reset (tt, ss_cold, ff_hot), but 0.086, 0.083 and 0.093 V at 120 nA, so that setting is valid at 0.7 and 0.9 V over the whole reset range, and at 0.5 V only up to 60 nA of reset. Note that the minimum does not move one for one with `vthr` between 0.5 and 0.7 V (0.112 against 0.249 V at tt), so the valid range of `vthr` below 0.7 V cannot be interpolated from these three thresholds.
+
+The present test setting, membrane code 0110, gives a larger kick. In this sweep it is valid at 0.7 V at every corner and reset, and at 0.9 V everywhere except ss_cold at 60 nA of reset, where `vthr` plus the kick exceeds vdd − 0.3 V by about 1 mV. At 0.5 V its membrane minimum is 0.098, 0.091 and 0.129 V at 60 nA of reset and 0.071, 0.068 and 0.079 V at 120 nA, so it is valid there only at ff_hot and 60 nA of reset. These limits come from the older layout and may move when the sweep is rerun.
 
 Over every corner, reset and threshold the kick runs from 0.024 of vdd at feedback code 0001 to 0.372 at 1111, and from 0.175 to 0.367 over the membrane codes. The interval barely follows the membrane code, because `Ctot` cancels from it, and grows with the feedback code from 2.6 to 21.4 us. The threshold error at the test input stays within −13 to +36 mV over every code, threshold, reset and corner. It is largest for the smallest membrane codes, whose smaller `Ctot` makes the ramp steeper, and at ff_hot, and it is larger at `vthr` = 0.5 V than at 0.7 or 0.9 V.
 
