@@ -1,4 +1,4 @@
-* spike driver turn-on delay into its fire load
+* spike driver turn-on delay into its fire load and the input steering on out1
 
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
@@ -34,6 +34,14 @@ xfeedback vload 0 mem fire cf0 cf1 cf2 cf3 feedback_array
 xmembrane 0 mem cm0 cm1 cm2 cm3 membrane_array
 Vmem_hold mem_hold 0 0.7
 Rmem_hold mem mem_hold 1G
+
+* input steering on out1, steer high, with its mirror at 30 nA into a held mem
+Isyn isyn 0 30n
+Rsyn isyn 0 1T
+xsynapse vdd isyn synapse_out synapse_mirror
+Rsteer vload steer 1k
+xsteering vdd 0 synapse_out steer_mem steer out1 istarve_p input_steering
+Vsteer_mem steer_mem 0 0.7
 
 * spike load on its own supply
 xload spike 0 0 vspike vspike spike_load sky130_fd_sc_hd__inv_1
