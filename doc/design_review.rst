@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the neuron was reviewed before any circuit was built, by reviewers who had only the specification and the plan. A second review of the plan later added two cases (S1 and S2), a review of the first cut and of the layout plan added R10 to R20, and a review of the drawn neuron, its operating envelope and the architecture beyond the specification added R21 to R33. Each row gives the failing case that was shown, its severity, the fix that went into the design or the reason for none, and the test or run that covers it, with its latest result. The neuron's rows are from the CI run of ``signoff run`` at commit 489d0d7, simulated from the flat extraction of the drawn neuron. The model's figures at ss_cold and ff_hot and its fitted block parameters are from ``make datasheet`` (model bench at three corners, recorded in ``doc/data/model.csv``), and the block figures from ``signoff sim`` of the block testbenches at the corner named, on the schematic or the extraction as each cell says. A result that says in work belongs to a fix that is being built. Pending means that the part is not built yet and stands in ``signoff/pending`` under the key given.
+The plan of the neuron was reviewed before any circuit was built, by reviewers who had only the specification and the plan. A second review of the plan later added two cases (S1 and S2), a review of the first cut and of the layout plan added R10 to R20, and a review of the drawn neuron, its operating envelope and the architecture beyond the specification added R21 to R33. Each row gives the failing case that was shown, its severity, the fix that went into the design or the reason for none, and the test or run that covers it, with its latest result. The results of R1 to R20, S1 and S2 quote the CI run of ``signoff run`` at commit 489d0d7, before the input steering was drawn and while membrane code 0111 was the test setting, and have not been copied again from a later run. The results of R21 to R33 quote the CI run at commit CI_COMMIT, whose rows of the specification are all met with the present design (README). Both runs simulate the flat extraction of the drawn neuron. The model's figures at ss_cold and ff_hot and its fitted block parameters are from ``make datasheet`` (model bench at three corners, recorded in ``doc/data/model.csv``), and the block figures from ``signoff sim`` of the block testbenches at the corner named, on the schematic or the extraction as each cell says. A result that says in work belongs to a fix that is being built. Pending means that the part is not built yet and stands in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -116,22 +116,22 @@ The plan of the neuron was reviewed before any circuit was built, by reviewers w
      - No circuit fault is caught on a figure of the model. The three planted faults are one circuit fault (a feedback transmission-gate PMOS gated by its bit) and two layout faults (a membrane unit typed into the wrong bit, and the feedback code bus reversed in the array's layout script). The last was declared as the fault that moves a model figure, but its entry fails the neuron's feedback_kick row, a transistor row, and CI runs it on that row only.
      - High
      - A second circuit fault, made in the schematic and the drawing alike so that LVS still matches: one lower output unit of the reset mirror left out. A row on the reset current that the model bench prints (model_reset_current) catches it. The reversed feedback bits stay as the layout fault.
-     - The fault entry of the missing reset unit fails model_reset_current in CI. In work.
+     - The fault run of the missing reset unit reads 48.1 to 50.3 nA on model_reset_current against 54 to 66 nA, caught at every corner (CI run), while the design reads 61.3, 62.4 and 60.7 nA (tt, ss_cold, ff_hot). A fifth fault, the steering nor gate's series pfet gated by steer, is caught by steer_no_latch (no completed fire cycle at tt and 60 nA of reset).
    * - R22
      - Twelve document figures disagreed with the run they cite (CI run of 489d0d7 and doc/data): the power-up settling of R8, the supply shift of S2, the reset mirror current, the comparator's comment on its late decision, the half units of R13, the planted fault's kick in the model document, the CI time, two figures and the kick span of the operating range, the README's fault attribution, the corner crossings described as run on this version although they predate the redrawn comparator, and model figures from make datasheet labelled as CI figures. Three CSV files had no generator line.
      - Medium
      - Every figure names its run and is copied from it, stale tables name the commit they were run on, and scripts/sweep_tables.py writes a generator line into each CSV file that it makes.
-     - A figure-by-figure comparison of the README, the datasheet, the model, the operating range, the corner crossings, this table and signoff/pending against the closing CI run. tests/test_generated_data.py checks the generator lines. In work.
+     - The README, the datasheet's results and signoff/pending were copied from the CI run at commit CI_COMMIT, the datasheet's model, rate and curve figures from make datasheet at commit 45789be and make rate at commit c41845e, each labelled. The code sweep and the corner crossings were not rerun and name the commits they were run at. tests/test_generated_data.py checks the generator lines.
    * - R23
      - The failure log put a 14 mV shift of the nominal threshold on the top level. At tt without mismatch the flat extraction gives +1.93 mV, the leaves extracted with the top level a schematic +2.38 mV, and every block a schematic −11.92 mV, so the top level moves it by −0.45 mV (13.5 fF more on mem +3.2 mV, 0.41 fF more on cmp_out −1.2 mV). Without the comparator's own wiring the flat extraction gives −15.5 mV, with 6.7 mV from the 4.89 fF on cmp_out (1.8 mV/fF) and 3.9 mV from the 6.5 fF on stage1.
      - Medium
      - The failure log and the comparator_mismatch entry of signoff/pending give the shift to the comparator's own wiring.
-     - The three threshold runs at tt without mismatch, made by the design review on copies of the netlist and not by a bench of the project. In work.
+     - The three threshold runs at tt without mismatch, made by the design review on copies of the netlist and not by a bench of the project. The failure log and the comparator_mismatch entry now say so.
    * - R24
      - Eleven measurement functions lack the tests that the specification asks for. kick_disagreement and interval_error_pct have none, so a swapped sign passes. rising_kick_share has no sign or failure test, decision_delays no failure test and one order only, and false_fires, release_time and steady_kick_share no garbled-input test. The measurements inside the model bench's decks (ramp error, edge times, ton, toff, the noise bisection), the readers and unit scaling of scripts/datasheet.py, and scripts/sweep_tables.py have none.
      - Medium
      - Each gets a known-answer case tight enough to catch a factor of 2 or a swapped sign, unequal values in both orders where it picks a worst, and a garbled input that must fail.
-     - pytest (tests/test_measure.py, tests/test_model.py, tests/test_datasheet.py, tests/test_sweep_tables.py). In work.
+     - pytest (tests/test_measure.py, tests/test_model.py, tests/test_datasheet.py, tests/test_sweep_tables.py), 159 tests in the CI run, the steering measurements included. The tests of the functions listed here were each checked, while they were written, to fail under a planted slip (about 50 slips in all: swapped signs, doubled values, swapped edges, a dropped max, wrong unit scales).
    * - R25
      - ton misses its budget at ff_hot and the peak current misses its budget everywhere. At ff_hot and 60 nA reset ton is 762 ns: 128 ns to cmp_out at mid-supply, 288 ns to inv1's output at mid-supply (inv1 trips late against its hold current) and 346 ns for inv2 to lift fire. The peak (1.45 uA at tt) comes as fire falls at 86 V/us through the unstarved inv2 pull-down, with 408 nA in the starved pull-ups, 281 nA in the comparator, 173 nA in the feedback array's n-well, 95 nA in its complement inverters and 105 nA in the synapse.
      - Medium
@@ -156,7 +156,7 @@ The plan of the neuron was reviewed before any circuit was built, by reviewers w
      - Steering from fire leaves the rate folding back above about 150 nA. With the input steered from a delay ts after the crossing, ISI = Cfb·vdd/In + Cfb·vdd/(Irst + Ileak) + ton + ts·In/(Irst + Ileak) + toff·(1 + (Irst + Ileak)/In), and the rate peaks at In = sqrt((Cfb·vdd + toff·(Irst + Ileak))·(Irst + Ileak)/ts). That is 130 to 160 nA at 60 nA of reset with ts = ton, and 210 to 320 nA when steered from inv1's output. Steering gates starved like the spike driver would draw up to 200 nA on inv1's edge.
      - High for the steering mode
      - The input is steered from inv1's output, and the steering gates' edge current (30 nA at most) is counted in the peak budget.
-     - Steering rows in signoff/neuron.toml: the rate rising by 2 % or more a step up to 150 nA at 60 and 120 nA of reset, no latch at 300 nA and 1 uA, the power bench's peak and the model's interval, all in steering mode. In work.
+     - Steering rows in signoff/neuron.toml, all met in the CI run: the smallest rate rise a step is 3.3, 5.3 and 2.6 % at 60 nA of reset and 2.9, 3.6 and 4.0 % at 120 nA (tt, ss_cold, ff_hot), at least 5 fire cycles complete in 60 us at 300 nA and 1 uA, the peak supply current is 1.16, 1.05 and 1.54 uA, and the model's interval is within −4.5 to +3.0 % at 10, 30 and 100 nA. The steering gate is starved by two 10 nA unit copies and one of about 6 nA. The input is steered 213 ns after the comparator output's mid-supply crossing at 150 nA and tt (steering bench on the extraction); the first drawing took 510 ns and missed the rate row (failure log). make rate finds the shortest interval at 200 nA of input at tt and ss_cold.
    * - R30
      - The stated energy levers cannot reach 2 pJ. At 120 nA of reset each nA of static current costs 20 fJ per spike and the kick 0.32 pJ. The plan's static current is 135 nA (3.07 pJ), and with the comparator at 74 to 80 nA and only the reset and leak references copied up 10:1, 107 to 113 nA remain (2.5 to 2.6 pJ).
      - Medium
@@ -176,7 +176,7 @@ The plan of the neuron was reviewed before any circuit was built, by reviewers w
      - The main command fails on a fresh clone. With an empty HOME, make neuron stops after 1 s with "there is no file build/gds/neuron.gds", because the neuron's benches run its extraction and nothing builds the layout first. make check builds it, so CI never sees this.
      - Medium
      - make neuron and make bench build the layout that they simulate before they run.
-     - make neuron on a fresh clone, once. In work.
+     - make neuron and make bench depend on make layout. make neuron on a fresh clone with an empty HOME, once before the stop.
    * - S1
      - The whole neuron is never extracted or LVS-checked, so the rows the specification gives as extracted pass on estimated wires. An extra 3 fF on cmp_out adds about 5.6 mV of threshold error, and a swapped top-level connection would pass.
      - High

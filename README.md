@@ -21,27 +21,39 @@ With `steer` low this is the whole story, and every row of the specification is 
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) describes the neuron for its user, with the operating rules, the valid codes, the model's parameters and its curves. Every figure below comes from the CI run of `signoff run` on a clean clone of commit 489d0d7, simulated in ngspice from the flat Magic extraction (capacitance only) of the drawn neuron; no bench on the neuron runs a schematic. Threshold figures span 20 fixed-seed mismatch samples at each corner.
+The datasheet (`doc/datasheet.md`) describes the neuron for its user, with the operating rules, the valid codes, the model's parameters and its curves. Every figure below comes from the CI run of `signoff run` on a clean clone of commit CI_COMMIT, simulated in ngspice from the flat Magic extraction (capacitance only) of the drawn neuron; no bench on the neuron runs a schematic. Threshold figures span 20 fixed-seed mismatch samples at each corner. The specification's rows run with `steer` = 0.
 
 | row | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
-| threshold error | threshold | −11.7 to +10.8 mV | −17.3 to +5.2 mV | −5.2 to +17.7 mV | ±40 mV | met |
-| threshold shift, 1.62 to 1.98 V | supply | 2.5 to 3.5 mV | 2.2 to 3.1 mV | 3.1 to 4.1 mV | ±10 mV | met |
-| peak supply current | power | 1.50 uA | 1.46 uA | 1.52 uA | 2 uA | met |
-| average power, 30 nA in, 60 nA reset | power | 0.358 uW | | | 0.75 uW | met |
-| smallest interval fall, reset 40 to 120 nA | reset_sweep | 8.7 % | 8.5 % | 9.2 % | 1 % or more | met |
-| first-spike latency after a 2 to 30 nA step | step | 13.5 us | 14.9 us | 12.3 us | 20 us | met |
+| threshold error | threshold | −7.6 to +14.4 mV | −13.8 to +9.0 mV | −2.1 to +21.0 mV | ±40 mV | met |
+| threshold shift, 1.62 to 1.98 V | supply | 2.8 to 3.6 mV | 2.4 to 3.1 mV | 3.3 to 4.2 mV | ±10 mV | met |
+| peak supply current | power | 1.17 uA | 1.12 uA | 1.33 uA | 2 uA | met |
+| average power, 30 nA in, 60 nA reset | power | 0.360 uW | | | 0.75 uW | met |
+| smallest interval fall, reset 40 to 120 nA | reset_sweep | 8.5 % | 8.3 % | 9.0 % | 1 % or more | met |
+| first-spike latency after a 2 to 30 nA step | step | 13.3 us | 14.7 us | 12.3 us | 20 us | met |
 | spikes at 2 nA | step | 0 | 0 | 0 | 0 | met |
-| power-up settling, both membrane starts | powerup | 0.0044 % | 0.016 % | 0.0050 % | 2 % | met |
+| power-up settling, both membrane starts | powerup | 0.0094 % | 0.0026 % | 0.0016 % | 2 % | met |
 | spikes in 100 us | neuron | 7 | | | 5 or more | met |
-| feedback kick, share of vdd | neuron | 0.243 | 0.250 | 0.231 | 0.2 to 0.3 | met |
-| model interval against the circuit | model | +1.46 % | | | ±10 % | met |
-| false fires at power-up (project's own) | powerup | 0 | 0 | 0 | 0 | met |
-| energy per spike at 120 nA reset (stretch) | energy | 3.31 pJ | | | 2 pJ | missed, gates nothing |
+| feedback kick, share of vdd | neuron | 0.249 | 0.250 | 0.234 | 0.2 to 0.3 | met |
+| model interval against the circuit | model | +0.70 % | | | ±10 % | met |
+| energy per spike at 120 nA reset (stretch) | energy | 3.42 pJ | | | 2 pJ | missed, gates nothing |
 
-The drawn neuron's own configuration (`signoff/neuron_layout.toml`) adds DRC in KLayout and Magic, LVS of the whole cell, and its threshold without mismatch: +1.9, −4.2 and +8.7 mV. The test setting is membrane code 0111 with feedback code 1010; on the flat extraction at tt the charge bench gives 107.5 fF of driven feedback capacitance and 436.6 fF on the whole `mem` net at code 0111, a ratio of 0.2462, the nearest to a quarter (0.2547 at 0110; `signoff sim signoff/neuron.toml charge --corner tt`). The model bench's interval is 1.46 % longer than the circuit's at tt. At ss_cold and ff_hot, which CI does not run for this row, `make datasheet` gives 1.17 and 1.74 % (model against the flat extraction). The CI run took 4 min 10 s of wall time on 8 cores.
+The project's own rows run in the same configuration. The steering rows set `steer` = 1.
 
-Open items are listed in `signoff/pending`: the stretch row, and the design budgets that the drawn neuron still misses, none of them a row of the specification: the comparator's mismatch (sigma 6.7 to 7.0 mV against 3.5 mV) and ramp delay (31 mV from 12.5 to 62.5 mV/us against 18 mV, centred by the designed offset), `ton` at ff_hot (0.76 us against 0.6 us), the peak supply current (1.46 to 1.52 uA against a 1.1 uA budget), the `istarve_p` excursion of the drawn spike driver, and the agreement of the two kick readings (0.006 of vdd against 0.005). The same list holds the parts of the architecture beyond the specification that are not built yet, each with its failing case: the rework of `ton` and the peak current, quieter shared lines for a column, a power-up hold for slow supply ramps, the code table under mismatch, the energy levers, the column's cross-talk rows and a faster decision. The design review table (`doc/design_review.rst`), the failure log (`doc/failures.md`), the corner crossings (`doc/corners.md`), the operating range (`doc/operating_range.md`) and the model (`doc/model.md`) give the details.
+| row (project's own) | bench | tt | ss_cold | ff_hot | limit | status |
+|---|---|---|---|---|---|---|
+| false fires at power-up | powerup | 0 | 0 | 0 | 0 | met |
+| reset current taken by the model | model | 61.3 nA | 62.4 nA | 60.7 nA | 54 to 66 nA | met |
+| smallest rate rise a step, 10 to 150 nA, reset 60 nA | steer_rate | 3.3 % | 5.3 % | 2.6 % | 2 % or more | met |
+| the same at reset 120 nA | steer_rate | 2.9 % | 3.6 % | 4.0 % | 2 % or more | met |
+| completed `fire` cycles in 60 us at 300 nA and 1 uA, reset 60 nA | steer_latch | 6 | 5 | 8 | 3 or more | met |
+| the same at reset 120 nA | steer_latch | 9 | 8 | 12 | 3 or more | met |
+| peak supply current at the test setting | power | 1.16 uA | 1.05 uA | 1.54 uA | 2 uA | met |
+| model interval against the circuit at 10, 30 and 100 nA | model | +2.2, +3.0, −2.6 % | +1.0, +2.2, −0.5 % | +1.8, +2.6, −4.5 % | ±10 % | met |
+
+The drawn neuron's own configuration (`signoff/neuron_layout.toml`) adds DRC in KLayout and Magic, LVS of the whole cell, and its threshold without mismatch: +2.9, −3.2 and +9.1 mV. The test setting is membrane code 0110 with feedback code 1010. On the flat extraction at tt the charge bench gives 107.5 fF of driven feedback capacitance and 424.9 fF on the whole `mem` net at code 0110, a ratio of 0.2530, the nearest to a quarter (0.2446 at 0111; `signoff sim signoff/neuron.toml charge --corner tt` at commit eda5736). Code 0111 was the test setting until the input steering added about 2 fF to `mem`. The model bench's interval is 0.70 % longer than the circuit's at tt. At ss_cold and ff_hot, which CI does not run for this row, `make datasheet` gives 0.60 and 1.06 % (model against the flat extraction). The CI run took CI_TIME of wall time on 8 cores.
+
+Open items are listed in `signoff/pending`: the stretch row, and the design budgets that the drawn neuron still misses, none of them a row of the specification: the comparator's mismatch (sigma about 7 mV against 3.5 mV) and ramp delay (against 18 mV, centred by the designed offset), `ton` at ff_hot (0.85 us against 0.6 us), the peak supply current (1.12 to 1.33 uA against a 1.1 uA budget), the `istarve_p` excursion of the drawn spike driver, and the agreement of the two kick readings (0.009 of vdd against 0.005). The same list holds the parts of the architecture beyond the specification that are not built yet, each with its failing case: the rework of `ton` and the peak current, quieter shared lines for a column, a power-up hold for slow supply ramps, the code table under mismatch, the energy levers, the column's cross-talk rows and a faster decision. The design review table (`doc/design_review.rst`), the failure log (`doc/failures.md`), the corner crossings (`doc/corners.md`), the operating range (`doc/operating_range.md`) and the model (`doc/model.md`) give the details.
 
 ## Using it
 
@@ -64,7 +76,7 @@ The reset current must exceed the net input current, or the neuron latches with 
 
 ## Layout
 
-Every leaf block is drawn by its own short `klayout.db` script in `layout/`, from the device primitives in `layout/primitives.py`, and has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone. `layout/neuron.py` places the eight block cells and draws the wires between them as straight segments: the spike driver stands on its end under the comparator's output, `mem` runs on met4 down the column of blocks that hang on it, away from `fire` and `spike`, and the supplies run on straps between the blocks' rails (`doc/layout_neuron.png`). The input path stands on end in a strip right of the spike driver, the steering block beside inv1 so that `decided_bar` stays short, and the synapse mirror below it. `mem`, `decided_bar` and `istarve_p` reach it across the driver on met4. The drawn neuron has its own configuration, `signoff/neuron_layout.toml`, with the same checks. Each passes with SIGNOFF PASS in the CI run above. The figures below are from the extracted cells. The comparator, spike driver and neuron rows and the comparator's and neuron's areas come from that run. The mirror and array rows were copied from their configurations' runs when the blocks were drawn (commits f429293 and de89aff), with the reset sink's ff_hot leakage and the areas of the reset sink, feedback array and spike driver taken again from the CI run of commit 276828f. Those cells have not changed since, except that the reset sink's switch went to l = 0.5 um at commit 5d146fd, after its tt and ss_cold leakage were read, and the spike driver's inner tracks were narrowed at commit 69003d5. Matched devices are separate instances, and every row of matched devices has dummies at its ends, tied so that LVS drops them.
+Every leaf block is drawn by its own short `klayout.db` script in `layout/`, from the device primitives in `layout/primitives.py`, and has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone. `layout/neuron.py` places the eight block cells and draws the wires between them as straight segments: the spike driver stands on its end under the comparator's output, `mem` runs on met4 down the column of blocks that hang on it, away from `fire` and `spike`, and the supplies run on straps between the blocks' rails (`doc/layout_neuron.png`). The input path stands on end in a strip right of the spike driver, the steering block beside inv1 so that `decided_bar` stays short, and the synapse mirror below it. `mem`, `decided_bar` and `istarve_p` reach it across the driver on met4. The drawn neuron has its own configuration, `signoff/neuron_layout.toml`, with the same checks. Each passes with SIGNOFF PASS in the CI run above, and the block figures below come from the extracted cells in that run, except the spike driver's row, whose bench gained the input steering as the load on inv1's output at commit eda5736 (`signoff run signoff/spike_driver.toml` at that commit). Matched devices are separate instances, and every row of matched devices has dummies at its ends, tied so that LVS drops them.
 
 - In each mirror the diode sits among its outputs in one row.
 - Both capacitor arrays place every bit's units point-symmetric about the centre, inside a ring of dummy units whose plates are tied to `vss` (the maps are at the top of each script). `mem` is the top plate on met4, and each bottom plate leaves its unit on lower metal to its switch, left of the membrane array, or to its driver, under the feedback array.
@@ -74,18 +86,19 @@ Every leaf block is drawn by its own short `klayout.db` script in `layout/`, fro
 
 | block | area | row | bench | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|
-| synapse_mirror | 105.8 um2 | gain error, `mem` from 0.1 V to vdd − 0.3 V | synapse | 0.68 % | 0.75 % | 0.59 % | 5 % |
+| synapse_mirror | 105.8 um2 | gain error into `mem` through the input steering at `steer` = 0, `mem` from 0.1 V to vdd − 0.3 V | synapse | 0.67 % | 0.75 % | 0.58 % | 5 % |
+| input_steering | 245.8 um2 | current into `mem` while steered away, share of the 30 nA before the decision | steering | 0.0037 % | 0.0031 % | 0.0047 % | 1 % |
 | leak_sink | 175.7 um2 | gain error, `mem` from 0.1 V to vdd − 0.3 V | leak | 1.86 % | 1.68 % | 2.32 % | 5 % |
 | reset_sink | 366.2 um2 | off-leakage into `mem` at vdd − 0.3 V, `fire` low | reset | 4.2 pA | 3.6 pA | 7.7 pA | 10 pA |
 | membrane_array | 1558.5 um2 | capacitance on `mem` at code 1000, charge over a 0.7 to 0.25 V step | membrane | 265.4 fF | 298.9 fF | 243.4 fF | 184 to 320 fF |
 | feedback_array | 1214.8 um2 | lower driven plate at code 1010, 100 ns after a 5 ns `fire` edge, over vdd | feedback | 1.00 | 1.00 | 1.00 | 0.99 or more |
-| spike_driver | 1505.4 um2 | `ton`, input at mid-supply to `fire` at mid-supply, into the drawn arrays and reset sink | driver | 0.45 us | 0.37 us | 0.57 us | 0.6 us |
+| spike_driver | 1505.4 um2 | `ton`, input at mid-supply to `fire` at mid-supply, into the drawn arrays, reset sink and input steering | driver | 0.47 us | 0.38 us | 0.599 us | 0.6 us |
 | comparator | 1164.0 um2 | ramp error at 62.5 mV/us from the saturated first stage, spike driver as load | ramp | 4.0 mV | 3.8 mV | 4.1 mV | ±18 mV |
-| neuron | 8365.8 um2 | threshold without mismatch, on the flat extraction (`signoff/neuron_layout.toml`) | neuron_threshold | +1.9 mV | −4.2 mV | +8.7 mV | ±40 mV |
+| neuron | 8626.5 um2 | threshold without mismatch, on the flat extraction (`signoff/neuron_layout.toml`) | neuron_threshold | +2.9 mV | −3.2 mV | +9.1 mV | ±40 mV |
 
-The blocks add up to about 6090 um2, and the drawn neuron is 8366 um2. At `mem` = 0.7 V the block benches of the first drawn mirrors gave 30.02, 5.010 and 60.41 nA at tt for settings of 30, 5 and 15 nA (60 nA after the 1:4 ratio; commit f429293, extracted). The reset sink's current at 0.7 V was not read again after its switch changed, and the model bench gives 61.32 nA for it averaged over the reset swing (`make datasheet`, tt). In the flat extraction of the drawn neuron (Magic, nominal) the whole `cmp_out` net carries 4.89 fF of wiring, 3.67 fF of it inside the comparator, and the comparator's first-stage node `stage1` carries 6.5 fF (the design review's third-round runs, R23). `make layout` draws every block and the whole neuron into `build/gds`, and `make pngs` plots them into `doc/` (`doc/layout_comparator.png`, for example).
+The blocks add up to about 6340 um2, and the drawn neuron is 8626 um2 (83.4 by 103.4 um); the strip right of the driver that holds the input path widened it by 2.5 um. The spike driver's row meets its 0.6 us with 0.6 ns to spare at ff_hot, and in the whole neuron `ton` is 0.85 us there (pending). `make layout` draws every block and the whole neuron into `build/gds`, and `make pngs` plots them into `doc/` (`doc/layout_comparator.png`, for example).
 
-Four planted faults are checked in each CI run, each a patch in `tests/faults/` that `signoff` applies to a copy of the project. Two are circuit slips made in the schematic and the drawing alike, so LVS still matches. The PMOS of each feedback transmission gate gated by its bit instead of the complement is caught by the feedback array's row, and a lower unit of the reset mirror left out (drawn as a dummy) is caught by `model_reset_current`, a row on the reset current that the model bench takes from the reset sink. Two are layout slips. A membrane unit typed into the wrong bit of the placement map is caught by LVS of the membrane array, and the feedback code bus wired in reverse order in the array's drawing is caught by the neuron's kick row.
+Five planted faults are checked in each CI run, each a patch in `tests/faults/` that `signoff` applies to a copy of the project. Three are circuit slips made in the schematic and the drawing alike, so LVS still matches. The PMOS of each feedback transmission gate gated by its bit instead of the complement is caught by the feedback array's row. A lower unit of the reset mirror left out (drawn as a dummy) is caught by `model_reset_current`, a row on the reset current that the model bench takes from the reset sink (48.1 to 50.3 nA in the CI run's fault run). The series pfet of the steering nor gate gated by `steer` instead of its complement is caught by `steer_no_latch` (no completed `fire` cycle at 300 nA and 1 uA at tt, four of six points outside), while it leaves every row at `steer` = 0 alone. Two are layout slips. A membrane unit typed into the wrong bit of the placement map is caught by LVS of the membrane array, and the feedback code bus wired in reverse order in the array's drawing is caught by the neuron's kick row (0.118 to 0.128).
 
 ## Layout of the project
 

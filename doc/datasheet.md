@@ -127,26 +127,31 @@ The supply must ramp up within a few microseconds. The comparator holds `cmp_out
 
 ## Results
 
-Every row below is from the CI run of `signoff run` at commit 489d0d7, with `signoff/neuron.toml` and, for the last row, `signoff/neuron_layout.toml`, simulated from the flat Magic extraction (capacitance only) of the drawn neuron. The run's notes name no schematic: every bench on `neuron` runs its extraction. Threshold figures span 20 fixed-seed mismatch samples at each corner.
+Every row below is from the CI run of `signoff run` at commit CI_COMMIT, with `signoff/neuron.toml` and, for the last row, `signoff/neuron_layout.toml`, simulated from the flat Magic extraction (capacitance only) of the drawn neuron. The run's notes name no schematic: every bench on `neuron` runs its extraction. Threshold figures span 20 fixed-seed mismatch samples at each corner. The specification's rows run with `steer` = 0, and the steering rows with `steer` = 1.
 
 | row | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
-| threshold error, 20 mismatch samples | threshold | −11.7 to +10.8 mV | −17.3 to +5.2 mV | −5.2 to +17.7 mV | ±40 mV | met |
-| threshold shift, 1.62 to 1.98 V, 20 samples | supply | 2.5 to 3.5 mV | 2.2 to 3.1 mV | 3.1 to 4.1 mV | ±10 mV | met |
-| peak supply current | power | 1.50 uA | 1.46 uA | 1.52 uA | 2 uA | met |
-| average power, 30 nA in, 60 nA reset | power | 0.358 uW | | | 0.75 uW | met |
-| smallest interval fall, reset 40 to 120 nA | reset_sweep | 8.7 % | 8.5 % | 9.2 % | 1 % or more | met |
-| first-spike latency after a 2 to 30 nA step | step | 13.5 us | 14.9 us | 12.3 us | 20 us | met |
+| threshold error, 20 mismatch samples | threshold | −7.6 to +14.4 mV | −13.8 to +9.0 mV | −2.1 to +21.0 mV | ±40 mV | met |
+| threshold shift, 1.62 to 1.98 V, 20 samples | supply | 2.8 to 3.6 mV | 2.4 to 3.1 mV | 3.3 to 4.2 mV | ±10 mV | met |
+| peak supply current | power | 1.17 uA | 1.12 uA | 1.33 uA | 2 uA | met |
+| average power, 30 nA in, 60 nA reset | power | 0.360 uW | | | 0.75 uW | met |
+| smallest interval fall, reset 40 to 120 nA | reset_sweep | 8.5 % | 8.3 % | 9.0 % | 1 % or more | met |
+| first-spike latency after a 2 to 30 nA step | step | 13.3 us | 14.7 us | 12.3 us | 20 us | met |
 | spikes at 2 nA | step | 0 | 0 | 0 | 0 | met |
-| power-up settling, both membrane starts | powerup | 0.0044 % | 0.016 % | 0.0050 % | 2 % | met |
+| power-up settling, both membrane starts | powerup | 0.0094 % | 0.0026 % | 0.0016 % | 2 % | met |
 | spikes in 100 us | neuron | 7 | | | 5 or more | met |
-| feedback kick, share of vdd | neuron | 0.243 | 0.250 | 0.231 | 0.2 to 0.3 | met |
-| model interval against the circuit | model | +1.46 % | | | ±10 % | met |
-| false fires at power-up (the project's own row) | powerup | 0 | 0 | 0 | 0 | met |
-| energy per spike at 120 nA reset (stretch) | energy | 3.31 pJ | | | 2 pJ | missed, gates nothing |
-| threshold without mismatch (`signoff/neuron_layout.toml`) | neuron_threshold | +1.9 mV | −4.2 mV | +8.7 mV | ±40 mV | met |
+| feedback kick, share of vdd | neuron | 0.249 | 0.250 | 0.234 | 0.2 to 0.3 | met |
+| model interval against the circuit | model | +0.70 % | | | ±10 % | met |
+| energy per spike at 120 nA reset (stretch) | energy | 3.42 pJ | | | 2 pJ | missed, gates nothing |
+| false fires at power-up (project's own) | powerup | 0 | 0 | 0 | 0 | met |
+| reset current taken by the model (project's own) | model | 61.3 nA | 62.4 nA | 60.7 nA | 54 to 66 nA | met |
+| steering: smallest rate rise a step, 10 to 150 nA, reset 60 / 120 nA | steer_rate | 3.3 / 2.9 % | 5.3 / 3.6 % | 2.6 / 4.0 % | 2 % or more | met |
+| steering: completed `fire` cycles in 60 us at 300 nA and 1 uA, reset 60 / 120 nA | steer_latch | 6 / 9 | 5 / 8 | 8 / 12 | 3 or more | met |
+| steering: peak supply current at the test setting | power | 1.16 uA | 1.05 uA | 1.54 uA | 2 uA | met |
+| steering: model interval against the circuit at 10, 30, 100 nA | model | +2.2, +3.0, −2.6 % | +1.0, +2.2, −0.5 % | +1.8, +2.6, −4.5 % | ±10 % | met |
+| threshold without mismatch (`signoff/neuron_layout.toml`) | neuron_threshold | +2.9 mV | −3.2 mV | +9.1 mV | ±40 mV | met |
 
-The CI run took 4 min 10 s of wall time on 8 cores, for the tests, the layout of the seven blocks and the neuron, and `signoff run` on the nine configurations with their DRC, LVS, rows and three planted faults. In the same runs the membrane minimum at 120 nA of reset is 0.221, 0.254 and 0.205 V, `ton` is 0.50, 0.30 and 0.76 us and `toff` at most 0.16, 0.18 and 0.14 us (reset_sweep, tt, ss_cold, ff_hot), and the energy without the bias references is 2.01 pJ per spike. The design budgets that the drawn neuron still misses (the comparator's mismatch and ramp delay, `ton` at ff_hot, the 1.1 uA peak current budget, the `istarve_p` excursion and the agreement of the two kick readings) are listed in `signoff/pending` with their figures; none is a row of the specification.
+The CI run took CI_TIME of wall time on 8 cores, for the tests, the layout of the eight blocks and the neuron, and `signoff run` on the ten configurations with their DRC, LVS, rows and five planted faults. In the same runs the membrane minimum at 120 nA of reset is 0.204, 0.236 and 0.192 V, `ton` is 0.59, 0.36 and 0.85 us and `toff` at most 0.18, 0.19 and 0.15 us (reset_sweep, tt, ss_cold, ff_hot), and the energy without the bias references is 2.09 pJ per spike. The design budgets that the drawn neuron still misses (the comparator's mismatch and ramp delay, `ton` at ff_hot, the 1.1 uA peak current budget, the `istarve_p` excursion and the agreement of the two kick readings) are listed in `signoff/pending` with their figures; none is a row of the specification.
 
 ## Threshold against supply and interval against reset
 
