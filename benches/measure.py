@@ -315,12 +315,16 @@ def rate_rises_pct(intervals):
     return {(low, high): (intervals[low] / intervals[high] - 1) * 100 for low, high in zip(inputs, inputs[1:])}
 
 
-def fire_cycles(trace):
-    """Completed high phases of fire, as (rise, fall) pairs; a phase still high at the end is left out."""
+def fire_edges(trace):
+    """Rising and falling crossings of fire through mid-supply."""
     fire = trace["v(xn.fire)"]
     level = supply_of(trace) / 2
-    rises = crossings(trace.time, fire, level, "rise")
-    falls = crossings(trace.time, fire, level, "fall")
+    return crossings(trace.time, fire, level, "rise"), crossings(trace.time, fire, level, "fall")
+
+
+def fire_cycles(trace):
+    """Completed high phases of fire, as (rise, fall) pairs; a phase still high at the end is left out."""
+    rises, falls = fire_edges(trace)
     cycles = []
     for rise in rises:
         after = [fall for fall in falls if fall > rise]
@@ -355,10 +359,7 @@ def steady_kick_share(trace, edges=(2, 3, 4)):
     The reset ramp is taken from the high phase of fire, so at small feedback codes, where fire is high
     for about a microsecond, the ramp window shrinks to the later half of that phase.
     """
-    fire = trace["v(xn.fire)"]
-    level = supply_of(trace) / 2
-    rises = crossings(trace.time, fire, level, "rise")
-    falls = crossings(trace.time, fire, level, "fall")
+    rises, falls = fire_edges(trace)
     shares = []
     for edge in edges:
         if len(falls) < edge:
