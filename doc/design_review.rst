@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the neuron was reviewed before any circuit was built, by reviewers who had only the specification and the plan. A second review of the plan later added two cases (S1 and S2), a review of the first cut and of the layout plan added R10 to R20, and a review of the drawn neuron, its operating envelope and the architecture beyond the specification added R21 to R33. Each row gives the failing case that was shown, its severity, the fix that went into the design or the reason for none, and the test or run that covers it, with its latest result. The results of R1 to R20, S1 and S2 quote the CI run of ``signoff run`` at commit 489d0d7, before the input steering was drawn and while membrane code 0111 was the test setting, and have not been copied again from a later run. The results of R21 to R33 quote the CI run at commit CI_COMMIT, whose rows of the specification are all met with the present design (README). Both runs simulate the flat extraction of the drawn neuron. The model's figures at ss_cold and ff_hot and its fitted block parameters are from ``make datasheet`` (model bench at three corners, recorded in ``doc/data/model.csv``), and the block figures from ``signoff sim`` of the block testbenches at the corner named, on the schematic or the extraction as each cell says. A result that says in work belongs to a fix that is being built. Pending means that the part is not built yet and stands in ``signoff/pending`` under the key given.
+The plan of the neuron was reviewed before any circuit was built, by reviewers who had only the specification and the plan. A second review of the plan later added two cases (S1 and S2), a review of the first cut and of the layout plan added R10 to R20, and a review of the drawn neuron, its operating envelope and the architecture beyond the specification added R21 to R33. Each row gives the failing case that was shown, its severity, the fix that went into the design or the reason for none, and the test or run that covers it, with its latest result. The results of R1 to R20, S1 and S2 quote the CI run of ``signoff run`` at commit 489d0d7, before the input steering was drawn and while membrane code 0111 was the test setting, and have not been copied again from a later run. The results of R21 to R33 quote the CI run at commit b191a9b, whose rows of the specification are all met with the present design (README). Both runs simulate the flat extraction of the drawn neuron. The model's figures at ss_cold and ff_hot and its fitted block parameters are from ``make datasheet`` (model bench at three corners, recorded in ``doc/data/model.csv``), and the block figures from ``signoff sim`` of the block testbenches at the corner named, on the schematic or the extraction as each cell says. A result that says in work belongs to a fix that is being built. Pending means that the part is not built yet and stands in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The plan of the neuron was reviewed before any circuit was built, by reviewers w
      - Twelve document figures disagreed with the run they cite (CI run of 489d0d7 and doc/data): the power-up settling of R8, the supply shift of S2, the reset mirror current, the comparator's comment on its late decision, the half units of R13, the planted fault's kick in the model document, the CI time, two figures and the kick span of the operating range, the README's fault attribution, the corner crossings described as run on this version although they predate the redrawn comparator, and model figures from make datasheet labelled as CI figures. Three CSV files had no generator line.
      - Medium
      - Every figure names its run and is copied from it, stale tables name the commit they were run on, and scripts/sweep_tables.py writes a generator line into each CSV file that it makes.
-     - The README, the datasheet's results and signoff/pending were copied from the CI run at commit CI_COMMIT, the datasheet's model, rate and curve figures from make datasheet at commit 45789be and make rate at commit c41845e, each labelled. The code sweep and the corner crossings were not rerun and name the commits they were run at. tests/test_generated_data.py checks the generator lines.
+     - The README, the datasheet's results and signoff/pending were copied from the CI run at commit b191a9b, the datasheet's model, rate and curve figures from make datasheet at commit 45789be and make rate at commit c41845e, each labelled. The code sweep and the corner crossings were not rerun and name the commits they were run at. tests/test_generated_data.py checks the generator lines.
    * - R23
      - The failure log put a 14 mV shift of the nominal threshold on the top level. At tt without mismatch the flat extraction gives +1.93 mV, the leaves extracted with the top level a schematic +2.38 mV, and every block a schematic −11.92 mV, so the top level moves it by −0.45 mV (13.5 fF more on mem +3.2 mV, 0.41 fF more on cmp_out −1.2 mV). Without the comparator's own wiring the flat extraction gives −15.5 mV, with 6.7 mV from the 4.89 fF on cmp_out (1.8 mV/fF) and 3.9 mV from the 6.5 fF on stage1.
      - Medium

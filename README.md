@@ -21,7 +21,7 @@ With `steer` low this is the whole story, and every row of the specification is 
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) describes the neuron for its user, with the operating rules, the valid codes, the model's parameters and its curves. Every figure below comes from the CI run of `signoff run` on a clean clone of commit CI_COMMIT, simulated in ngspice from the flat Magic extraction (capacitance only) of the drawn neuron; no bench on the neuron runs a schematic. Threshold figures span 20 fixed-seed mismatch samples at each corner. The specification's rows run with `steer` = 0.
+The datasheet (`doc/datasheet.md`) describes the neuron for its user, with the operating rules, the valid codes, the model's parameters and its curves. Every figure below comes from the CI run of `signoff run` on a clean clone of commit b191a9b, simulated in ngspice from the flat Magic extraction (capacitance only) of the drawn neuron; no bench on the neuron runs a schematic. Threshold figures span 20 fixed-seed mismatch samples at each corner. The specification's rows run with `steer` = 0.
 
 | row | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The project's own rows run in the same configuration. The steering rows set `ste
 | peak supply current at the test setting | power | 1.16 uA | 1.05 uA | 1.54 uA | 2 uA | met |
 | model interval against the circuit at 10, 30 and 100 nA | model | +2.2, +3.0, −2.6 % | +1.0, +2.2, −0.5 % | +1.8, +2.6, −4.5 % | ±10 % | met |
 
-The drawn neuron's own configuration (`signoff/neuron_layout.toml`) adds DRC in KLayout and Magic, LVS of the whole cell, and its threshold without mismatch: +2.9, −3.2 and +9.1 mV. The test setting is membrane code 0110 with feedback code 1010. On the flat extraction at tt the charge bench gives 107.5 fF of driven feedback capacitance and 424.9 fF on the whole `mem` net at code 0110, a ratio of 0.2530, the nearest to a quarter (0.2446 at 0111; `signoff sim signoff/neuron.toml charge --corner tt` at commit eda5736). Code 0111 was the test setting until the input steering added about 2 fF to `mem`. The model bench's interval is 0.70 % longer than the circuit's at tt. At ss_cold and ff_hot, which CI does not run for this row, `make datasheet` gives 0.60 and 1.06 % (model against the flat extraction). The CI run took CI_TIME of wall time on 8 cores.
+The drawn neuron's own configuration (`signoff/neuron_layout.toml`) adds DRC in KLayout and Magic, LVS of the whole cell, and its threshold without mismatch: +2.9, −3.2 and +9.1 mV. The test setting is membrane code 0110 with feedback code 1010. On the flat extraction at tt the charge bench gives 107.5 fF of driven feedback capacitance and 424.9 fF on the whole `mem` net at code 0110, a ratio of 0.2530, the nearest to a quarter (0.2446 at 0111; `signoff sim signoff/neuron.toml charge --corner tt` at commit eda5736). Code 0111 was the test setting until the input steering added about 2 fF to `mem`. The model bench's interval is 0.70 % longer than the circuit's at tt. At ss_cold and ff_hot, which CI does not run for this row, `make datasheet` gives 0.60 and 1.06 % (model against the flat extraction). The CI run took 11 min 18 s of wall time on 8 cores.
 
 Open items are listed in `signoff/pending`: the stretch row, and the design budgets that the drawn neuron still misses, none of them a row of the specification: the comparator's mismatch (sigma about 7 mV against 3.5 mV) and ramp delay (against 18 mV, centred by the designed offset), `ton` at ff_hot (0.85 us against 0.6 us), the peak supply current (1.12 to 1.33 uA against a 1.1 uA budget), the `istarve_p` excursion of the drawn spike driver, and the agreement of the two kick readings (0.009 of vdd against 0.005). The same list holds the parts of the architecture beyond the specification that are not built yet, each with its failing case: the rework of `ton` and the peak current, quieter shared lines for a column, a power-up hold for slow supply ramps, the code table under mismatch, the energy levers, the column's cross-talk rows and a faster decision. The design review table (`doc/design_review.rst`), the failure log (`doc/failures.md`), the corner crossings (`doc/corners.md`), the operating range (`doc/operating_range.md`) and the model (`doc/model.md`) give the details.
 
@@ -76,7 +76,7 @@ The reset current must exceed the net input current, or the neuron latches with 
 
 ## Layout
 
-Every leaf block is drawn by its own short `klayout.db` script in `layout/`, from the device primitives in `layout/primitives.py`, and has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone. `layout/neuron.py` places the eight block cells and draws the wires between them as straight segments: the spike driver stands on its end under the comparator's output, `mem` runs on met4 down the column of blocks that hang on it, away from `fire` and `spike`, and the supplies run on straps between the blocks' rails (`doc/layout_neuron.png`). The input path stands on end in a strip right of the spike driver, the steering block beside inv1 so that `decided_bar` stays short, and the synapse mirror below it. `mem`, `decided_bar` and `istarve_p` reach it across the driver on met4. The drawn neuron has its own configuration, `signoff/neuron_layout.toml`, with the same checks. Each passes with SIGNOFF PASS in the CI run above, and the block figures below come from the extracted cells in that run, except the spike driver's row, whose bench gained the input steering as the load on inv1's output at commit eda5736 (`signoff run signoff/spike_driver.toml` at that commit). Matched devices are separate instances, and every row of matched devices has dummies at its ends, tied so that LVS drops them.
+Every leaf block is drawn by its own short `klayout.db` script in `layout/`, from the device primitives in `layout/primitives.py`, and has its own configuration of kind analog (`signoff/BLOCK.toml`) with DRC in KLayout and Magic, LVS and one row on the block alone. `layout/neuron.py` places the eight block cells and draws the wires between them as straight segments: the spike driver stands on its end under the comparator's output, `mem` runs on met4 down the column of blocks that hang on it, away from `fire` and `spike`, and the supplies run on straps between the blocks' rails (`doc/layout_neuron.png`). The input path stands on end in a strip right of the spike driver, the steering block beside inv1 so that `decided_bar` stays short, and the synapse mirror below it. `mem`, `decided_bar` and `istarve_p` reach it across the driver on met4. The drawn neuron has its own configuration, `signoff/neuron_layout.toml`, with the same checks. Each passes with SIGNOFF PASS in the CI run above, and the block figures below come from the extracted cells in that run. The spike driver's row has taken the input steering as the load on inv1's output since commit eda5736. Matched devices are separate instances, and every row of matched devices has dummies at its ends, tied so that LVS drops them.
 
 - In each mirror the diode sits among its outputs in one row.
 - Both capacitor arrays place every bit's units point-symmetric about the centre, inside a ring of dummy units whose plates are tied to `vss` (the maps are at the top of each script). `mem` is the top plate on met4, and each bottom plate leaves its unit on lower metal to its switch, left of the membrane array, or to its driver, under the feedback array.
@@ -113,7 +113,7 @@ Five planted faults are checked in each CI run, each a patch in `tests/faults/` 
 | `layout/` | `primitives.py`, the device primitives drawn with `klayout.db`, one script for each block, which writes `build/gds/BLOCK.gds`, and `neuron.py`, which places the eight block cells and wires them into `build/gds/neuron.gds` |
 | `scripts/` | `layout_png.py`, which plots a layout into `doc/layout_NAME.png`; `sweep_tables.py`, which tabulates the rate and code sweeps; `datasheet.py`, which records the datasheet's runs into `doc/data/` and plots its curves |
 | `doc/` | the datasheet (`datasheet.md`), the operating range (`operating_range.md`), the model (`model.md`), the design review table, the log of design failures, the corner crossings, the recorded sweep and model data (`doc/data/`, each file naming its generator) and the plots |
-| `tests/` | tests of `measure.py`, the model and the datasheet script, their input cases, and the planted faults (`tests/faults/`) |
+| `tests/` | tests of `measure.py`, the model, the model bench's measurements and the datasheet and sweep-table scripts, their input cases, and the planted faults (`tests/faults/`) |
 
 ## Building and checking
 
