@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the neuron was reviewed before any circuit was built, by reviewers who had only the specification and the plan. A second review of the plan later added two cases (S1 and S2), a review of the first cut and of the layout plan added R10 to R20, and a review of the drawn neuron, its operating envelope and the architecture beyond the specification added R21 to R33. Each row gives the failing case that was shown, its severity, the fix that went into the design or the reason for none, and the test or run that covers it, with its latest result. The results of R1 to R20, S1 and S2 quote the CI run of ``signoff run`` at commit 489d0d7, before the input steering was drawn and while membrane code 0111 was the test setting, and have not been copied again from a later run. The results of R21 to R33 quote the CI run at commit b191a9b, whose rows of the specification are all met with the present design (README). Both runs simulate the flat extraction of the drawn neuron. The model's figures at ss_cold and ff_hot and its fitted block parameters are from ``make datasheet`` (model bench at three corners, recorded in ``doc/data/model.csv``), and the block figures from ``signoff sim`` of the block testbenches at the corner named, on the schematic or the extraction as each cell says. A result that says in work belongs to a fix that is being built. Pending means that the part is not built yet and stands in ``signoff/pending`` under the key given.
+The plan of the neuron was reviewed before any circuit was built, by reviewers who had only the specification and the plan. A second review of the plan later added two cases (S1 and S2), a review of the first cut and of the layout plan added R10 to R20, and a review of the drawn neuron, its operating envelope and the architecture beyond the specification added R21 to R33. Each row gives the failing case that was shown, its severity, the fix that went into the design or the reason for none, and the test or run that covers it, with its latest result. The results of R1 to R20, S1 and S2 quote the CI run of ``signoff run`` at commit 489d0d7, before the input steering was drawn and while membrane code 0111 was the test setting, and have not been copied again from a later run. The results of R21 to R33 quote the CI run at commit e9879c5, whose rows of the specification are all met with the present design (README). Both runs simulate the flat extraction of the drawn neuron. The model's figures at ss_cold and ff_hot and its fitted block parameters are from ``make datasheet`` (model bench at three corners, recorded in ``doc/data/model.csv``), and the block figures from ``signoff sim`` of the block testbenches at the corner named, on the schematic or the extraction as each cell says. A result that says in work belongs to a fix that is being built. Pending means that the part is not built yet and stands in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The plan of the neuron was reviewed before any circuit was built, by reviewers w
      - Twelve document figures disagreed with the run they cite (CI run of 489d0d7 and doc/data): the power-up settling of R8, the supply shift of S2, the reset mirror current, the comparator's comment on its late decision, the half units of R13, the planted fault's kick in the model document, the CI time, two figures and the kick span of the operating range, the README's fault attribution, the corner crossings described as run on this version although they predate the redrawn comparator, and model figures from make datasheet labelled as CI figures. Three CSV files had no generator line.
      - Medium
      - Every figure names its run and is copied from it, stale tables name the commit they were run on, and scripts/sweep_tables.py writes a generator line into each CSV file that it makes.
-     - The README, the datasheet's results and signoff/pending were copied from the CI run at commit b191a9b, the datasheet's model, rate and curve figures from make datasheet at commit 45789be and make rate at commit c41845e, each labelled. The code sweep and the corner crossings were not rerun and name the commits they were run at. tests/test_generated_data.py checks the generator lines.
+     - The README, the datasheet's results and signoff/pending were copied from the CI run at commit e9879c5, the datasheet's model, rate and curve figures from make datasheet at commit 45789be and make rate at commit c41845e, each labelled. The code sweep and the corner crossings were not rerun and name the commits they were run at. tests/test_generated_data.py checks the generator lines.
    * - R23
      - The failure log put a 14 mV shift of the nominal threshold on the top level. At tt without mismatch the flat extraction gives +1.93 mV, the leaves extracted with the top level a schematic +2.38 mV, and every block a schematic −11.92 mV, so the top level moves it by −0.45 mV (13.5 fF more on mem +3.2 mV, 0.41 fF more on cmp_out −1.2 mV). Without the comparator's own wiring the flat extraction gives −15.5 mV, with 6.7 mV from the 4.89 fF on cmp_out (1.8 mV/fF) and 3.9 mV from the 6.5 fF on stage1.
      - Medium
@@ -131,7 +131,7 @@ The plan of the neuron was reviewed before any circuit was built, by reviewers w
      - Eleven measurement functions lack the tests that the specification asks for. kick_disagreement and interval_error_pct have none, so a swapped sign passes. rising_kick_share has no sign or failure test, decision_delays no failure test and one order only, and false_fires, release_time and steady_kick_share no garbled-input test. The measurements inside the model bench's decks (ramp error, edge times, ton, toff, the noise bisection), the readers and unit scaling of scripts/datasheet.py, and scripts/sweep_tables.py have none.
      - Medium
      - Each gets a known-answer case tight enough to catch a factor of 2 or a swapped sign, unequal values in both orders where it picks a worst, and a garbled input that must fail.
-     - pytest (tests/test_measure.py, tests/test_model.py, tests/test_datasheet.py, tests/test_sweep_tables.py), 159 tests in the CI run, the steering measurements included. The tests of the functions listed here were each checked, while they were written, to fail under a planted slip (about 50 slips in all: swapped signs, doubled values, swapped edges, a dropped max, wrong unit scales).
+     - pytest (tests/test_measure.py, tests/test_model.py, tests/test_datasheet.py, tests/test_sweep_tables.py), 162 tests in the CI run, the steering measurements and the steering block bench's in-deck measurements included. The tests of the functions listed here were each checked, while they were written, to fail under a planted slip (about 50 slips in all: swapped signs, doubled values, swapped edges, a dropped max, wrong unit scales).
    * - R25
      - ton misses its budget at ff_hot and the peak current misses its budget everywhere. At ff_hot and 60 nA reset ton is 762 ns: 128 ns to cmp_out at mid-supply, 288 ns to inv1's output at mid-supply (inv1 trips late against its hold current) and 346 ns for inv2 to lift fire. The peak (1.45 uA at tt) comes as fire falls at 86 V/us through the unstarved inv2 pull-down, with 408 nA in the starved pull-ups, 281 nA in the comparator, 173 nA in the feedback array's n-well, 95 nA in its complement inverters and 105 nA in the synapse.
      - Medium

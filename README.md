@@ -21,7 +21,7 @@ With `steer` low this is the whole story, and every row of the specification is 
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) describes the neuron for its user, with the operating rules, the valid codes, the model's parameters and its curves. Every figure below comes from the CI run of `signoff run` on a clean clone of commit b191a9b, simulated in ngspice from the flat Magic extraction (capacitance only) of the drawn neuron; no bench on the neuron runs a schematic. Threshold figures span 20 fixed-seed mismatch samples at each corner. The specification's rows run with `steer` = 0.
+The datasheet (`doc/datasheet.md`) describes the neuron for its user, with the operating rules, the valid codes, the model's parameters and its curves. Every figure below comes from the CI run of `signoff run` on a clean clone of commit e9879c5, simulated in ngspice from the flat Magic extraction (capacitance only) of the drawn neuron; no bench on the neuron runs a schematic. Threshold figures span 20 fixed-seed mismatch samples at each corner. The specification's rows run with `steer` = 0.
 
 | row | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The project's own rows run in the same configuration. The steering rows set `ste
 | peak supply current at the test setting | power | 1.16 uA | 1.05 uA | 1.54 uA | 2 uA | met |
 | model interval against the circuit at 10, 30 and 100 nA | model | +2.2, +3.0, −2.6 % | +1.0, +2.2, −0.5 % | +1.8, +2.6, −4.5 % | ±10 % | met |
 
-The drawn neuron's own configuration (`signoff/neuron_layout.toml`) adds DRC in KLayout and Magic, LVS of the whole cell, and its threshold without mismatch: +2.9, −3.2 and +9.1 mV. The test setting is membrane code 0110 with feedback code 1010. On the flat extraction at tt the charge bench gives 107.5 fF of driven feedback capacitance and 424.9 fF on the whole `mem` net at code 0110, a ratio of 0.2530, the nearest to a quarter (0.2446 at 0111; `signoff sim signoff/neuron.toml charge --corner tt` at commit eda5736). Code 0111 was the test setting until the input steering added about 2 fF to `mem`. The model bench's interval is 0.70 % longer than the circuit's at tt. At ss_cold and ff_hot, which CI does not run for this row, `make datasheet` gives 0.60 and 1.06 % (model against the flat extraction). The CI run took 11 min 18 s of wall time on 8 cores.
+The drawn neuron's own configuration (`signoff/neuron_layout.toml`) adds DRC in KLayout and Magic, LVS of the whole cell, and its threshold without mismatch: +2.9, −3.2 and +9.1 mV. The test setting is membrane code 0110 with feedback code 1010. On the flat extraction at tt the charge bench gives 107.5 fF of driven feedback capacitance and 424.9 fF on the whole `mem` net at code 0110, a ratio of 0.2530, the nearest to a quarter (0.2446 at 0111; `signoff sim signoff/neuron.toml charge --corner tt` at commit eda5736). Code 0111 was the test setting until the input steering added about 2 fF to `mem`. The model bench's interval is 0.70 % longer than the circuit's at tt. At ss_cold and ff_hot, which CI does not run for this row, `make datasheet` gives 0.60 and 1.06 % (model against the flat extraction). The CI run took 11 min 2 s of wall time on 8 cores.
 
 Open items are listed in `signoff/pending`: the stretch row, and the design budgets that the drawn neuron still misses, none of them a row of the specification: the comparator's mismatch (sigma about 7 mV against 3.5 mV) and ramp delay (against 18 mV, centred by the designed offset), `ton` at ff_hot (0.85 us against 0.6 us), the peak supply current (1.12 to 1.33 uA against a 1.1 uA budget), the `istarve_p` excursion of the drawn spike driver, and the agreement of the two kick readings (0.009 of vdd against 0.005). The same list holds the parts of the architecture beyond the specification that are not built yet, each with its failing case: the rework of `ton` and the peak current, quieter shared lines for a column, a power-up hold for slow supply ramps, the code table under mismatch, the energy levers, the column's cross-talk rows and a faster decision. The design review table (`doc/design_review.rst`), the failure log (`doc/failures.md`), the corner crossings (`doc/corners.md`), the operating range (`doc/operating_range.md`) and the model (`doc/model.md`) give the details.
 

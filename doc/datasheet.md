@@ -127,7 +127,7 @@ The supply must ramp up within a few microseconds. The comparator holds `cmp_out
 
 ## Results
 
-Every row below is from the CI run of `signoff run` at commit b191a9b, with `signoff/neuron.toml` and, for the last row, `signoff/neuron_layout.toml`, simulated from the flat Magic extraction (capacitance only) of the drawn neuron. The run's notes name no schematic: every bench on `neuron` runs its extraction. Threshold figures span 20 fixed-seed mismatch samples at each corner. The specification's rows run with `steer` = 0, and the steering rows with `steer` = 1.
+Every row below is from the CI run of `signoff run` at commit e9879c5, with `signoff/neuron.toml` and, for the last row, `signoff/neuron_layout.toml`, simulated from the flat Magic extraction (capacitance only) of the drawn neuron. The run's notes name no schematic: every bench on `neuron` runs its extraction. Threshold figures span 20 fixed-seed mismatch samples at each corner. The specification's rows run with `steer` = 0, and the steering rows with `steer` = 1.
 
 | row | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
@@ -151,7 +151,7 @@ Every row below is from the CI run of `signoff run` at commit b191a9b, with `sig
 | steering: model interval against the circuit at 10, 30, 100 nA | model | +2.2, +3.0, −2.6 % | +1.0, +2.2, −0.5 % | +1.8, +2.6, −4.5 % | ±10 % | met |
 | threshold without mismatch (`signoff/neuron_layout.toml`) | neuron_threshold | +2.9 mV | −3.2 mV | +9.1 mV | ±40 mV | met |
 
-The CI run took 11 min 18 s of wall time on 8 cores, for the tests, the layout of the eight blocks and the neuron, and `signoff run` on the ten configurations with their DRC, LVS, rows and five planted faults. In the same runs the membrane minimum at 120 nA of reset is 0.204, 0.236 and 0.192 V, `ton` is 0.59, 0.36 and 0.85 us and `toff` at most 0.18, 0.19 and 0.15 us (reset_sweep, tt, ss_cold, ff_hot), and the energy without the bias references is 2.09 pJ per spike. The design budgets that the drawn neuron still misses (the comparator's mismatch and ramp delay, `ton` at ff_hot, the 1.1 uA peak current budget, the `istarve_p` excursion and the agreement of the two kick readings) are listed in `signoff/pending` with their figures; none is a row of the specification.
+The CI run took 11 min 2 s of wall time on 8 cores, for the tests, the layout of the eight blocks and the neuron, and `signoff run` on the ten configurations with their DRC, LVS, rows and five planted faults. In the same runs the membrane minimum at 120 nA of reset is 0.204, 0.236 and 0.192 V, `ton` is 0.59, 0.36 and 0.85 us and `toff` at most 0.18, 0.19 and 0.15 us (reset_sweep, tt, ss_cold, ff_hot), and the energy without the bias references is 2.09 pJ per spike. The design budgets that the drawn neuron still misses (the comparator's mismatch and ramp delay, `ton` at ff_hot, the 1.1 uA peak current budget, the `istarve_p` excursion and the agreement of the two kick readings) are listed in `signoff/pending` with their figures; none is a row of the specification.
 
 ## Threshold against supply and interval against reset
 
