@@ -1,6 +1,6 @@
 # Integrate-and-fire neuron on sky130
 
-A sub-microwatt leaky integrate-and-fire neuron for always-on, event-driven sensor chips, built from sky130 transistors and MIM capacitors at 1.62 to 1.98 V and 0 to 70 C. A low-power two-stage comparator fires when the membrane crosses an explicit threshold pin `vthr`, and a programmable capacitive feedback array kicks the membrane up by about a quarter of the supply at that moment. The kick gives the loop its hysteresis, so the comparator decides once per crossing, and every edge after the first inverter is fast. No inverter ever sees the slow membrane ramp, so none burns crossing current, and the threshold follows the pin rather than a trip point.
+A sub-microwatt leaky integrate-and-fire neuron for always-on, event-driven sensor chips, built from sky130 transistors and MIM capacitors at 1.62 to 1.98 V and 0 to 70 C. A low-power two-stage comparator fires when the membrane crosses an explicit threshold pin `vthr`, and a programmable capacitive feedback array kicks the membrane up by about a quarter of the supply at that moment. The kick gives the loop its hysteresis, so the comparator decides once per crossing. No inverter sees the slow membrane ramp, and the threshold follows the pin rather than a trip point.
 
 ```
         isyn            ileak           ireset          icmp
@@ -27,7 +27,7 @@ The datasheet (`doc/datasheet.md`) describes the neuron for its user, with the o
 |---|---|---|---|---|---|---|
 | threshold error | threshold | −7.6 to +14.4 mV | −13.8 to +9.0 mV | −2.1 to +21.0 mV | ±40 mV | met |
 | threshold shift, 1.62 to 1.98 V | supply | 2.8 to 3.6 mV | 2.4 to 3.1 mV | 3.3 to 4.2 mV | ±10 mV | met |
-| peak supply current | power | 1.17 uA | 1.12 uA | 1.33 uA | 2 uA | met |
+| peak supply current of the neuron's supply, bias references included (the `spike` load on its own supply) | power | 1.17 uA | 1.12 uA | 1.33 uA | 2 uA | met |
 | average power, 30 nA in, 60 nA reset | power | 0.360 uW | | | 0.75 uW | met |
 | smallest interval fall, reset 40 to 120 nA | reset_sweep | 8.5 % | 8.3 % | 9.0 % | 1 % or more | met |
 | first-spike latency after a 2 to 30 nA step | step | 13.3 us | 14.7 us | 12.3 us | 20 us | met |
@@ -48,7 +48,7 @@ The project's own rows run in the same configuration. The steering rows set `ste
 | the same at reset 120 nA | steer_rate | 2.9 % | 3.6 % | 4.0 % | 2 % or more | met |
 | completed `fire` cycles in 60 us at 300 nA and 1 uA, reset 60 nA | steer_latch | 6 | 5 | 8 | 3 or more | met |
 | the same at reset 120 nA | steer_latch | 9 | 8 | 12 | 3 or more | met |
-| peak supply current at the test setting | power | 1.16 uA | 1.05 uA | 1.54 uA | 2 uA | met |
+| peak supply current at the test setting, as above | power | 1.16 uA | 1.05 uA | 1.54 uA | 2 uA | met |
 | model interval against the circuit at 10, 30 and 100 nA | model | +2.2, +3.0, −2.6 % | +1.0, +2.2, −0.5 % | +1.8, +2.6, −4.5 % | ±10 % | met |
 
 The drawn neuron's own configuration (`signoff/neuron_layout.toml`) adds DRC in KLayout and Magic, LVS of the whole cell, and its threshold without mismatch: +2.9, −3.2 and +9.1 mV. The test setting is membrane code 0110 with feedback code 1010. On the flat extraction at tt the charge bench gives 107.5 fF of driven feedback capacitance and 424.9 fF on the whole `mem` net at code 0110, a ratio of 0.2530, the nearest to a quarter (0.2446 at 0111; `signoff sim signoff/neuron.toml charge --corner tt` at commit eda5736). Code 0111 was the test setting until the input steering added about 2 fF to `mem`. The model bench's interval is 0.70 % longer than the circuit's at tt. At ss_cold and ff_hot, which CI does not run for this row, `make datasheet` gives 0.60 and 1.06 % (model against the flat extraction). The CI run took 11 min 2 s of wall time on 8 cores.
@@ -69,7 +69,7 @@ Open items are listed in `signoff/pending`: the stretch row, and the design budg
 | cm[3:0] | digital in | membrane code, 60 fF fixed plus 20 fF per unit |
 | cf[3:0] | digital in | feedback code, 10 fF per unit |
 | steer | digital in | input steering, static; high steers the synaptic current to `vss` from the decision until `fire` falls |
-| spike | digital out | high while the neuron fires |
+| spike | digital out | high while the neuron fires; it rises slowly, through inv3's 30 nA pull-up, so the gate that it drives conducts crossing current from its own supply during each rising edge |
 | mem | analog | membrane monitor, left open in use |
 
 The reset current must exceed the net input current, or the neuron latches with `fire` high. Feedback code 0000 gives no hysteresis and is not a valid setting. It also leaves the comparator's offset switch without the kick that carries `mem` clear of its two decision levels, and the comparator then oscillates. The codes and `steer` are static and are changed only while the neuron is idle. With `steer` high the neuron does not latch, and the reset current may be below the input. The supply must ramp up within a few microseconds, because the comparator's power-up hold is lifted by the ramp and leaks away afterwards.

@@ -1,6 +1,6 @@
 # Integrate-and-fire neuron, sky130
 
-The neuron is a leaky integrate-and-fire cell for always-on, event-driven sensor chips. It integrates a synaptic current on a membrane capacitor, fires when the membrane crosses the voltage on its `vthr` pin, and resets itself. It draws about 0.36 uW at 30 nA of input, and at the test setting it fires within 18 mV of `vthr` across corner and 20 mismatch samples, moving by at most 4.1 mV between 1.62 and 1.98 V. The whole cell is 80.9 × 103.4 um (8366 um²) of sky130 transistors and MIM capacitors, for 1.62 to 1.98 V and 0 to 70 C.
+The neuron is a leaky integrate-and-fire cell for always-on, event-driven sensor chips. It integrates a synaptic current on a membrane capacitor, fires when the membrane crosses the voltage on its `vthr` pin, and resets itself. It draws about 0.36 uW at 30 nA of input, and at the test setting it fires within 21 mV of `vthr` across corner and 20 mismatch samples, moving by at most 4.2 mV between 1.62 and 1.98 V. The whole cell is 83.4 × 103.4 um (8626.5 um²) of sky130 transistors and MIM capacitors, for 1.62 to 1.98 V and 0 to 70 C.
 
 ## How it works
 
@@ -17,7 +17,7 @@ The neuron is a leaky integrate-and-fire cell for always-on, event-driven sensor
 
 A PMOS mirror copies the synaptic current onto the membrane node `mem`, and an NMOS mirror sinks the leak. A two-stage comparator watches `mem` against `vthr`. When `mem` passes `vthr`, the comparator's output `cmp_out` rises, two current-starved inverters raise `fire`, and `fire` drives the selected units of the feedback array, so the membrane jumps up by about a quarter of the supply. The same `fire` turns on the reset sink, which pulls `mem` down until it crosses `vthr` again. Then `fire` falls, the kick reverses, and the membrane restarts about one kick below the threshold. A third starved inverter buffers `fire` onto the `spike` output.
 
-The kick gives the loop its hysteresis, so the comparator decides exactly once per crossing, and it makes every edge after the first inverter fast, so no inverter burns crossing current on the slow membrane ramp. The decision is made against `vthr`, so the threshold follows the pin and not an inverter's trip point.
+The kick gives the loop its hysteresis, so the comparator decides exactly once per crossing, and no inverter sees the slow membrane ramp. The decision is made against `vthr`, so the threshold follows the pin and not an inverter's trip point.
 
 ![Membrane, fire and spike](datasheet_waveform.png)
 
@@ -45,7 +45,7 @@ where `Cfb` is the driven feedback capacitance. The total membrane capacitance c
 | cm[3:0] | digital in | membrane code, 60 fF fixed plus 20 fF per unit |
 | cf[3:0] | digital in | feedback code, 10 fF per unit |
 | steer | digital in | static; 1 steers the synaptic current to `vss` from the decision until `fire` falls |
-| spike | digital out | high while the neuron fires; drives a `sky130_fd_sc_hd__inv_1` |
+| spike | digital out | high while the neuron fires; drives a `sky130_fd_sc_hd__inv_1`. `spike` rises slowly, through inv3's 30 nA pull-up, so the gate that it drives conducts crossing current from its own supply during each rising edge |
 | mem | analog | membrane monitor, left open in use |
 
 Every port is labelled on metal in the top cell of `build/gds/neuron.gds`, and so are the internal nets `cmp_out` and `fire`.
@@ -133,7 +133,7 @@ Every row below is from the CI run of `signoff run` at commit e9879c5, with `sig
 |---|---|---|---|---|---|---|
 | threshold error, 20 mismatch samples | threshold | −7.6 to +14.4 mV | −13.8 to +9.0 mV | −2.1 to +21.0 mV | ±40 mV | met |
 | threshold shift, 1.62 to 1.98 V, 20 samples | supply | 2.8 to 3.6 mV | 2.4 to 3.1 mV | 3.3 to 4.2 mV | ±10 mV | met |
-| peak supply current | power | 1.17 uA | 1.12 uA | 1.33 uA | 2 uA | met |
+| peak supply current of the neuron's supply, bias references included (the `spike` load on its own supply) | power | 1.17 uA | 1.12 uA | 1.33 uA | 2 uA | met |
 | average power, 30 nA in, 60 nA reset | power | 0.360 uW | | | 0.75 uW | met |
 | smallest interval fall, reset 40 to 120 nA | reset_sweep | 8.5 % | 8.3 % | 9.0 % | 1 % or more | met |
 | first-spike latency after a 2 to 30 nA step | step | 13.3 us | 14.7 us | 12.3 us | 20 us | met |
@@ -147,7 +147,7 @@ Every row below is from the CI run of `signoff run` at commit e9879c5, with `sig
 | reset current taken by the model (project's own) | model | 61.3 nA | 62.4 nA | 60.7 nA | 54 to 66 nA | met |
 | steering: smallest rate rise a step, 10 to 150 nA, reset 60 / 120 nA | steer_rate | 3.3 / 2.9 % | 5.3 / 3.6 % | 2.6 / 4.0 % | 2 % or more | met |
 | steering: completed `fire` cycles in 60 us at 300 nA and 1 uA, reset 60 / 120 nA | steer_latch | 6 / 9 | 5 / 8 | 8 / 12 | 3 or more | met |
-| steering: peak supply current at the test setting | power | 1.16 uA | 1.05 uA | 1.54 uA | 2 uA | met |
+| steering: peak supply current at the test setting, as above | power | 1.16 uA | 1.05 uA | 1.54 uA | 2 uA | met |
 | steering: model interval against the circuit at 10, 30, 100 nA | model | +2.2, +3.0, −2.6 % | +1.0, +2.2, −0.5 % | +1.8, +2.6, −4.5 % | ±10 % | met |
 | threshold without mismatch (`signoff/neuron_layout.toml`) | neuron_threshold | +2.9 mV | −3.2 mV | +9.1 mV | ±40 mV | met |
 
@@ -179,27 +179,28 @@ The model (`model/neuron_model.py`, described in `doc/model.md`) takes these fig
 | interval, model against circuit | 14.18 against 14.08 us (+0.70 %) | 14.80 against 14.71 us (+0.60 %) | 13.35 against 13.21 us (+1.06 %) |
 | first-spike latency from rest | 12.4 us | 14.0 us | 11.4 us |
 | membrane minimum, model and circuit | 0.233, 0.235 V | 0.261, 0.265 V | 0.232, 0.222 V |
-| interval jitter (estimate from `.noise`) | 10.3 ns rms | 10.9 ns rms | 10.4 ns rms |
+| interval jitter from the comparator's noise (estimate from `.noise`) | 10.3 ns rms | 10.9 ns rms | 10.4 ns rms |
 | `steer` = 1, interval at 30 nA, model against circuit | 12.31 against 11.95 us (+2.96 %) | 13.24 against 12.95 us (+2.21 %) | 11.37 against 11.08 us (+2.59 %) |
 | `steer` = 1, interval error at 10, 30, 100 nA | +2.16, +2.96, −2.56 % | +1.05, +2.21, −0.52 % | +1.80, +2.59, −4.52 % |
 
-The jitter is an estimate: ngspice's devices are silent in transient, so it is the input noise from `.noise` divided by the ramp slope at both crossings. Against the rate sweep (`make rate` at commit c41845e, membrane code 0110), the model's interval with `steer` = 0 is within +0.2 to +3.4 % at 60 nA of reset and −4.0 to +7.3 % at 120 nA, at every input that fires and at every corner (`doc/data/model_vs_rate.csv`). With `steer` = 1 it is within −4.5 to +5.5 % at 60 nA of reset and −1.9 to +8.2 % at 120 nA from 10 to 150 nA, and reads long above that, as described under Input steering. Its threshold error is within 3.0 mV of the sweep up to 30 nA of input, and above that it reads low, by 26 mV at 100 nA and tt (`doc/data/model_vs_threshold.csv`, `doc/model.md`).
+The jitter is an estimate: ngspice's devices are silent in transient, so it is the input noise from `.noise` divided by the ramp slope at both crossings. It leaves out the current noise of the synapse, leak and reset mirrors, which also integrates on `mem`, so the neuron's interval jitter is larger. Against the rate sweep (`make rate` at commit c41845e, membrane code 0110), the model's interval with `steer` = 0 is within +0.2 to +3.4 % at 60 nA of reset and −4.0 to +7.3 % at 120 nA, at every input that fires and at every corner (`doc/data/model_vs_rate.csv`). With `steer` = 1 it is within −4.5 to +5.5 % at 60 nA of reset and −1.9 to +8.2 % at 120 nA from 10 to 150 nA, and reads long above that, as described under Input steering. Its threshold error is within 3.0 mV of the sweep up to 30 nA of input, and above that it reads low, by 26 mV at 100 nA and tt (`doc/data/model_vs_threshold.csv`, `doc/model.md`).
 
 ## Layout
 
 ![Layout](layout_neuron.png)
 
-*`build/gds/neuron.gds`, drawn by `layout/neuron.py` from the seven block cells (`make layout`, `make pngs`), 80.9 × 103.4 um.*
+*`build/gds/neuron.gds`, drawn by `layout/neuron.py` from the eight block cells (`make layout`, `make pngs`), 83.4 × 103.4 um.*
 
 | block | area |
 |---|---|
 | synapse_mirror | 105.8 um² |
+| input_steering | 245.8 um² |
 | leak_sink | 175.7 um² |
 | reset_sink | 366.2 um² |
 | comparator | 1164.0 um² |
 | feedback_array | 1214.8 um² |
 | spike_driver | 1505.4 um² |
 | membrane_array | 1558.5 um² |
-| neuron, with the wiring between the blocks | 8365.8 um² (80.9 × 103.4 um) |
+| neuron, with the wiring between the blocks | 8626.5 um² (83.4 × 103.4 um) |
 
-Each area is as `signoff run` prints it for the block's cell. The comparator's and the neuron's are from the CI run of commit 489d0d7. The others were copied from earlier runs of the blocks' own configurations, last at commit 276828f, and those cells are unchanged since, except that the spike driver's inner tracks were narrowed at commit 69003d5 and its area was not read again. The blocks add up to 6090 um²; the rest is the wiring between them and the space that the column of blocks on `mem` leaves beside the comparator and the spike driver.
+Each area is as `signoff run` prints it for the block's cell, in the CI run at commit e9879c5. The blocks add up to about 6340 um²; the rest is the wiring between them and the space that the column of blocks on `mem` leaves beside the comparator and the spike driver.

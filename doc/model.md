@@ -34,7 +34,7 @@ In every run with a spike driver, inv1's output (`out1`) carries the input steer
 
 The model takes each current as the membrane sees it. The input and the leak are averaged over the swing below `vthr` (one kick), the reset over the swing above it, and each average is harmonic, so that `C · ΔV / I` gives the time that the swept current would take.
 
-The noise band starts near the firing rate, because slower noise moves both crossings of an interval alike and cancels in the interval. It ends near 1/(2 · 0.5 us), beyond which the comparator's ramp delay averages the noise out. The operating point is the one where the comparator settles with `out` at mid-supply, with the offset units switched in as on the rising decision. The jitter is therefore an estimate and is printed as one.
+The noise band starts near the firing rate, because slower noise moves both crossings of an interval alike and cancels in the interval. It ends near 1/(2 · 0.5 us), beyond which the comparator's ramp delay averages the noise out. The operating point is the one where the comparator settles with `out` at mid-supply, with the offset units switched in as on the rising decision. The jitter is therefore an estimate and is printed as one. It counts the comparator's noise alone; the current noise of the synapse, leak and reset mirrors also integrates on `mem`, so the neuron's interval jitter is larger.
 
 ## Results
 
@@ -58,7 +58,7 @@ From `signoff sim signoff/neuron.toml model --corner tt,ss_cold,ff_hot`, run by 
 | latency from rest | 12.4 us | 14.0 us | 11.4 us |
 | membrane minimum, model and circuit | 0.233, 0.235 V | 0.261, 0.265 V | 0.232, 0.222 V |
 | input noise, 50 kHz to 1 MHz | 498 uV | 464 uV | 554 uV |
-| jitter (estimate from `.noise`) | 10.3 ns | 10.9 ns | 10.4 ns |
+| interval jitter from the comparator's noise (estimate from `.noise`) | 10.3 ns | 10.9 ns | 10.4 ns |
 
 The model's interval is 0.6 to 1.1 % long at every corner. Its ton is shorter than the circuit's, by 0.06 to 0.18 us, because it ends at the reset sink's half current while the circuit's is read at `fire` at mid-supply.
 
