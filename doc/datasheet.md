@@ -189,7 +189,7 @@ The jitter is an estimate: ngspice's devices are silent in transient, so it is t
 
 ![Layout](layout_neuron.png)
 
-*`build/gds/neuron.gds`, drawn by `layout/neuron.py` from the eight block cells (`make layout`, `make pngs`), 83.4 × 103.4 um.*
+*`build/gds/neuron.gds`, drawn by `layout/neuron.py` from the eight block cells (`make layout`, `make pngs` at commit fcb3b09; layout scripts last changed at commit 87ad648), 83.4 × 103.4 um.*
 
 | block | area |
 |---|---|
